@@ -1,0 +1,16 @@
+* lo_top: fast-waking LC local oscillator
+* hand-written
+
+.include lo_coil.spice
+
+.subckt lo_top VDD VSS EN B2 B1 B0 IREF LOP LON
+
+xcore VDD VSS TP TN ITAIL EN ENB B2 B1 B0 lo_core
+xbias VDD VSS IREF EN ENB ITAIL IBUF lo_bias
+xbuf VDD VSS TP TN IBUF EN ENB LOP LON lo_buffer
+
+* tank coils, far ports at the supply
+xcoilp TP VDD VSS lo_coil
+xcoiln TN VDD VSS lo_coil
+
+.ends lo_top

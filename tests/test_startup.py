@@ -1,0 +1,152 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+
+import startup  # noqa: E402
+
+STEP = 10e-12
+END = 300e-9
+FREQ = 0.95e9
+
+
+def growing_sine(start, tau, amplitude=0.6, end=END, freq=FREQ):
+    time = np.arange(0, end, STEP)
+    envelope = np.where(time > start, amplitude * (1 - np.exp(-(time - start) / tau)), 0.0)
+    return time, envelope * np.sin(2 * math.pi * freq * time)
+
+
+def write_wake(path, time, out, enable, itail=None, pair=None, switches=None):
+    columns = [out, enable, itail if itail is not None else np.ones_like(time)]
+    pair = pair or [np.zeros_like(time)] * 2
+    switches = switches or [np.zeros_like(time)] * len(startup.SWITCH_COLUMNS)
+    columns += list(pair) + list(switches)
+    with open(path, "w") as handle:
+        for index, t in enumerate(time):
+            handle.write(" ".join(f"{t:.12e} {column[index]:.12e}" for column in columns) + "\n")
+
+
+def enable_edge(time, supply=1.8, start=0.0, rise=1e-9):
+    return np.clip((time - start) / rise, 0, 1) * supply
+
+
+def test_ninety_percent_time_of_a_growing_sine():
+    time, value = growing_sine(start=10e-9, tau=8e-9)
+    expected = 8e-9 * math.log(10)
+    measured, final = startup.startup_time(time, value, enable_time=10e-9)
+    assert measured == pytest.approx(expected, abs=0.6e-9)
+    assert final == pytest.approx(0.6, rel=0.01)
+
+
+def test_start_up_doubles_with_the_time_constant():
+    time, fast = growing_sine(start=5e-9, tau=5e-9)
+    _, slow = growing_sine(start=5e-9, tau=10e-9)
+    quick, _ = startup.startup_time(time, fast, 5e-9)
+    late, _ = startup.startup_time(time, slow, 5e-9)
+    assert late / quick == pytest.approx(2.0, rel=0.08)
+
+
+def test_start_up_counts_from_the_enable_edge():
+    time, value = growing_sine(start=20e-9, tau=5e-9)
+    from_zero, _ = startup.startup_time(time, value, 0.0)
+    from_edge, _ = startup.startup_time(time, value, 20e-9)
+    assert from_zero - from_edge == pytest.approx(20e-9, abs=1e-12)
+
+
+def test_decaying_output_is_not_settled():
+    time = np.arange(0, END, STEP)
+    value = np.exp(-time / 50e-9) * np.sin(2 * math.pi * FREQ * time)
+    measured, final = startup.startup_time(time, value, 0.0)
+    assert measured is None and final is None
+
+
+def test_frequency_of_a_known_sine():
+    time, value = growing_sine(start=0, tau=1e-9, freq=0.912e9)
+    assert startup.frequency(time, value) == pytest.approx(0.912e9, rel=1e-4)
+
+
+def test_frequency_needs_cycles():
+    time = np.arange(0, END, STEP)
+    assert startup.frequency(time, np.full_like(time, 1e-6)) is None
+
+
+def test_enable_crossing_is_rising_edge():
+    time = np.arange(0, 10e-9, STEP)
+    pulse = np.where((time > 2e-9) & (time < 6e-9), 1.8, 0.0)
+    assert startup.crossing(time, pulse, 0.9, rising=True) == pytest.approx(2e-9, abs=STEP)
+    assert startup.crossing(time, pulse, 0.9, rising=False) == pytest.approx(6e-9, abs=STEP)
+
+
+def test_worst_peak_in_both_orders():
+    time = np.arange(0, 10e-9, STEP)
+    low = np.full_like(time, 1.2)
+    high = np.full_like(time, -1.9)
+    assert startup.worst_peak(time, {"a": low, "b": high}, 0.0) == ("b", pytest.approx(1.9))
+    assert startup.worst_peak(time, {"b": high, "a": low}, 0.0) == ("b", pytest.approx(1.9))
+    assert startup.worst_peak(time, {"a": high, "b": low}, 0.0) == ("a", pytest.approx(1.9))
+
+
+def test_worst_peak_ignores_time_before_start():
+    time = np.arange(0, 10e-9, STEP)
+    early = np.where(time < 5e-9, 3.0, 1.0)
+    assert startup.worst_peak(time, {"a": early}, 5e-9)[1] == pytest.approx(1.0)
+
+
+def test_settle_time_of_a_ramp():
+    time = np.arange(0, 50e-9, STEP)
+    ramp = np.clip((time - 5e-9) / 10e-9, 0, 1) * 200e-6
+    assert startup.settle_time(time, ramp, 5e-9) == pytest.approx(14e-9, abs=2 * STEP)
+
+
+def test_figures_from_a_written_file(tmp_path):
+    time, value = growing_sine(start=0.5e-9, tau=6e-9)
+    path = tmp_path / "wake.dat"
+    write_wake(path, time, value, enable_edge(time))
+    result, oscillating = startup.figures(str(path), 300.0)
+    assert oscillating
+    assert result["startup_ns"] == pytest.approx(6 * math.log(10), abs=0.6)
+    assert result["swing_mv"] == pytest.approx(600, rel=0.01)
+    assert result["freq_ghz"] == pytest.approx(0.95, rel=1e-3)
+
+
+def test_dead_output_prints_failing_values(tmp_path):
+    time = np.arange(0, END, STEP)
+    path = tmp_path / "wake.dat"
+    write_wake(path, time, np.zeros_like(time), enable_edge(time))
+    result, oscillating = startup.figures(str(path), 300.0)
+    assert not oscillating
+    assert result["startup_ns"] == 300.0
+    assert result["swing_mv"] == 0.0
+    assert result["freq_ghz"] == 0.0
+
+
+def test_missing_file_fails(tmp_path):
+    assert startup.main(["startup", str(tmp_path / "absent.dat")]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "wake.dat"
+    path.write_text("0.0 1.0 0.0\n1e-12 nonsense 1e-12\n")
+    assert startup.main(["startup", str(path)]) == 1
+
+
+def test_truncated_row_fails(tmp_path):
+    time, value = growing_sine(start=0.5e-9, tau=6e-9, end=50e-9)
+    path = tmp_path / "wake.dat"
+    write_wake(path, time, value, enable_edge(time))
+    with open(path) as handle:
+        lines = handle.readlines()
+    lines[100] = " ".join(lines[100].split()[:5]) + "\n"
+    path.write_text("".join(lines))
+    with pytest.raises(startup.WaveformError):
+        startup.figures(str(path), 300.0)
+
+
+def test_empty_file_fails(tmp_path):
+    path = tmp_path / "wake.dat"
+    path.write_text("")
+    assert startup.main(["startup", str(path)]) == 1
