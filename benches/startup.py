@@ -14,7 +14,10 @@ import numpy as np
 WINDOW = 20e-9
 MIN_CYCLES = 10
 SETTLE_TOLERANCE = 0.02
-SWITCH_COLUMNS = ["sw0a", "sw0b", "sw1a", "sw1b", "sw2a", "sw2b"]
+BITS = 3
+COLUMNS = ["out", "en", "itail", "tp", "tn", "cs"] + [
+    f"{name}{bit}" for bit in range(BITS) for name in ("g", "a", "b")
+]
 
 
 class WaveformError(Exception):
@@ -150,9 +153,35 @@ def worst_peak(time, columns, start):
     return worst_name, worst_value
 
 
+def open_switches(time, wave, supply):
+    """Bits whose switch gate sits low at the end of the run."""
+    return [bit for bit in range(BITS) if wave[f"g{bit}"][-1] < supply / 2]
+
+
+def switch_stress(time, wave, supply, enable_time, window=WINDOW):
+    """Peak gate-drain voltage of the open switches, and their nodes' largest mean shift.
+
+    The shift compares each open node's mean over the last window with its level
+    before enable; a node pumped by the swing shows up here even where its peak
+    still looks safe.
+    """
+    stress, shift = {}, 0.0
+    before = time < enable_time
+    late = time >= time[-1] - window
+    for bit in open_switches(time, wave, supply):
+        for side in ("a", "b"):
+            node = wave[f"{side}{bit}"]
+            stress[f"{side}{bit}"] = node - wave[f"g{bit}"]
+            if np.any(before):
+                moved = abs(float(np.mean(node[late])) - float(np.mean(node[before])))
+                shift = max(shift, moved)
+    if not stress:
+        return 0.0, 0.0
+    return worst_peak(time, stress, enable_time)[1], shift
+
+
 def figures(path, run_end_ns):
-    names = ["out", "en", "itail", "pair_p", "pair_n"] + SWITCH_COLUMNS
-    time, wave = read_wrdata(path, names)
+    time, wave = read_wrdata(path, COLUMNS)
     out = wave["out"]
     supply = float(wave["en"][-1])
     if supply <= 0:
@@ -172,10 +201,12 @@ def figures(path, run_end_ns):
     bias_done = settle_time(time, wave["itail"], enable_time)
     result["bias_wake_ns"] = (bias_done - enable_time) * 1e9 if bias_done else run_end_ns
 
-    _, pair = worst_peak(time, {k: wave[k] for k in ("pair_p", "pair_n")}, enable_time)
-    result["pair_vgb_peak_v"] = pair
-    _, switch = worst_peak(time, {k: wave[k] for k in SWITCH_COLUMNS}, enable_time)
-    result["switch_vgd_peak_v"] = switch
+    gate_bulk = {"tp": wave["tp"] - wave["cs"], "tn": wave["tn"] - wave["cs"]}
+    result["pair_vgb_peak_v"] = worst_peak(time, gate_bulk, enable_time)[1]
+    result["pair_vgd_peak_v"] = worst_peak(time, {"tank": wave["tp"] - wave["tn"]}, enable_time)[1]
+    stress, shift = switch_stress(time, wave, supply, enable_time)
+    result["switch_vgd_peak_v"] = stress
+    result["switch_node_shift_mv"] = shift * 1e3
     return result, oscillating
 
 

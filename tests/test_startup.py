@@ -20,14 +20,13 @@ def growing_sine(start, tau, amplitude=0.6, end=END, freq=FREQ):
     return time, envelope * np.sin(2 * math.pi * freq * time)
 
 
-def write_wake(path, time, out, enable, itail=None, pair=None, switches=None):
-    columns = [out, enable, itail if itail is not None else np.ones_like(time)]
-    pair = pair or [np.zeros_like(time)] * 2
-    switches = switches or [np.zeros_like(time)] * len(startup.SWITCH_COLUMNS)
-    columns += list(pair) + list(switches)
+def write_wake(path, time, out, enable, **columns):
+    defaults = {"itail": np.ones_like(time), "tp": np.full_like(time, 1.8), "tn": np.full_like(time, 1.8)}
+    wave = {name: columns.get(name, defaults.get(name, np.zeros_like(time))) for name in startup.COLUMNS}
+    wave["out"], wave["en"] = out, enable
     with open(path, "w") as handle:
         for index, t in enumerate(time):
-            handle.write(" ".join(f"{t:.12e} {column[index]:.12e}" for column in columns) + "\n")
+            handle.write(" ".join(f"{t:.12e} {wave[name][index]:.12e}" for name in startup.COLUMNS) + "\n")
 
 
 def enable_edge(time, supply=1.8, start=0.0, rise=1e-9):
@@ -122,6 +121,61 @@ def test_dead_output_prints_failing_values(tmp_path):
     assert result["startup_ns"] == 300.0
     assert result["swing_mv"] == 0.0
     assert result["freq_ghz"] == 0.0
+
+
+def switch_wave(time, supply=1.8):
+    wave = {name: np.zeros_like(time) for name in startup.COLUMNS}
+    wave["en"] = enable_edge(time, supply, start=2e-9)
+    wave["g2"] = np.full_like(time, supply)
+    for side in ("a", "b"):
+        wave[f"{side}0"] = np.full_like(time, 1.0)
+        wave[f"{side}1"] = np.full_like(time, 1.0)
+    return wave
+
+
+def test_switch_stress_takes_open_switches_only():
+    time = np.arange(0, 50e-9, STEP)
+    wave = switch_wave(time)
+    wave["a1"] = 1.0 + 0.4 * np.sin(2 * math.pi * FREQ * time) * (time > 3e-9)
+    stress, shift = startup.switch_stress(time, wave, 1.8, 3e-9)
+    assert stress == pytest.approx(1.4, abs=1e-3)
+    assert shift == pytest.approx(0.0, abs=5e-3)
+
+
+def test_switch_stress_worst_in_both_orders():
+    time = np.arange(0, 50e-9, STEP)
+    for high, low in (("a0", "b1"), ("b1", "a0")):
+        wave = switch_wave(time)
+        wave[high] = np.full_like(time, 1.7)
+        wave[low] = np.full_like(time, 1.2)
+        assert startup.switch_stress(time, wave, 1.8, 3e-9)[0] == pytest.approx(1.7)
+
+
+def test_pumped_open_node_shows_its_shift():
+    time = np.arange(0, 300e-9, STEP)
+    wave = switch_wave(time)
+    wave["b0"] = 1.0 + 0.3 * np.clip((time - 2e-9) / 200e-9, 0, 1)
+    stress, shift = startup.switch_stress(time, wave, 1.8, 3e-9)
+    assert shift == pytest.approx(0.3, abs=1e-3)
+    assert stress == pytest.approx(1.3, abs=1e-3)
+
+
+def test_every_switch_closed_reads_zero():
+    time = np.arange(0, 50e-9, STEP)
+    wave = switch_wave(time)
+    for bit in range(startup.BITS):
+        wave[f"g{bit}"] = np.full_like(time, 1.8)
+    assert startup.switch_stress(time, wave, 1.8, 3e-9) == (0.0, 0.0)
+
+
+def test_pair_gate_bulk_from_a_written_file(tmp_path):
+    time, value = growing_sine(start=0.5e-9, tau=6e-9)
+    swing = 0.4 * np.sin(2 * math.pi * FREQ * time)
+    path = tmp_path / "wake.dat"
+    write_wake(path, time, value, enable_edge(time), tp=1.8 + swing, tn=1.8 - swing, cs=np.full_like(time, 0.9))
+    result, _ = startup.figures(str(path), 300.0)
+    assert result["pair_vgb_peak_v"] == pytest.approx(1.3, abs=2e-3)
+    assert result["pair_vgd_peak_v"] == pytest.approx(0.8, abs=2e-3)
 
 
 def test_missing_file_fails(tmp_path):

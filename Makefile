@@ -1,0 +1,32 @@
+PYTHON := .venv/bin/python
+CELLS := lo_core lo_bias lo_buffer
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+.PHONY: all netlists check test signoff review clean
+
+all: $(PYTHON) netlists
+	signoff sim signoff/lo.toml wake --corner tt --at code=0,7 --samples 0
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: ip/%.sch
+	@mkdir -p build/netlist "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
+
+$(PYTHON): requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	@touch $@
+
+test: $(PYTHON) netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(PYTHON) netlists
+	signoff run signoff/lo.toml
+
+check: test signoff
+
+clean:
+	rm -rf build
