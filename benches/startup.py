@@ -158,26 +158,36 @@ def open_switches(time, wave, supply):
     return [bit for bit in range(BITS) if wave[f"g{bit}"][-1] < supply / 2]
 
 
-def switch_stress(time, wave, supply, enable_time, window=WINDOW):
-    """Peak gate-drain voltage of the open switches, and their nodes' largest mean shift.
+def cycle_mean(time, value, crossings, start, stop):
+    """Time average of value over the whole cycles between start and stop."""
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if len(inside) >= 2:
+        start, stop = inside[0], inside[-1]
+    mask = (time >= start) & (time <= stop)
+    span = time[mask][-1] - time[mask][0]
+    return float(np.trapezoid(value[mask], time[mask]) / span)
 
-    The shift compares each open node's mean over the last window with its level
-    before enable; a node pumped by the swing shows up here even where its peak
-    still looks safe.
+
+def switch_stress(time, wave, supply, enable_time, window=WINDOW):
+    """Peak gate-drain voltage of the open switches, and their nodes' largest drift.
+
+    The drift compares each open node's mean over the last window with its mean
+    over the window before, so a node still pumped by the swing shows up even
+    where its peak looks safe.
     """
-    stress, shift = {}, 0.0
-    before = time < enable_time
-    late = time >= time[-1] - window
+    stress, drift = {}, 0.0
+    crossings = zero_crossings(time, wave["out"])
+    end = time[-1]
     for bit in open_switches(time, wave, supply):
         for side in ("a", "b"):
             node = wave[f"{side}{bit}"]
             stress[f"{side}{bit}"] = node - wave[f"g{bit}"]
-            if np.any(before):
-                moved = abs(float(np.mean(node[late])) - float(np.mean(node[before])))
-                shift = max(shift, moved)
+            late = cycle_mean(time, node, crossings, end - window, end)
+            earlier = cycle_mean(time, node, crossings, end - 2 * window, end - window)
+            drift = max(drift, abs(late - earlier))
     if not stress:
         return 0.0, 0.0
-    return worst_peak(time, stress, enable_time)[1], shift
+    return worst_peak(time, stress, enable_time)[1], drift
 
 
 def figures(path, run_end_ns):
@@ -204,9 +214,9 @@ def figures(path, run_end_ns):
     gate_bulk = {"tp": wave["tp"] - wave["cs"], "tn": wave["tn"] - wave["cs"]}
     result["pair_vgb_peak_v"] = worst_peak(time, gate_bulk, enable_time)[1]
     result["pair_vgd_peak_v"] = worst_peak(time, {"tank": wave["tp"] - wave["tn"]}, enable_time)[1]
-    stress, shift = switch_stress(time, wave, supply, enable_time)
+    stress, drift = switch_stress(time, wave, supply, enable_time)
     result["switch_vgd_peak_v"] = stress
-    result["switch_node_shift_mv"] = shift * 1e3
+    result["switch_node_drift_mv"] = drift * 1e3
     return result, oscillating
 
 

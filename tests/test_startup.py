@@ -137,9 +137,9 @@ def test_switch_stress_takes_open_switches_only():
     time = np.arange(0, 50e-9, STEP)
     wave = switch_wave(time)
     wave["a1"] = 1.0 + 0.4 * np.sin(2 * math.pi * FREQ * time) * (time > 3e-9)
-    stress, shift = startup.switch_stress(time, wave, 1.8, 3e-9)
+    stress, drift = startup.switch_stress(time, wave, 1.8, 3e-9)
     assert stress == pytest.approx(1.4, abs=1e-3)
-    assert shift == pytest.approx(0.0, abs=5e-3)
+    assert drift == pytest.approx(0.0, abs=5e-3)
 
 
 def test_switch_stress_worst_in_both_orders():
@@ -151,13 +151,20 @@ def test_switch_stress_worst_in_both_orders():
         assert startup.switch_stress(time, wave, 1.8, 3e-9)[0] == pytest.approx(1.7)
 
 
-def test_pumped_open_node_shows_its_shift():
+def test_pumped_open_node_shows_its_drift():
     time = np.arange(0, 300e-9, STEP)
     wave = switch_wave(time)
-    wave["b0"] = 1.0 + 0.3 * np.clip((time - 2e-9) / 200e-9, 0, 1)
-    stress, shift = startup.switch_stress(time, wave, 1.8, 3e-9)
-    assert shift == pytest.approx(0.3, abs=1e-3)
+    wave["b0"] = 1.0 + 0.3 * time / 300e-9
+    stress, drift = startup.switch_stress(time, wave, 1.8, 3e-9)
+    assert drift == pytest.approx(0.3 * 20 / 300, rel=0.01)
     assert stress == pytest.approx(1.3, abs=1e-3)
+
+
+def test_settled_node_after_a_wake_step_has_no_drift():
+    time = np.arange(0, 300e-9, STEP)
+    wave = switch_wave(time)
+    wave["a0"] = 1.0 * (1 - np.exp(-time / 20e-9))
+    assert startup.switch_stress(time, wave, 1.8, 3e-9)[1] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_every_switch_closed_reads_zero():
@@ -204,3 +211,12 @@ def test_empty_file_fails(tmp_path):
     path = tmp_path / "wake.dat"
     path.write_text("")
     assert startup.main(["startup", str(path)]) == 1
+
+
+def test_cycle_mean_of_an_offset_sine_on_an_uneven_grid():
+    rng = np.random.default_rng(7)
+    time = np.cumsum(rng.uniform(2e-12, 18e-12, 4000))
+    swing = 0.4 * np.sin(2 * math.pi * FREQ * time)
+    crossings = startup.zero_crossings(time, swing)
+    mean = startup.cycle_mean(time, 1.0 + swing, crossings, time[0], time[-1])
+    assert mean == pytest.approx(1.0, abs=1e-3)
