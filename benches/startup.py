@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Start-up, swing, frequency and stress figures of the wake bench.
+"""Figures of the wake bench from its wrdata columns.
 
-Reads the columns that benches/wake.sp writes with wrdata and prints each
-figure as "name = number". Any file that cannot be read in full stops the
-script with a non-zero exit, so a garbled run never yields a figure.
+A file that cannot be read in full exits non-zero, so a garbled run never
+yields a figure.
 """
 
 import os

@@ -57,7 +57,7 @@ make check    # the tests, then signoff run signoff/lo.toml
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which is still open: the Python model, the coil Q code, the core's layout, two planted faults and the datasheet are not built yet.
 
-`make check` takes about 2 minutes of wall time on 8 cores (the sign-off run 84 s, the tests 27 s), against a budget of 30 minutes. `make review` runs the design review's extra runs outside CI.
+`.ci/run` on a clean clone took 143 s of wall time on 8 cores, against a budget of 30 minutes: the set-up and netlists, the tests (29 s) and the sign-off run. `make review` runs the design review's extra runs outside CI.
 
 ## Ports
 
