@@ -87,7 +87,7 @@ Findings of the first review
      - low
      - Bottom pfet_01v8 with pfet_01v8_lvt cascodes and a resistor between the gate nets, for Vsd of Vdsat + 0.1 V or more.
      - bias_op at every corner, printing each mirror device's Vds - Vdsat; the row mirror_margin.
-     - Review run, bottom devices (reference, tail, tail, buffer): 0.218, 0.191, 0.191, 0.176 V at ss_cold and 0.298, 0.317, 0.317, 0.310 V at ff_hot. CI run: least 0.123 V at ss_hot. The buffer's cascode has the least margin, 0.065 V at ss_cold.
+     - Review run, bottom devices (reference, tail, tail, buffer): 0.218, 0.191, 0.191, 0.176 V at ss_cold and 0.298, 0.317, 0.317, 0.310 V at ff_hot; cascodes in the same order: 0.620, 0.204, 0.204, 0.065 V at ss_cold and 0.171, 0.404, 0.404, 0.316 V at ff_hot. CI run: least bottom margin 0.123 V at ss_hot. The buffer's cascode, at 0.065 V, has the least margin of any mirror device.
    * - 12
      - ff_hot: minimum-length PMOS powered in sleep leak 80 nA per um.
      - low
