@@ -39,7 +39,7 @@ review: $(PYTHON) netlists
 	signoff sim signoff/lo.toml bias_op --corner ff_hot --samples 0
 
 schematics:
-	cd ip && for cell in $(CELLS); do python3 $${cell}_sch.py $$cell.sch; done
+	cd ip && for cell in $(CELLS); do python3 $${cell}_sch.py $$cell.sch || exit 1; done
 
 clean:
 	rm -rf build

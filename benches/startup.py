@@ -152,7 +152,7 @@ def worst_peak(time, columns, start):
     return worst_name, worst_value
 
 
-def open_switches(time, wave, supply):
+def open_switches(wave, supply):
     """Bits whose switch gate sits low at the end of the run."""
     return [bit for bit in range(BITS) if wave[f"g{bit}"][-1] < supply / 2]
 
@@ -163,6 +163,8 @@ def cycle_mean(time, value, crossings, start, stop):
     if len(inside) >= 2:
         start, stop = inside[0], inside[-1]
     mask = (time >= start) & (time <= stop)
+    if np.count_nonzero(mask) < 2:
+        raise WaveformError(f"fewer than two points from {start:.4g} to {stop:.4g} s")
     span = time[mask][-1] - time[mask][0]
     return float(np.trapezoid(value[mask], time[mask]) / span)
 
@@ -177,7 +179,7 @@ def switch_stress(time, wave, supply, enable_time, window=WINDOW):
     stress, drift = {}, 0.0
     crossings = zero_crossings(time, wave["out"])
     end = time[-1]
-    for bit in open_switches(time, wave, supply):
+    for bit in open_switches(wave, supply):
         for side in ("a", "b"):
             node = wave[f"{side}{bit}"]
             stress[f"{side}{bit}"] = node - wave[f"g{bit}"]

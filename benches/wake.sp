@@ -19,13 +19,12 @@ tran 10p 300n 0 10p
 
 meas tran idd avg i(vsup) from=280n to=300n
 meas tran buffer avg @m.xdut.xbuf.xmtail.msky130_fd_pr__nfet_01v8[id] from=280n to=300n
-meas tran vref avg v(iref) from=280n to=300n
+meas tran iref_pin_v avg v(iref) from=280n to=300n
 meas tran ripple pp v(vdd) from=280n to=300n
 let idd_ma = -idd*1e3
 let buffer_ma = buffer*1e3
-let iref_pin_v = vref
 let vdd_ripple_mv = ripple*1e3
-print idd_ma buffer_ma iref_pin_v vdd_ripple_mv
+print idd_ma buffer_ma vdd_ripple_mv
 
 wrdata wake.dat v(lop)-v(lon) v(en) @m.xdut.xcore.xmdiode.msky130_fd_pr__nfet_01v8[id]
 + v(xdut.tp) v(xdut.tn) v(xdut.xcore.cs)

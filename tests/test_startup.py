@@ -220,3 +220,9 @@ def test_cycle_mean_of_an_offset_sine_on_an_uneven_grid():
     crossings = startup.zero_crossings(time, swing)
     mean = startup.cycle_mean(time, 1.0 + swing, crossings, time[0], time[-1])
     assert mean == pytest.approx(1.0, abs=1e-3)
+
+
+def test_cycle_mean_of_an_empty_span_fails():
+    time = np.arange(0, 10e-9, STEP)
+    with pytest.raises(startup.WaveformError):
+        startup.cycle_mean(time, np.ones_like(time), np.array([]), 20e-9, 30e-9)

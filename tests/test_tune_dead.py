@@ -19,7 +19,7 @@ def test_dead_tail_reads_zero_at_every_code(tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
     subprocess.run(["make", "-B", "netlists"], cwd=copy, check=True, capture_output=True)
 
-    # the dead bank misses band and band_centre, so sim exits non-zero; the log decides
+    # the dead tail misses band and band_centre, so sim exits non-zero; the log decides
     subprocess.run(["signoff", "sim", "signoff/lo.toml", "tune", "--corner", "tt", "--samples", "0"],
                    cwd=copy, capture_output=True, timeout=1200)
     log = (copy / "build/signoff/lo.sim.tune/spec/tune/tt/run.log").read_text()
