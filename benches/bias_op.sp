@@ -31,7 +31,8 @@ let bottom[3] = mb_margin_v
 let bottom_margin_v = vecmin(bottom)
 print bottom_margin_v
 
-let itail_ua = @m.xdut.xcore.xmdiode.msky130_fd_pr__nfet_01v8[id]*1e6
+* tail current from lo_bias's cascodes: an extracted core renumbers its devices, so it is probed by nets only
+let itail_ua = abs(@m.xdut.xbias.xmtc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xbias.xmtc2.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 let ibuf_ua = abs(@m.xdut.xbias.xmbc.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 let iref_pin_v = v(iref)
 let ibuf_pin_v = v(xdut.ibuf)

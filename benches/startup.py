@@ -13,6 +13,10 @@ import numpy as np
 WINDOW = 20e-9
 MIN_CYCLES = 10
 SETTLE_TOLERANCE = 0.02
+FREQ_WINDOW = 40e-9
+FREQ_CYCLES = 10
+FREQ_TOLERANCE = 100e-6
+FREQ_DRIFT = 20e-6
 BITS = 3
 COLUMNS = ["out", "en", "itail", "tp", "tn", "cs"] + [
     f"{name}{bit}" for bit in range(BITS) for name in ("g", "a", "b")
@@ -133,6 +137,46 @@ def frequency(time, value, window=WINDOW):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
+def span_frequency(crossings, start, stop):
+    """Mean frequency from the rising crossings between start and stop."""
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if len(inside) < MIN_CYCLES:
+        return None
+    return (len(inside) - 1) / (inside[-1] - inside[0])
+
+
+def frequency_settle_time(time, value, enable_time, window=FREQ_WINDOW):
+    """Time from enable to the end of the last 10-cycle span that is off the final frequency.
+
+    The final frequency is the mean over the last window, and the run counts as
+    settled only where it agrees with the window before within FREQ_DRIFT.
+    Returns None for a run that has not settled.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or len(time) < 3:
+        raise WaveformError("time and value differ in length or are too short")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise WaveformError("a value is not finite")
+
+    crossings = zero_crossings(time, value)
+    end = time[-1]
+    final = span_frequency(crossings, end - window, end)
+    earlier = span_frequency(crossings, end - 2 * window, end - window)
+    if final is None or earlier is None or abs(earlier / final - 1) > FREQ_DRIFT:
+        return None
+
+    crossings = crossings[crossings >= enable_time]
+    if len(crossings) <= FREQ_CYCLES:
+        return None
+    span_end = crossings[FREQ_CYCLES:]
+    span = FREQ_CYCLES / (span_end - crossings[:-FREQ_CYCLES])
+    off = np.nonzero(np.abs(span / final - 1) >= FREQ_TOLERANCE)[0]
+    if len(off) == 0:
+        return 0.0
+    return float(span_end[off[-1]] - enable_time)
+
+
 def settle_time(time, value, start, fraction=0.9):
     """Time after start at which value first reaches a fraction of its final level."""
     final = float(np.mean(value[time >= time[-1] - WINDOW]))
@@ -208,6 +252,10 @@ def figures(path, run_end_ns):
     result["swing_mv"] = final * 1e3 if oscillating else 0.0
     freq = frequency(time, out) if oscillating else None
     result["freq_ghz"] = freq / 1e9 if freq else 0.0
+    freq_settle = frequency_settle_time(time, out, enable_time) if oscillating else None
+    result["freq_settle_ns"] = freq_settle * 1e9 if freq_settle is not None else run_end_ns
+    if oscillating and freq_settle is None:
+        print("startup: frequency has not settled by the end of the run; its settling is printed as the run length")
 
     bias_done = settle_time(time, wave["itail"], enable_time)
     result["bias_wake_ns"] = (bias_done - enable_time) * 1e9 if bias_done else run_end_ns

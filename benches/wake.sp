@@ -14,7 +14,8 @@ set num_threads=1
 save v(lop) v(lon) v(en) i(vsup) v(vdd) v(iref) v(xdut.tp) v(xdut.tn) v(xdut.xcore.cs)
 + v(b0) v(b1) v(b2) v(xdut.xcore.a_0) v(xdut.xcore.b_0) v(xdut.xcore.a_1) v(xdut.xcore.b_1)
 + v(xdut.xcore.a_2) v(xdut.xcore.b_2)
-+ @m.xdut.xcore.xmdiode.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbuf.xmtail.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbias.xmtc1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbias.xmtc2.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xbuf.xmtail.msky130_fd_pr__nfet_01v8[id]
 tran 10p 300n 0 10p
 
 meas tran idd avg i(vsup) from=280n to=300n
@@ -26,7 +27,10 @@ let buffer_ma = buffer*1e3
 let vdd_ripple_mv = ripple*1e3
 print idd_ma buffer_ma vdd_ripple_mv
 
-wrdata wake.dat v(lop)-v(lon) v(en) @m.xdut.xcore.xmdiode.msky130_fd_pr__nfet_01v8[id]
+* tail current from lo_bias's cascodes: an extracted core renumbers its devices, so it is probed by nets only
+let itail = -(@m.xdut.xbias.xmtc1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xbias.xmtc2.msky130_fd_pr__pfet_01v8_lvt[id])
+
+wrdata wake.dat v(lop)-v(lon) v(en) itail
 + v(xdut.tp) v(xdut.tn) v(xdut.xcore.cs)
 + v(b0) v(xdut.xcore.a_0) v(xdut.xcore.b_0) v(b1) v(xdut.xcore.a_1) v(xdut.xcore.b_1)
 + v(b2) v(xdut.xcore.a_2) v(xdut.xcore.b_2)

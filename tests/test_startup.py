@@ -226,3 +226,120 @@ def test_cycle_mean_of_an_empty_span_fails():
     time = np.arange(0, 10e-9, STEP)
     with pytest.raises(startup.WaveformError):
         startup.cycle_mean(time, np.ones_like(time), np.array([]), 20e-9, 30e-9)
+
+
+def chirp_phase(time, start, tau, offset_ppm, freq=FREQ):
+    """Phase of a sine whose frequency settles exponentially to freq from offset_ppm away."""
+    age = np.clip(time - start, 0, None)
+    return 2 * math.pi * freq * (time + offset_ppm * 1e-6 * tau * (1 - np.exp(-age / tau)))
+
+
+def chirp(start, tau, offset_ppm, end=END, freq=FREQ):
+    time = np.arange(0, end, STEP)
+    return time, np.sin(chirp_phase(time, start, tau, offset_ppm, freq))
+
+
+def span_settle(tau, offset_ppm, cycles=10, freq=FREQ, tolerance_ppm=100):
+    """End of the last 10-cycle span whose mean is off by the tolerance, for the chirp above."""
+    span = cycles / freq
+    return tau * math.log(abs(offset_ppm) * tau * (math.exp(span / tau) - 1) / (span * tolerance_ppm))
+
+
+def test_frequency_settling_of_a_known_chirp():
+    time, value = chirp(start=5e-9, tau=10e-9, offset_ppm=-2000)
+    measured = startup.frequency_settle_time(time, value, 5e-9)
+    assert measured == pytest.approx(span_settle(10e-9, -2000), abs=1.2e-9)
+
+
+def test_frequency_settling_doubles_with_the_time_constant():
+    time, fast = chirp(start=5e-9, tau=10e-9, offset_ppm=-2000)
+    _, slow = chirp(start=5e-9, tau=20e-9, offset_ppm=-2000)
+    quick = startup.frequency_settle_time(time, fast, 5e-9)
+    late = startup.frequency_settle_time(time, slow, 5e-9)
+    assert late / quick == pytest.approx(span_settle(20e-9, -2000) / span_settle(10e-9, -2000), rel=0.05)
+    assert late / quick > 1.8
+
+
+def test_frequency_settling_from_above_and_below():
+    time, low = chirp(start=5e-9, tau=10e-9, offset_ppm=-2000)
+    _, high = chirp(start=5e-9, tau=10e-9, offset_ppm=2000)
+    assert startup.frequency_settle_time(time, high, 5e-9) == pytest.approx(
+        startup.frequency_settle_time(time, low, 5e-9), abs=0.3e-9)
+
+
+def test_frequency_settling_takes_the_last_excursion():
+    time = np.arange(0, END, STEP)
+    # 300 ppm high from 150 to 160 ns, long after the chirp has settled
+    ramp = np.clip((time - 150e-9) / 10e-9, 0, 1) * 10e-9 * 300e-6
+    value = np.sin(chirp_phase(time, 5e-9, 5e-9, -5000) + 2 * math.pi * FREQ * ramp)
+    span = 10 / FREQ
+    expected = 160e-9 + span - span / 3 - 5e-9
+    assert startup.frequency_settle_time(time, value, 5e-9) == pytest.approx(expected, abs=1.2e-9)
+
+
+def test_frequency_settling_counts_from_the_enable_edge():
+    time, value = chirp(start=20e-9, tau=10e-9, offset_ppm=-2000)
+    from_zero = startup.frequency_settle_time(time, value, 0.0)
+    from_edge = startup.frequency_settle_time(time, value, 20e-9)
+    assert from_zero - from_edge == pytest.approx(20e-9, abs=1e-12)
+
+
+def test_frequency_that_never_settles_is_none():
+    time = np.arange(0, END, STEP)
+    # 1 ppm a nanosecond of drift, 40 ppm between the last two windows
+    value = np.sin(2 * math.pi * FREQ * (time + 0.5e-6 / 1e-9 * time ** 2))
+    assert startup.frequency_settle_time(time, value, 0.0) is None
+
+
+def test_slow_chirp_in_a_short_run_is_not_settled():
+    time, value = chirp(start=0, tau=100e-9, offset_ppm=-2000)
+    assert startup.frequency_settle_time(time, value, 0.0) is None
+
+
+def test_frequency_settling_needs_cycles():
+    time = np.arange(0, END, STEP)
+    assert startup.frequency_settle_time(time, np.full_like(time, 1e-6), 0.0) is None
+
+
+def test_frequency_settling_refuses_garbled_input():
+    time, value = chirp(start=5e-9, tau=10e-9, offset_ppm=-2000)
+    value[1000] = np.nan
+    with pytest.raises(startup.WaveformError):
+        startup.frequency_settle_time(time, value, 5e-9)
+    with pytest.raises(startup.WaveformError):
+        startup.frequency_settle_time(time[:-1], value, 5e-9)
+
+
+def test_frequency_settling_from_a_written_file(tmp_path):
+    time, value = chirp(start=0.5e-9, tau=10e-9, offset_ppm=-2000)
+    path = tmp_path / "wake.dat"
+    write_wake(path, time, 0.6 * value, enable_edge(time))
+    result, _ = startup.figures(str(path), 300.0)
+    assert result["freq_settle_ns"] == pytest.approx(span_settle(10e-9, -2000) * 1e9, abs=1.2)
+
+
+def test_unsettled_frequency_prints_the_run_length(tmp_path):
+    time = np.arange(0, END, STEP)
+    value = 0.6 * np.sin(2 * math.pi * FREQ * (time + 0.5e-6 / 1e-9 * time ** 2))
+    path = tmp_path / "wake.dat"
+    write_wake(path, time, value, enable_edge(time))
+    result, oscillating = startup.figures(str(path), 300.0)
+    assert oscillating
+    assert result["freq_settle_ns"] == 300.0
+
+
+def test_dead_output_prints_unsettled_frequency(tmp_path):
+    time = np.arange(0, END, STEP)
+    path = tmp_path / "wake.dat"
+    write_wake(path, time, np.zeros_like(time), enable_edge(time))
+    result, _ = startup.figures(str(path), 300.0)
+    assert result["freq_settle_ns"] == 300.0
+
+
+def test_file_without_its_last_column_fails(tmp_path):
+    time, value = chirp(start=0.5e-9, tau=10e-9, offset_ppm=-2000, end=100e-9)
+    path = tmp_path / "wake.dat"
+    write_wake(path, time, value, enable_edge(time))
+    lines = [" ".join(line.split()[:-2]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    assert startup.main(["startup", str(path)]) == 1
