@@ -10,11 +10,14 @@ PAIR_W, PAIR_NF = 160, 32
 UNIT_W, UNIT_L, UNIT_NF = 8, 0.35, 2
 TAIL_UNITS = 30
 POWER_W, POWER_NF = 192, 32
-FIXED_W, FIXED_L, FIXED_COUNT = 30.15, 30.15, 2
+FIXED_W, FIXED_L, FIXED_COUNT = 20.25, 20.25, 4
 BANK_W = 12.55
 SWITCH_W = {0: 30, 1: 60, 2: 120}
 SWITCH_NF = {0: 8, 1: 15, 2: 30}
-RETURN_L = 20
+RETURN_L = {0: 14, 1: 7, 2: 3}
+RETURN_NOTE = {0: "about 14 kohm, light tank load",
+               1: "about 7.7 kohm, scaled to the bit's capacitance",
+               2: "about 3.8 kohm, scaled to the bit's capacitance"}
 
 PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("TP", "iopin"), ("TN", "iopin"),
          ("ITAIL", "ipin"), ("EN", "ipin"), ("ENB", "ipin"),
@@ -52,9 +55,9 @@ for index in range(TAIL_UNITS):
 sheet.text(0, 900, "fixed tank capacitance", 0.35)
 for index in range(FIXED_COUNT):
     sheet.mim(100 + 250 * index, 1050, f"Cfixed_p{index + 1}", FIXED_W, FIXED_L, "TP", "VSS",
-              "sets 4.2 pF at code 0")
+              "puts code 4 at 0.95 GHz, extracted")
     sheet.mim(100 + 250 * (index + FIXED_COUNT), 1050, f"Cfixed_n{index + 1}", FIXED_W, FIXED_L,
-              "TN", "VSS", "sets 4.2 pF at code 0")
+              "TN", "VSS", "puts code 4 at 0.95 GHz, extracted")
 
 # switched bank
 y0 = 1250
@@ -70,16 +73,16 @@ for bit in range(3):
     x = 1000
     sheet.fet(x, y + 200, f"Mswitch{bit}", N, SWITCH_W[bit], 0.15, SWITCH_NF[bit], f"a_{bit}",
               f"B{bit}", f"b_{bit}", "VSS", "q above 30 at 0.84 GHz")
-    sheet.resistor(x + 250, y + 100, f"Rreturn{bit}_a", 0.35, RETURN_L, f"a_{bit}", f"RET{bit}",
-                   "about 21 kohm, light tank load")
-    sheet.resistor(x + 250, y + 300, f"Rreturn{bit}_b", 0.35, RETURN_L, f"b_{bit}", f"RET{bit}",
-                   "about 21 kohm, light tank load")
-    sheet.fet(x + 500, y + 100, f"Mfollow{bit}", N, 2, 0.5, 1, "VDD", f"HOLD{bit}", f"RET{bit}",
-              "VSS", "wide, low overdrive near 1 V")
+    sheet.resistor(x + 250, y + 100, f"Rreturn{bit}_a", 0.35, RETURN_L[bit], f"a_{bit}", f"RET{bit}",
+                   RETURN_NOTE[bit])
+    sheet.resistor(x + 250, y + 300, f"Rreturn{bit}_b", 0.35, RETURN_L[bit], f"b_{bit}", f"RET{bit}",
+                   RETURN_NOTE[bit])
+    sheet.fet(x + 500, y + 100, f"Mfollow{bit}", N, 8, 0.5, 1, "VDD", f"HOLD{bit}", f"RET{bit}",
+              "VSS", "wide, low output resistance")
     sheet.fet(x + 500, y + 300, f"Mground{bit}", N, 0.42, 0.5, 1, f"RET{bit}", f"B{bit}", "VSS",
               "VSS", "long, low leakage")
-    sheet.fet(x + 750, y + 300, f"Msink{bit}", N, 0.42, 4, 1, f"RET{bit}", "EN", "VSS", "VSS",
-              "about 10 uA, running only")
+    sheet.fet(x + 750, y + 300, f"Msink{bit}", N, 0.42, 1, 1, f"RET{bit}", "EN", "VSS", "VSS",
+              "about 50 uA, sets follower gm")
     sheet.fet(x + 1000, y + 300, f"Mclear{bit}", N, 0.42, 0.5, 1, f"RET{bit}", "ENB", "VSS", "VSS",
               "return to VSS in sleep")
     sheet.text(x + 700, y - 20, f"HOLD{bit} = B{bit} nor ENB", 0.25)
@@ -91,16 +94,5 @@ for bit in range(3):
               "VSS", "small gate load")
     sheet.fet(x + 1500, y + 300, f"Mhold{bit}_n2", N, 0.42, 0.35, 1, f"HOLD{bit}", "ENB", "VSS",
               "VSS", "small gate load")
-    sheet.wire_load(x + 1750, y + 100, f"Cwire_a{bit}", f"{4 * units + 4}f", f"a_{bit}",
-                    "wire-load estimate, bottom plate and wire")
-    sheet.wire_load(x + 1750, y + 300, f"Cwire_b{bit}", f"{4 * units + 4}f", f"b_{bit}",
-                    "wire-load estimate, bottom plate and wire")
-
-# wire loads
-y = y0 + 3 * 700
-sheet.text(0, y - 40, "wire loads", 0.35)
-for index, (net, value) in enumerate([("TP", "30f"), ("TN", "30f"), ("CS", "10f"),
-                                      ("TAIL", "20f"), ("ITAIL", "20f"), ("VDD", "50f")]):
-    sheet.wire_load(100 + 200 * index, y + 100, f"Cwire_{net.lower()}", value, net)
 
 sheet.write(sys.argv[1])

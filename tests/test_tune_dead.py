@@ -19,8 +19,9 @@ def test_dead_tail_reads_zero_at_every_code(tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
     subprocess.run(["make", "-B", "netlists"], cwd=copy, check=True, capture_output=True)
 
+    # the patch is on the core's schematic alone, so the schematic is simulated whatever its layout
     # the dead tail misses band and band_centre, so sim exits non-zero; the log decides
-    subprocess.run(["signoff", "sim", "signoff/lo.toml", "tune", "--corner", "tt", "--samples", "0"],
+    subprocess.run(["signoff", "sim", "signoff/lo.toml", "tune", "--corner", "tt", "--samples", "0", "--schematic"],
                    cwd=copy, capture_output=True, timeout=1200)
     log = (copy / "build/signoff/lo.sim.tune/spec/tune/tt/run.log").read_text()
 

@@ -1,0 +1,708 @@
+# snap internal, and every box given in microns with the um suffix
+# axis of symmetry at x = 0, TP on the left
+
+set BANK_HEIGHT 115
+set TOP [expr {70 + $BANK_HEIGHT}]
+
+drc off
+snap internal
+load lo_core
+box 0 0 0 0
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc vias {layers x1 y1 x2 y2} {
+    foreach layer $layers { rect $layer $x1 $y1 $x2 $y2 }
+}
+
+# tap bar with li, and metal1 unless asked not to. The contact stops inset
+# short of the bar's ends, and mcon keeps 0.06 inside metal1.
+proc tap {type x1 y1 x2 y2 {metal 1} {inset 0.12}} {
+    rect [dict get {psc psd nsc nsd} $type] $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        rect $type [expr {$x1 + $inset}] $y1 [expr {$x2 - $inset}] $y2
+    } else {
+        rect $type $x1 [expr {$y1 + $inset}] $x2 [expr {$y2 - $inset}]
+    }
+    if {$metal} {
+        rect metal1 $x1 $y1 $x2 $y2
+        rect viali [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    }
+}
+
+# closed tap ring given its outer box and width
+proc tapring {type x1 y1 x2 y2 width {metal 1}} {
+    set xa [expr {$x1 + $width}]
+    set xb [expr {$x2 - $width}]
+    tap $type $x1 $y1 $xa $y2 $metal
+    tap $type $xb $y1 $x2 $y2 $metal
+    tap $type $xa $y1 $xb [expr {$y1 + $width}] $metal 0.2
+    tap $type $xa [expr {$y2 - $width}] $xb $y2 $metal 0.2
+    if {$metal} {
+        rect viali [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y1 + $width - 0.06}]
+        rect viali [expr {$x1 + 0.06}] [expr {$y2 - $width + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    }
+}
+
+proc ring {layer x1 y1 x2 y2 width} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# via1 with both metals 0.03 past its ends, along its length unless told
+proc via1 {x1 y1 x2 y2 {along ""}} {
+    if {$along eq ""} { set along [expr {$y2 - $y1 >= $x2 - $x1 ? "y" : "x"}] }
+    if {$along eq "y"} {
+        set grown [list $x1 [expr {$y1 - 0.03}] $x2 [expr {$y2 + 0.03}]]
+    } else {
+        set grown [list [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] $y2]
+    }
+    rect metal1 {*}$grown
+    rect metal2 {*}$grown
+    rect via1 $x1 $y1 $x2 $y2
+}
+
+# one kit device, its origin (the device centre) placed at cx cy; every
+# instance of one cell name shares the first instance's generated layout
+proc device {cell name kind cx cy args} {
+    box 0 0 0 0
+    if {[cellname list exists $cell] == 0} {
+        set params [sky130::${kind}_defaults]
+        foreach {key value} $args { dict set params $key $value }
+        magic::gencell sky130::$kind $name {*}$params
+        cellname rename [instance list celldef $name] $cell
+    } else {
+        getcell $cell
+        identify $name
+    }
+    select cell $name
+    set bbox [box values]
+    set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) * 0.005}]
+    set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) * 0.005}]
+    move to [um [expr {$cx - $width / 2.0}]] [um [expr {$cy - $height / 2.0}]]
+    select clear
+}
+
+# units of two fingers side by side, outer columns overlapped and shared
+proc unitrow {cell prefix kind count pitch cx cy args} {
+    set centres {}
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$cx + ($k - ($count - 1) / 2.0) * $pitch}]
+        device $cell ${prefix}$k $kind $x $cy {*}$args
+        lappend centres $x
+    }
+    return $centres
+}
+
+# crossing tracks at y = 71
+set TRACKS {VSS_L {-79 -77} VDD_L {-76 -74} EN {-72 -71.5} ENB {-71 -70.5}
+            B2 {-70 -69.5} B1 {-69 -68.5} B0 {-68 -67.5} VDD_R {74 76} VSS_R {77 79}}
+
+# pair
+set yp 56.0
+set pw 5.0
+# 16 units of 2 x 5 um a device (W 160, nf 32) and a dummy at each end
+set pair [unitrow pair_unit pair_ sky130_fd_pr__nfet_01v8 34 0.96 0 $yp w $pw l 0.15 nf 2 guard 0]
+set pitch 0.96
+set half [expr {$pw / 2.0}]
+set tn_near [list [expr {$yp + 4.0}] [expr {$yp + 4.6}]]
+set tp_far  [list [expr {$yp + 5.0}] [expr {$yp + 5.6}]]
+set tp_near [list [expr {$yp - 4.6}] [expr {$yp - 4.0}]]
+set tn_far  [list [expr {$yp - 5.6}] [expr {$yp - 5.0}]]
+set last [lindex $pair end]
+rect metal2 -26 [lindex $tp_far 0] 16.2 [lindex $tp_far 1]
+rect metal2 -26 [lindex $tp_near 0] 16.2 [lindex $tp_near 1]
+rect metal2 -16.2 [lindex $tn_near 0] 26 [lindex $tn_near 1]
+rect metal2 -16.2 [lindex $tn_far 0] 26 [lindex $tn_far 1]
+rect metal2 -18.1 [expr {$yp - 2.4}] 18.1 [expr {$yp - 0.4}]
+# CS on metal3 kept low, clear of the drain strips
+rect metal3 -16.3 [expr {$yp - 2.4}] 16.3 [expr {$yp - 1.2}]
+rect via2 -16.3 [expr {$yp - 2.3}] 16.3 [expr {$yp - 1.3}]
+# drain strips on metal3 and metal4, mirrored so that TP and TN see the same
+# neighbours. TP runs high on the left and low on the right, and the two
+# cross at the axis with TN on metal4.
+set h1 [expr {$yp + 1.35}]
+set h2 [expr {$yp + 2.45}]
+set l1 [expr {$yp + 0.05}]
+set l2 [expr {$yp + 1.05}]
+rect metal3 -26 $h1 0.68 $h2
+rect metal3 -0.68 $l1 0.68 $h2
+rect metal3 -0.68 $l1 16.3 $l2
+rect metal4 -26 $h1 -0.8 $h2
+rect metal4 0.8 $l1 16.3 $l2
+rect via3 -16.3 [expr {$h1 + 0.05}] -0.8 [expr {$h2 - 0.05}]
+rect via3 0.8 [expr {$l1 + 0.05}] 16.3 [expr {$l2 - 0.05}]
+rect metal3 -16.3 $l1 -0.98 $l2
+rect metal3 0.98 $h1 26 $h2
+rect metal4 -16.3 $l1 0.5 $l2
+rect metal4 -0.5 $l1 0.5 $h2
+rect metal4 -0.5 $h1 26 $h2
+rect via3 -16.3 [expr {$l1 + 0.05}] -0.98 [expr {$l2 - 0.05}]
+rect via3 0.98 [expr {$h1 + 0.05}] 16.3 [expr {$h2 - 0.05}]
+for {set k 0} {$k < 34} {incr k} {
+    set x [lindex $pair $k]
+    set source [expr {$x - $pitch / 2.0}]
+    via1 [expr {$source - 0.13}] [expr {$yp - 2.3}] [expr {$source + 0.13}] [expr {$yp - 0.5}]
+    if {$k == 0 || $k == 33} {
+        # dummy, gate and drain tied to CS
+        via1 [expr {$x - 0.13}] [expr {$yp - 2.3}] [expr {$x + 0.13}] [expr {$yp - 0.5}]
+        rect metal1 [expr {$x - 0.115}] [expr {$yp + $half}] [expr {$x + 0.115}] [expr {$yp + $half + 0.16}]
+        rect metal1 [expr {$x - 0.115}] [expr {$yp + $half + 0.16}] [expr {$x + 0.385}] [expr {$yp + $half + 0.39}]
+        rect metal1 [expr {$x - 0.115}] [expr {$yp - $half - 0.16}] [expr {$x + 0.115}] [expr {$yp - $half}]
+        rect metal1 [expr {$x - 0.385}] [expr {$yp - $half - 0.39}] [expr {$x + 0.115}] [expr {$yp - $half - 0.16}]
+        continue
+    }
+    # ABBA: A is Mpair_p (drain TP, gate TN), B is Mpair_n
+    set a [expr {($k - 1) % 4 == 0 || ($k - 1) % 4 == 3}]
+    rect metal2 [expr {$x - 0.2}] [expr {$yp + 0.05}] [expr {$x + 0.2}] [expr {$yp + 2.45}]
+    via1 [expr {$x - 0.13}] [expr {$yp + 0.15}] [expr {$x + 0.13}] [expr {$yp + 2.35}]
+    if {$a == ($x < 0)} {
+        rect via2 [expr {$x - 0.2}] [expr {$h1 + 0.05}] [expr {$x + 0.2}] [expr {$h2 - 0.05}]
+    } else {
+        rect via2 [expr {$x - 0.2}] [expr {$l1 + 0.05}] [expr {$x + 0.2}] [expr {$l2 - 0.05}]
+    }
+    if {$a} {
+        set top $tn_near
+        set bottom $tn_far
+    } else {
+        set top $tp_far
+        set bottom $tp_near
+    }
+    rect metal1 [expr {$x + 0.095}] [expr {$yp + $half + 0.16}] [expr {$x + 0.385}] [lindex $top 1]
+    via1 [expr {$x + 0.095}] [lindex $top 0] [expr {$x + 0.385}] [lindex $top 1]
+    rect metal1 [expr {$x - 0.385}] [lindex $bottom 0] [expr {$x - 0.095}] [expr {$yp - $half - 0.16}]
+    via1 [expr {$x - 0.385}] [lindex $bottom 0] [expr {$x - 0.095}] [lindex $bottom 1]
+}
+set source [expr {$last + $pitch / 2.0}]
+via1 [expr {$source - 0.13}] [expr {$yp - 2.3}] [expr {$source + 0.13}] [expr {$yp - 0.5}]
+
+# pair pocket, tapped to CS and fenced by an n-well stripe
+tap psc -17.5 [expr {$yp + $half + 0.6}] 17.5 [expr {$yp + $half + 0.94}] 0
+tap psc -17.5 [expr {$yp - $half - 0.94}] 17.5 [expr {$yp - $half - 0.6}] 0
+tapring psc -18.1 [expr {$yp - 7.0}] 18.1 [expr {$yp + 7.0}] 0.6
+via1 -18.05 [expr {$yp - 2.3}] -17.55 [expr {$yp - 0.5}]
+via1 17.55 [expr {$yp - 2.3}] 18.05 [expr {$yp - 0.5}]
+# the stripe is 3 um wide so that the rebuilt p-well cannot bridge it
+ring nwell -21.6 [expr {$yp - 10.5}] 21.6 [expr {$yp + 10.5}] 3.0
+tap nsc -18 [expr {$yp - 9.5}] -15 [expr {$yp - 8.5}]
+via1 -17.8 [expr {$yp - 9.35}] -15.2 [expr {$yp - 8.65}]
+rect via2 -17.8 [expr {$yp - 9.3}] -15.2 [expr {$yp - 8.7}]
+rect metal3 -76 [expr {$yp - 9.3}] -15.2 [expr {$yp - 8.7}]
+rect via2 -76 [expr {$yp - 9.3}] -74 [expr {$yp - 8.7}]
+
+# TP and TN straps from the pair to the bank
+foreach {side x1 x2 xs1 xs2} {TP -26 -19 -26 -14 TN 19 26 14 26} {
+    rect metal4 $x1 [expr {$yp - 5.6}] $x2 [expr {$yp + 5.6}]
+    rect metal5 $xs1 [expr {$yp - 5.6}] $xs2 71
+    rect via4 $x1 [expr {$yp - 5.6}] $x2 [expr {$yp + 5.6}]
+    rect via3 $x1 [expr {$h1 + 0.05}] $x2 [expr {$h2 - 0.05}]
+    if {$side eq "TP"} {
+        set buses [list $tp_far $tp_near]
+    } else {
+        set buses [list $tn_near $tn_far]
+    }
+    foreach bus $buses { vias {via2 via3} $x1 [lindex $bus 0] $x2 [lindex $bus 1] }
+}
+
+# power-down switch, in a row of two-finger units like the tail
+set ym 38.0
+set mw 6.0
+# 16 units of 2 x 6 um (W 192, nf 32)
+set power [unitrow power_unit power_ sky130_fd_pr__nfet_01v8 16 0.96 0 $ym w $mw l 0.15 nf 2 guard 0]
+set half [expr {$mw / 2.0}]
+rect metal2 -7.6 [expr {$ym + 0.3}] 7.6 [expr {$ym + 2.9}]
+rect metal2 -8.64 [expr {$ym - 2.9}] 8.64 [expr {$ym - 0.3}]
+rect metal3 -7.6 [expr {$ym + 0.3}] 7.6 [expr {$ym + 2.9}]
+rect metal3 -7.6 [expr {$ym - 2.9}] 7.6 [expr {$ym - 0.3}]
+rect via2 -7.5 [expr {$ym + 0.4}] 7.5 [expr {$ym + 2.8}]
+rect via2 -7.5 [expr {$ym - 2.8}] 7.5 [expr {$ym - 0.4}]
+foreach x $power {
+    via1 [expr {$x - 0.13}] [expr {$ym + 0.4}] [expr {$x + 0.13}] [expr {$ym + 2.8}]
+    set source [expr {$x - 0.48}]
+    via1 [expr {$source - 0.13}] [expr {$ym - 2.8}] [expr {$source + 0.13}] [expr {$ym - 0.4}]
+}
+set source [expr {[lindex $power end] + 0.48}]
+via1 [expr {$source - 0.13}] [expr {$ym - 2.8}] [expr {$source + 0.13}] [expr {$ym - 0.4}]
+rect metal1 -7.585 [expr {$ym + $half + 0.16}] 7.585 [expr {$ym + $half + 0.39}]
+rect metal1 -7.585 [expr {$ym - $half - 0.39}] 7.585 [expr {$ym - $half - 0.16}]
+tapring psc -8.64 [expr {$ym - $half - 0.94}] 8.64 [expr {$ym + $half + 0.94}] 0.34
+
+# EN to both gate straps
+foreach sign {1 -1} {
+    set y1 [expr {$ym + $sign * ($half + 0.16)}]
+    set y2 [expr {$ym + $sign * ($half + 0.45)}]
+    via1 -7.4 [expr {min($y1, $y2)}] -7.11 [expr {max($y1, $y2)}] x
+    set y3 [expr {$ym + $sign * ($half + 1.6)}]
+    set y4 [expr {$ym + $sign * ($half + 1.0)}]
+    rect metal2 -7.43 [expr {min($y1, $y3)}] -7.08 [expr {max($y1, $y3)}]
+    rect metal2 -9.8 [expr {min($y3, $y4)}] -7.08 [expr {max($y3, $y4)}]
+    rect via2 -9.8 [expr {min($y3, $y4)}] -9.2 [expr {max($y3, $y4)}]
+}
+rect metal3 -9.8 [expr {$ym - $half - 1.6}] -9.2 [expr {$ym + $half + 1.6}]
+rect metal3 -72 [expr {$ym + $half + 1.0}] -9.2 [expr {$ym + $half + 1.6}]
+rect via2 -72 [expr {$ym + $half + 1.0}] -71.5 [expr {$ym + $half + 1.6}]
+
+# CS from the pair down to the switch
+rect metal3 -7 [expr {$ym + 0.3}] 7 [expr {$yp - 1.2}]
+
+# tail mirror, diode at the centre
+set yt 26.0
+set tw 4.0
+# Mdiode and Mtail1 to Mtail30 as one unit of 2 x 4 um each, a dummy at each end
+set tail [unitrow tail_unit tail_ sky130_fd_pr__nfet_01v8 33 1.28 0 $yt w $tw l 0.35 nf 2 guard 0]
+set half [expr {$tw / 2.0}]
+rect metal2 -22.205 [expr {$yt - 1.9}] 22.205 [expr {$yt - 0.3}]
+rect metal2 -21.0 [expr {$yt + 0.3}] 21.0 [expr {$yt + 1.9}]
+rect metal3 -21.0 [expr {$yt + 0.3}] 21.0 [expr {$yt + 1.9}]
+rect via2 -20.9 [expr {$yt + 0.4}] 20.9 [expr {$yt + 1.8}]
+rect via2 -20.9 [expr {$yt - 1.8}] 20.9 [expr {$yt - 0.4}]
+for {set k 0} {$k < 33} {incr k} {
+    set x [lindex $tail $k]
+    set source [expr {$x - 0.64}]
+    via1 [expr {$source - 0.13}] [expr {$yt - 1.8}] [expr {$source + 0.13}] [expr {$yt - 0.4}]
+    if {$k == 0 || $k == 32} {
+        # dummy, gate and drain tied to VSS
+        via1 [expr {$x - 0.13}] [expr {$yt - 1.8}] [expr {$x + 0.13}] [expr {$yt - 0.4}]
+        foreach sign {1 -1} {
+            set y1 [expr {$yt + $sign * $half}]
+            set y2 [expr {$yt + $sign * ($half + 0.16)}]
+            set y3 [expr {$yt + $sign * ($half + 0.39)}]
+            rect metal1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
+            rect metal1 [expr {$x - 0.475}] [expr {min($y2, $y3)}] [expr {$x + 0.475}] [expr {max($y2, $y3)}]
+        }
+    } elseif {$k == 16} {
+        # diode, drain tied to both gate straps
+        rect metal1 [expr {$x - 0.115}] [expr {$yt + $half}] [expr {$x + 0.115}] [expr {$yt + $half + 0.16}]
+        rect metal1 [expr {$x - 0.115}] [expr {$yt - $half - 0.16}] [expr {$x + 0.115}] [expr {$yt - $half}]
+    } else {
+        via1 [expr {$x - 0.13}] [expr {$yt + 0.4}] [expr {$x + 0.13}] [expr {$yt + 1.8}]
+    }
+}
+set source [expr {[lindex $tail end] + 0.64}]
+via1 [expr {$source - 0.13}] [expr {$yt - 1.8}] [expr {$source + 0.13}] [expr {$yt - 0.4}]
+set strap [expr {[lindex $tail 1] - 0.475}]
+rect metal1 $strap [expr {$yt + $half + 0.16}] [expr {-$strap}] [expr {$yt + $half + 0.39}]
+rect metal1 $strap [expr {$yt - $half - 0.39}] [expr {-$strap}] [expr {$yt - $half - 0.16}]
+tapring psc -22.205 [expr {$yt - $half - 0.94}] 22.205 [expr {$yt + $half + 0.94}] 0.34
+via1 -22.205 [expr {$yt - 1.8}] -21.865 [expr {$yt - 0.4}]
+via1 21.865 [expr {$yt - 1.8}] 22.205 [expr {$yt - 0.4}]
+
+# TAIL from the mirror up to the switch
+rect metal3 -7 [expr {$yt + 0.3}] 7 [expr {$ym - 0.3}]
+
+# VSS bus from the mirror to both VSS tracks
+rect metal3 -79 [expr {$yt - 1.9}] 79 [expr {$yt - 0.3}]
+rect metal3 -79 [expr {$yt - 4.5}] -22.5 [expr {$yt - 0.3}]
+rect metal3 22.5 [expr {$yt - 4.5}] 79 [expr {$yt - 0.3}]
+rect via2 -79 [expr {$yt - 4.5}] -77 [expr {$yt - 0.3}]
+rect via2 77 [expr {$yt - 4.5}] 79 [expr {$yt - 0.3}]
+rect metal3 -80 0 -77 [expr {$yt - 0.3}]
+rect metal3 77 0 80 [expr {$yt - 0.3}]
+
+# switch row taps joined to the mirror taps
+rect metal1 -8.64 [expr {$yt + $half + 0.6}] -8.3 [expr {$ym - 3.6}]
+rect metal1 8.3 [expr {$yt + $half + 0.6}] 8.64 [expr {$ym - 3.6}]
+
+# sleep switch, ITAIL to VSS
+set ys 16.0
+set xs 3.0
+device sleep_fet sleep_0 sky130_fd_pr__nfet_01v8 $xs $ys w 1 l 0.15 nf 1 guard 0 ;# W 1, small to keep ITAIL light
+tapring psc [expr {$xs - 1.305}] [expr {$ys - 1.49}] [expr {$xs + 1.305}] [expr {$ys + 1.49}] 0.34
+rect metal1 [expr {$xs + 0.335}] [expr {$ys - 0.4}] [expr {$xs + 0.965}] [expr {$ys + 0.4}]
+via1 [expr {$xs - 0.35}] [expr {$ys - 0.45}] [expr {$xs - 0.09}] [expr {$ys + 0.45}]
+rect metal2 -0.15 [expr {$ys - 0.3}] [expr {$xs - 0.09}] [expr {$ys + 0.3}]
+via1 [expr {$xs - 0.145}] [expr {$ys + 0.66}] [expr {$xs + 0.145}] [expr {$ys + 0.95}] x
+# the bottom gate contact alone is under the minimum metal1 area
+rect metal1 [expr {$xs - 0.16}] [expr {$ys - 0.95}] [expr {$xs + 0.16}] [expr {$ys - 0.66}]
+rect metal2 [expr {$xs - 0.2}] [expr {$ys + 0.66}] [expr {$xs + 0.2}] [expr {$ys + 2.6}]
+rect via2 [expr {$xs - 0.2}] [expr {$ys + 2.0}] [expr {$xs + 0.2}] [expr {$ys + 2.6}]
+rect metal3 -71 [expr {$ys + 2.0}] [expr {$xs + 0.2}] [expr {$ys + 2.6}]
+rect via2 -71 [expr {$ys + 2.0}] -70.5 [expr {$ys + 2.6}]
+rect metal1 [expr {$xs + 0.965}] [expr {$ys + 1.49}] [expr {$xs + 1.305}] [expr {$yt - $half - 0.6}]
+
+# ITAIL from the diode to its port
+via1 -0.145 [expr {$yt - $half - 0.45}] 0.145 [expr {$yt - $half - 0.16}] x
+rect metal2 -0.15 0 0.15 [expr {$yt - $half - 0.16}]
+
+# bank and fixed capacitance
+# region B keeps its helpers in namespace bank, so that none of them replaces
+# a proc of region A; it needs snap internal and BANK_HEIGHT from above
+namespace eval bank {
+
+# sizes, as in the schematic
+variable fixed_unit 20.25   ;# four units a side, the generator stops at 30 um
+variable bank_unit 12.55
+variable switch_w {3.75 4 4}   ;# per finger
+variable switch_nf {8 15 30}
+variable return_w 0.35
+variable return_l {14 7 3}
+variable follow_w 8
+variable follow_l 0.5
+variable ground_w 0.42
+variable ground_l 0.5
+variable sink_w 0.42
+variable sink_l 1
+variable clear_w 0.42
+variable clear_l 0.5
+variable hold_n_w 0.42
+variable hold_n_l 0.35
+variable hold_p_w 1
+variable hold_p_l 0.35
+
+# crossing tracks
+variable bus_x [dict create EN -71.75 ENB -70.75 B2 -69.75 B1 -68.75 B0 -67.75 \
+    VSS -78 VDD -75]
+variable bus_top [dict create]
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+proc hwire {layer x0 x1 y width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
+}
+
+proc vwire {layer x y0 y1 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y0 [expr {$x + $h}] $y1
+}
+
+proc via {layer x y {size 0}} {
+    if {$size == 0} {
+        set size [dict get {via1 0.32 via2 0.4} $layer]
+    }
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# the kit's cells are symmetric about their origin, so centring the placed
+# box puts the device centre at x y whatever the orientation
+proc place {cell kind name x y orient args} {
+    box 0um 0um 0um 0um
+    if {[cellname list exists $cell] == 0} {
+        set parameters [sky130::${kind}_defaults]
+        foreach {key value} $args { dict set parameters $key $value }
+        magic::gencell sky130::$kind $name {*}$parameters
+        cellname rename [instance list celldef $name] $cell
+    } else {
+        getcell $cell
+        identify $name
+    }
+    select cell $name
+    foreach op $orient { eval $op }
+    lassign [box values] x0 y0 x1 y1
+    set dx [expr {round($x * 200) - ($x0 + $x1) / 2}]
+    set dy [expr {round($y * 200) - ($y0 + $y1) / 2}]
+    if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
+    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
+    select clear
+}
+
+# metal1 jumper under the other tracks, from a crossing track to x = -66.3
+proc bus_tap {net y} {
+    variable bus_x
+    variable bus_top
+    set x [dict get $bus_x $net]
+    if {![dict exists $bus_top $net] || [dict get $bus_top $net] < $y + 0.5} {
+        dict set bus_top $net [expr {$y + 0.5}]
+    }
+    via via1 $x $y
+    hwire m1 $x -66.3 $y 0.3
+    via via1 -66.3 $y
+}
+
+# MIM units, TP side left and TN side mirrored, in columns from x = 5. Each
+# pair of columns turns its free top-plate edges to a 3 um gap, where met4
+# tabs take via4 up to the strap's met5. A via4 painted over the MIM contact
+# would replace it, and Magic then flags every unit.
+proc cap_array {cell name width columns rows y_row0} {
+    set cell_w [expr {$width + 1.86}]
+    set cell_h [expr {$width + 0.4}]
+    set pitch_y [expr {$cell_h + 1.5}]
+    set gap 3.0
+    foreach side {-1 1} plate {p n} {
+        set unit 0
+        set x_gap [expr {$side * (5.0 + $cell_w + $gap / 2.0)}]
+        for {set row 0} {$row < $rows} {incr row} {
+            set yc [expr {$y_row0 + $row * $pitch_y}]
+            for {set column 0} {$column < $columns} {incr column} {
+                incr unit
+                set xc [expr {$side * (5.0 + $cell_w / 2.0 + $column * ($cell_w + $gap))}]
+                set flip [expr {($side < 0) == ($column == 1)}]
+                place $cell sky130_fd_pr__cap_mim_m3_1 ${name}_$plate$unit $xc $yc \
+                    [expr {$flip ? {sideways} : {}}] w $width l $width
+                set edge [expr {$xc + ($flip ? 1 : -1) * ($width / 2.0 + 0.43)}]
+                rect m4 $edge [expr {$yc - $width / 2.0 + 0.5}] $x_gap [expr {$yc + $width / 2.0 - 0.5}]
+            }
+            rect via4 [expr {$x_gap - 0.8}] [expr {$yc - $width / 2.0 + 1.0}] \
+                [expr {$x_gap + 0.8}] [expr {$yc + $width / 2.0 - 1.0}]
+            rect m5 [expr {min($x_gap - 1.0, $side * 20.0 - 6.0)}] [expr {$yc - $width / 2.0 + 0.8}] \
+                [expr {max($x_gap + 1.0, $side * 20.0 + 6.0)}] [expr {$yc + $width / 2.0 - 0.8}]
+        }
+
+        # bottom plates as one sheet
+        set x_out [expr {$side * (5.0 + $columns * $cell_w + ($columns - 1) * $gap)}]
+        rect m3 [expr {$side * 5.0}] [expr {$y_row0 - $cell_h / 2.0}] $x_out \
+            [expr {$y_row0 + ($rows - 1) * $pitch_y + $cell_h / 2.0}]
+    }
+}
+
+# one bit from yb up: switch on the axis with its fingers horizontal, return
+# resistors below it, capacitors either side, bias row at the left
+proc bank_bit {bit yb} {
+    variable switch_w
+    variable switch_nf
+    variable bank_unit
+    variable return_w
+    variable return_l
+    foreach var {follow ground sink clear hold_n hold_p} {
+        variable ${var}_w
+        variable ${var}_l
+    }
+    set fw [lindex $switch_w $bit]
+    set nf [lindex $switch_nf $bit]
+    set length [lindex $return_l $bit]
+    set units [expr {1 << $bit}]
+
+    # row lines
+    set y_b [expr {$yb + 0.5}]
+    set y_ret [expr {$yb + 1.5}]
+    set y_vss [expr {$yb + 2.3}]
+    set y_vdd [expr {$yb + 3.1}]
+    set y_hold [expr {$yb + 3.9}]
+    set y_stack [expr {$yb + 4.7}]
+    set y_res [expr {$yb + 4.0}]
+    set y_floor [expr {$yb + 5.2}]
+    set y_gate [dict create B [expr {$yb + 15.5}] EN [expr {$yb + 16.3}] \
+        ENB [expr {$yb + 17.1}] HOLD [expr {$yb + 17.9}]]
+
+    # switch
+    set half [expr {$nf * 0.24}]
+    set y_sw [expr {$y_res + $half + 2.24}]
+    place bank_switch$bit sky130_fd_pr__nfet_01v8 Mswitch$bit 0 $y_sw {{clockwise 90}} \
+        w $fw l 0.15 nf $nf viagt 100 viagb 100
+    set gate_x0 [expr {$fw / 2.0 + 0.16}]
+    set gate_x1 [expr {$fw / 2.0 + 0.39}]
+    set join_y [expr {$half + 0.57}]
+    foreach side {-1 1} {
+        rect m1 [expr {$side * $gate_x0}] [expr {$y_sw - $join_y - 0.1}] \
+            [expr {$side * $gate_x1}] [expr {$y_sw + $join_y + 0.1}]
+        hwire m1 [expr {-$gate_x1}] $gate_x1 [expr {$y_sw + $side * $join_y}] 0.2
+    }
+    for {set strip 0} {$strip <= $nf} {incr strip} {
+        set side [expr {$strip % 2 == 0 ? -1 : 1}]
+        via via1 [expr {$side * 1.0}] [expr {$y_sw + ($nf / 2.0 - $strip) * 0.48}]
+    }
+    set y_exit [expr {$y_sw + $half + 1.435}]
+    foreach side {-1 1} {
+        set x [expr {$side * 1.0}]
+        vwire m2 $x [expr {$y_res - 0.16}] [expr {$y_exit + 0.2}] 1.0
+        via via2 $x $y_exit
+        hwire m3 $x [expr {$side * 5.5}] $y_exit 0.5
+        via via1 $x $y_res
+        hwire m1 $x [expr {$side * 3.0}] $y_res 0.25
+    }
+
+    # switch gate to B, this via1 its sole connection
+    via via1 0 [expr {$y_sw - $join_y}]
+    vwire m2 0 [expr {$y_sw - $join_y}] [expr {$y_sw - $join_y - 0.7}] 0.32
+    via via2 0 [expr {$y_sw - $join_y - 0.7}]
+    vwire m3 0 [expr {$y_sw - $join_y - 0.7}] $y_b 0.4
+    via via2 0 $y_b
+    hwire m2 -66.3 38.3 $y_b 0.3
+    bus_tap B$bit $y_b
+
+    # return resistors, far ends to RET with VDD one track above
+    foreach side {-1 1} plate {a b} {
+        set xr [expr {$side * (4.5 + $length / 2.0)}]
+        place bank_return$bit sky130_fd_pr__res_high_po_0p35 Rreturn${bit}_$plate $xr $y_res \
+            [expr {$side < 0 ? {{clockwise 90}} : {{clockwise 90} sideways}}] \
+            w $return_w l $length viagl 100
+        set x_far [expr {$xr + $side * ($length / 2.0 + 1.0)}]
+        vwire m1 $x_far $y_res $y_ret 0.25
+        via via1 $x_far $y_ret
+        vwire m1 [expr {$side * ($fw / 2.0 + 0.785)}] [expr {$y_sw - $half}] \
+            [expr {$y_res + 0.74}] 0.23
+    }
+
+    # lines to the bias row, both halves alike for the bottom plates' sake
+    hwire m2 -66.3 38.3 $y_ret 0.3
+    hwire m2 -66.3 38.3 $y_vdd 0.3
+    hwire m1 -38.3 38.3 [expr {$y_res + 0.74}] 0.23
+    vwire m1 -38.3 $y_vss [expr {$y_res + 0.74}] 0.23
+    via via1 -38.3 $y_vss
+
+    # capacitors
+    set columns [expr {$units == 1 ? 1 : 2}]
+    set rows [expr {$units == 4 ? 2 : 1}]
+    set y_row0 [expr {$y_sw - ($rows - 1) * ($bank_unit + 1.9) / 2.0}]
+    cap_array bank_cap Cbank$bit $bank_unit $columns $rows $y_row0
+
+    # bias row, devices on one floor: cell kind w l gate left right ring
+    set row [list \
+        Mclear$bit clear nfet $clear_w $clear_l ENB RET VSS VSS \
+        Msink$bit sink nfet $sink_w $sink_l EN RET VSS VSS \
+        Mground$bit ground nfet $ground_w $ground_l B RET VSS VSS \
+        Mfollow$bit follow nfet $follow_w $follow_l HOLD VDD RET VSS \
+        Mhold${bit}_n1 hold_n nfet $hold_n_w $hold_n_l B HOLD VSS VSS \
+        Mhold${bit}_n2 hold_n nfet $hold_n_w $hold_n_l ENB HOLD VSS VSS \
+        Mhold${bit}_p1 hold_p pfet $hold_p_w $hold_p_l B VDD STACK VDD \
+        Mhold${bit}_p2 hold_p pfet $hold_p_w $hold_p_l ENB STACK HOLD VDD]
+    set y_low [dict create RET $y_ret VSS $y_vss VDD $y_vdd HOLD $y_hold STACK $y_stack]
+    set x -66.0
+    set last nfet
+    set span [dict create]
+    foreach {name cell kind w l gate left right ring} $row {
+        if {$kind eq "pfet"} {
+            set half_x 1.155
+            if {$last eq "nfet"} { set x [expr {$x + 0.6}] }
+        } else {
+            set half_x [expr {$l / 2.0 + 0.98}]
+        }
+        set cx [expr {$x + $half_x}]
+        set y_dev [expr {$y_floor + $w / 2.0 + ($kind eq "pfet" ? 0.92 : 0.895)}]
+        place bias_$cell sky130_fd_pr__${kind}_01v8 $name $cx $y_dev {} \
+            w $w l $l nf 1 botc 0 viagl 100
+        set shift [expr {$kind eq "pfet" ? 0.18 : 0.155}]
+        set pad [expr {$kind eq "pfet" ? 0.14 : 0.12}]
+        set strip_x [expr {$l / 2.0 + 0.145}]
+        set strip_y [expr {$y_dev - $shift - $w / 2.0 + 0.05}]
+        foreach sx [list [expr {-$strip_x}] $strip_x] net [list $left $right] {
+            set y_net [dict get $y_low $net]
+            vwire m1 [expr {$cx + $sx}] $strip_y $y_net 0.23
+            via via1 [expr {$cx + $sx}] $y_net
+            dict lappend span $net [expr {$cx + $sx}]
+        }
+        set ring_x [expr {$cx - $l / 2.0 - 0.715}]
+        set y_net [dict get $y_low $ring]
+        vwire m1 $ring_x [expr {$y_dev - $w / 2.0 - 0.5}] $y_net 0.23
+        via via1 $ring_x $y_net
+        set y_net [dict get $y_gate $gate]
+        vwire m1 $cx [expr {$y_dev + $w / 2.0 + $pad}] $y_net 0.23
+        via via1 $cx $y_net
+        dict lappend span G$gate $cx
+        if {$cell eq "ground"} { set x_b [expr {$cx + $half_x + 0.3}] }
+        if {$cell eq "follow"} { set x_hold [expr {$cx + $half_x + 0.3}] }
+        set x [expr {$cx + $half_x + 0.6}]
+        set last $kind
+    }
+    rect nwell [expr {$x - 5.82}] $y_floor [expr {$x - 0.6}] [expr {$y_floor + 2.84}]
+
+    # bias tracks
+    set xs [dict get $span STACK]
+    hwire m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] \
+        $y_stack 0.3
+    set xs [dict get $span HOLD]
+    hwire m2 [expr {$x_hold - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] $y_hold 0.3
+    hwire m2 -66.3 -38.14 $y_vss 0.3
+    foreach net {EN ENB} {
+        set xs [dict get $span G$net]
+        hwire m2 -66.3 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [dict get $y_gate $net] 0.3
+    }
+    set xs [dict get $span GB]
+    hwire m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] \
+        [dict get $y_gate B] 0.3
+    hwire m2 [expr {[dict get $span GHOLD] - 0.16}] [expr {$x_hold + 0.16}] [dict get $y_gate HOLD] 0.3
+    foreach {x_jump y0 y1} [list $x_hold $y_hold [dict get $y_gate HOLD] $x_b $y_b [dict get $y_gate B]] {
+        vwire m1 $x_jump $y0 $y1 0.23
+        via via1 $x_jump $y0
+        via via1 $x_jump $y1
+    }
+    bus_tap EN [dict get $y_gate EN]
+    bus_tap ENB [dict get $y_gate ENB]
+    bus_tap VSS $y_vss
+    bus_tap VDD $y_vdd
+}
+
+# bits
+bank_bit 0 72.0
+bank_bit 1 91.0
+bank_bit 2 110.0
+
+# fixed capacitance, bottom plates to both VSS tracks
+set y0 [expr {139.0 + ($fixed_unit + 0.4) / 2.0}]
+set x_plate [expr {5.0 + 2 * ($fixed_unit + 1.86) + 3.0 - 1.0}]
+cap_array fixed_cap Cfixed $fixed_unit 2 2 $y0
+foreach side {-1 1} {
+    foreach row {0 1} {
+        set y [expr {$y0 + $row * ($fixed_unit + 1.9)}]
+        hwire m3 [expr {$side * 78.0}] [expr {$side * $x_plate}] $y 2.0
+        via via2 [expr {$side * 78.0}] $y 1.6
+    }
+}
+dict set bus_top VSS [expr {$y0 + $fixed_unit + 2.9}]
+
+# TP and TN straps
+if {$::BANK_HEIGHT < 115} { error "region B reaches y = 183.8 and needs BANK_HEIGHT 115" }
+rect m5 -26 69 -14 [expr {70.0 + $::BANK_HEIGHT}]
+rect m5 14 69 26 [expr {70.0 + $::BANK_HEIGHT}]
+
+# crossing tracks
+dict for {net x} $bus_x {
+    set top [expr {[dict exists $bus_top $net] ? [dict get $bus_top $net] : 72.0}]
+    vwire m2 $x 69 $top [expr {$net in {VSS VDD} ? 2.0 : 0.5}]
+}
+vwire m2 78 69 [dict get $bus_top VSS] 2.0
+vwire m2 75 69 72 2.0
+}
+
+# wells and rings
+rect dnwell -84 4.5 84 [expr {$TOP + 4}]
+ring nwell -84.5 4.0 84.5 [expr {$TOP + 4.5}] 3.0
+tapring nsc -83.5 5.0 83.5 [expr {$TOP + 3.5}] 1.0
+tapring psc -88.5 0 88.5 [expr {$TOP + 8.5}] 3.0
+
+# supplies and control from the bottom edge to the crossing tracks
+foreach {net span} $TRACKS { rect metal2 [lindex $span 0] 0 [lindex $span 1] 71 }
+foreach net {VDD_L VDD_R} {
+    set span [dict get $TRACKS $net]
+    via1 [lindex $span 0] 5.1 [lindex $span 1] 5.9
+}
+foreach net {VSS_L VSS_R} {
+    set span [dict get $TRACKS $net]
+    via1 [lindex $span 0] 0.3 [lindex $span 1] 2.7
+    rect via2 [lindex $span 0] 0.3 [lindex $span 1] 2.7
+}
+
+# VSS rail over the guard ring, carrying the tail current to the port
+rect metal3 -88.5 0 88.5 3
+
+# TP and TN over the rings to the top edge
+rect metal5 -26 [expr {$TOP - 1}] -14 [expr {$TOP + 8.5}]
+rect metal5 14 [expr {$TOP - 1}] 26 [expr {$TOP + 8.5}]
+
+# ports, in the schematic's order
+set index 0
+foreach {net layer x1 y1 x2 y2} [list \
+        VDD metal2 -76 0 -74 1 \
+        VSS metal3 -88.5 0 88.5 3 \
+        TP metal5 -26 [expr {$TOP + 7.5}] -14 [expr {$TOP + 8.5}] \
+        TN metal5 14 [expr {$TOP + 7.5}] 26 [expr {$TOP + 8.5}] \
+        ITAIL metal2 -0.15 0 0.15 1 \
+        EN metal2 -72 0 -71.5 1 \
+        ENB metal2 -71 0 -70.5 1 \
+        B2 metal2 -70 0 -69.5 1 \
+        B1 metal2 -69 0 -68.5 1 \
+        B0 metal2 -68 0 -67.5 1] {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net c $layer
+    port make [incr index]
+}
+
+select top cell
+file mkdir build/layout
+gds write build/layout/lo_core.gds
+quit -noprompt

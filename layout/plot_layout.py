@@ -1,0 +1,26 @@
+# generates doc/lo_core_layout.png from build/layout/lo_core.gds; run with $PYTHON_EXE
+import os
+import sys
+
+import klayout.lay as lay
+
+GDS = "build/layout/lo_core.gds"
+PNG = "doc/lo_core_layout.png"
+WIDTH = 760
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(GDS, True)
+properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+if not os.path.exists(properties):
+    sys.exit(f"{properties}: no layer properties")
+view.load_layer_props(properties)
+view.max_hier()
+view.zoom_fit()
+
+box = view.box()
+height = round(WIDTH * box.height() / box.width())
+view.save_image_with_options(PNG, WIDTH, height, 0, 1, 0, box, False)
+print(f"wrote {PNG}, {os.path.getsize(PNG) // 1024} kB")
