@@ -1,11 +1,12 @@
 Design notes
 ============
 
-Failures met while the first transistor cut was designed, each with its cause
-and the change that mended it. Block figures come from the block testbenches
-run while each leaf was designed (schematic, with ideal stand-ins for the
-neighbouring blocks); whole-circuit figures come from ``signoff run
-signoff/lo.toml`` on the schematic.
+Failures met while the oscillator was designed and lo_core was drawn, each
+with its cause and the change that mended it. Block figures come from the
+block testbenches run while each leaf was designed (schematic, with ideal
+stand-ins for the neighbouring blocks). Whole-circuit figures come from
+``signoff run signoff/lo.toml``, on the schematic before lo_core was drawn and
+on its extracted layout (capacitance only) after, as each entry says.
 
 lo_core
 -------
@@ -48,6 +49,156 @@ First cut 2% high in frequency
 
    Fix: the fixed MIM was reduced until code 4 ran at 0.949 GHz in the core's
    own transient bench.
+
+Frequency still moving long after the swing had settled
+   Symptom: a review run of wake at ss_cold, code 0, extended to 1.5 us and
+   measured over 40 ns windows, had the frequency 790 ppm below its final
+   value 20 ns after enable, 117 ppm below at 100 ns and within 10 ppm only
+   after about 200 ns. With the wake bench's freq_settle_ns (10-cycle spans,
+   100 ppm) the first cut gave 125 ns at ss_cold and 149 ns at ss_hot, both at
+   code 0 (``signoff sim signoff/lo.toml wake --corner ss_hot --at code=0
+   --samples 0``), against the 100 ns that the project holds it to.
+
+   Cause: every open bank node starts from VSS at enable and charges through
+   its return resistor, and its switch's junction capacitance moves the tank
+   frequency as it goes. All three bits had 21 kΩ returns, so bit 2, with four
+   times the capacitance of bit 0, settled with a time constant of about 49 ns
+   at ss_cold against 13 ns for bit 0.
+
+   First attempt: return lengths scaled to each bit's capacitance (20, 10 and
+   5 um, about 20, 11 and 5.8 kΩ at tt). Code 0 then settled in 56, 64, 84 and
+   46 ns at tt, ss_cold, ss_hot and ff_hot (the same wake run at each corner),
+   which met the row by only 16% at ss_hot. Bit 2 still settled about twice as
+   slowly as bit 0. The follower, at about 10 uA, has an output resistance of
+   a few kΩ, and it feeds both returns of its bit in series with them.
+
+   Fix, the second attempt: the follower's output resistance was cut. At
+   ss_hot, code 0, on top of the first attempt and on edited copies of the
+   core's netlist, a sink of about four times the current alone gave 65 ns, a
+   follower four times wider alone 62 ns, and both 50 ns. Both, with the
+   returns shortened to 14, 7 and 3 um (about 14, 7.7 and 3.8 kΩ at tt), gave
+   40 ns, and that was kept. The sinks (W 0.42 um, L 1 um) now draw about
+   50 uA each while running and the followers are 8 um wide. In ``signoff run
+   signoff/lo.toml`` code 0 settles in 29.6, 34.6, 39.6 and 24.2 ns and code 7
+   in 26.3, 27.7, 28.9 and 23.5 ns at tt, ss_cold, ss_hot and ff_hot. The cost
+   is 0.1 mA of supply (8.54 mA at tt, code 0) and under 1% of swing (906 mV
+   at ss_hot and 730 mV at ff_hot, code 0). Start-up moved by 1% at most and
+   sleep current not at all, and the stress peaks fell a little (at ff_hot,
+   code 0, the pair's gate-bulk voltage from 1.28 to 1.24 V and the open
+   switch's gate-drain voltage from 1.61 to 1.60 V). Tightening reltol tenfold
+   moved freq_settle_ns by one 10-cycle span at most (34.6 to 33.7 ns at
+   ss_cold, 39.6 ns unchanged at ss_hot, code 0).
+
+lo_core layout
+--------------
+
+Band low after extraction
+   Symptom: with the layout merged and the wire-load estimates taken out of
+   the schematic, ``signoff sim signoff/lo.toml tune --corner tt`` on the
+   extracted core put code 4 at 0.921 GHz, against 0.950 GHz on the
+   schematic, and only three codes in band.
+
+   Cause: extraction adds about 0.40 pF to each tank node, against the 30 fF
+   that the schematic had estimated. Region A adds about 110 fF (the pair's
+   drain strips over the CS bus and the crossing at the axis). Most of the
+   rest is metal4 over metal3 under the MIM top plates (see the next entry).
+
+   Fix: the fixed MIM units went from 21.26 um to 20.25 um a side (four a
+   side). Code 4 is now at 0.951 GHz at tt on the extracted core, with four
+   codes in band at every corner.
+
+MIM units counted twice by extraction
+   Symptom: one 21.26 um MIM extracted on its own carried 40.4 fF from top to
+   bottom plate beside the model's 920 fF.
+
+   Cause: the kit's Magic technology puts the MIM's top plate on a plane of
+   its own that is not in the plane order, so it is not a shield. Magic then
+   counts metal4 over metal3 (84 aF/um²) across the whole top plate, which the
+   MIM model already holds. About 138 fF of each tank node's capacitance to
+   VSS, and most of its capacitance to the bank nodes, is this term.
+
+   Fix: none in the layout. The band is tuned to the extraction as signed
+   off. By hand, without the term, code 4 would sit about 2% higher (near
+   0.97 GHz at tt), and every corner would still have codes in band. The case
+   is listed in signoff/pending as a tool row.
+
+Fixed capacitor larger than the generator allows
+   Symptom: the schematic's 30.15 um fixed MIM units could not be drawn, since
+   the kit's generator stops at 30 um a side.
+
+   Fix: four equal units a side in place of two, with the same total
+   capacitance (21.26 um, later 20.25 um after extraction).
+
+Generator contacts one end of each finger
+   Symptom: the pair and tail units' two gate fingers were not joined inside
+   the generated cell at L = 0.15 um.
+
+   Cause: the generator contacts each finger at one end only, alternating.
+
+   Fix: the gates are joined by straps and buses drawn by the script.
+
+Metal1 no larger than its contacts
+   Symptom: met1.4 errors on every tap, and m1.6 (minimum area) on the sleep
+   switch's lone gate contact.
+
+   Fix: mcon is drawn 0.06 um inside metal1, and the lone contact is padded.
+
+Contacts at ring corners and tap bars near poly contacts
+   Symptom: licon.7 at the tap rings' corners, and licon.9 with psdm.5a where
+   the pair's tap bars sat 0.55 um from its diffusion.
+
+   Fix: ring contacts stop 0.12 to 0.2 um short of the ends, and the tap bars
+   moved to 0.6 um.
+
+Narrow via1 with metal ending at its edge
+   Symptom: via.5a and met2.5 errors.
+
+   Fix: both metals run 0.03 um past each end of a narrow via1.
+
+Pocket stripe without a tap
+   Symptom: nwell.4 on the n-well stripe around the pair's pocket.
+
+   Fix: the stripe has an n+ tap tied to VDD.
+
+Via4 on a MIM top plate
+   Symptom: Magic's MIM contact rule (via3.1 with via3.4) flagged every unit
+   where via4 was painted straight over the generator's contact.
+
+   Fix: each top plate reaches its metal5 strap through metal4 tabs and via4
+   in a 3 um gap between columns whose top plates face each other.
+
+Generated cells placed by their bounding box
+   Symptom: the bank's devices landed off their intended centres.
+
+   Cause: magic::gencell places a cell by its bounding-box corner, not its
+   origin.
+
+   Fix: the script centres each placed instance's box on its target, which
+   holds because the kit's cells are symmetric about their origin.
+
+Bias row shorted to a supply jumper
+   Symptom: LVS left the HOLD nets unmatched and showed extra gates on VSS.
+
+   Cause: the bias row had grown past the VSS jumper at x = -38.3 um.
+
+   Fix: the row's spacing was tightened.
+
+Bottom-plate load on one side only
+   Symptom: a_2 had 9 fF more than b_2 in extraction.
+
+   Cause: the lines from the bias row ran only under the TP-side capacitors.
+
+   Fix: they run equally under both halves. a_k and b_k now differ by under
+   1.3 fF.
+
+Fixed capacitors cut off after the retune
+   Symptom: LVS found two fixed MIM bottom plates off VSS after the units
+   shrank.
+
+   Cause: the VSS straps to the bottom-plate sheet ended at a fixed x that the
+   smaller sheet no longer reached.
+
+   Fix: the straps end at an x worked out from the unit size.
 
 lo_bias
 -------
@@ -132,6 +283,29 @@ IBUF above the bias mirror's compliance
 
 Benches
 -------
+
+Bias wake-up read from lo_bias's cascodes
+   Symptom: bias_wake_ns at ss_cold, code 0, fell from 4.5 ns to 2.7 ns when
+   the wake bench stopped probing the core's tail diode.
+
+   Cause: an extracted core renumbers and splits its devices, so the benches
+   probe lo_core by its nets only and take the tail current from the sum of
+   lo_bias's two tail cascodes, which stay schematic. Their current reaches
+   90% before the core's mirror gate (the ITAIL net, 31 unit gates) has
+   charged, so the figure is now the mirror's own wake-up. bias_op's itail_ua
+   uses the same sum (199.3 uA at ss_cold).
+
+   Fix: none needed. The start-up rows, which include the core's part of the
+   delay, did not move.
+
+Frequency measurement noise floor
+   The 10-cycle spans come from linearly interpolated zero crossings of the
+   output on ngspice's own grid (10 ps maximum step, default reltol). After
+   200 ns, where the frequency has settled, they scatter by at most 5 ppm
+   (under 3 ppm rms) at every corner and at codes 0 and 7, and the last two
+   40 ns means agree within 1.5 ppm. Both are far inside the 100 ppm tolerance
+   and the 20 ppm that the measurement allows between those two means, so the
+   deck's step was left as it was.
 
 Open-node drift read from partial cycles
    Symptom: the wake bench reported 14 mV of drift between the last two 20 ns

@@ -18,24 +18,36 @@ IREF, EN --> lo_bias ---- IBUF ---> lo_buffer ---> LOP, LON
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lo.toml` on the schematic netlists of the three leaves (no layout is extracted yet), with the NPG coil model. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs.
+Every figure below comes from `signoff run signoff/lo.toml` with lo_core simulated from its extracted layout (Magic, capacitance only), lo_bias and lo_buffer from their schematics, and the NPG coil model. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The row of the drawn core alone comes from `signoff run signoff/lo_core.toml` on the same extraction.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| Codes in the 0.90 to 1.00 GHz band | at least 1 | 3 | tt, ss_hot, ff_hot (4 at ss_cold) |
-| Frequency at code 4 | 0.90 to 1.00 GHz | 0.950 GHz | tt |
-| Start-up, enable to 90% of final output | 100 ns | 14.6 ns | ss_hot, code 7 |
-| Start-up over 8 mismatch seeds | 100 ns | 9.8 ns | tt, code 7 |
-| Start-up, stretch | 40 ns | 14.6 ns (met) | ss_hot, code 7 |
+| Codes in the 0.90 to 1.00 GHz band | at least 1 | 4 | every corner |
+| Frequency at code 4 | 0.90 to 1.00 GHz | 0.951 GHz | tt |
+| Codes in band, the core alone with its coils | at least 1 | 4 | every corner |
+| Start-up, enable to 90% of final output | 100 ns | 12.9 ns | ss_hot, code 7 |
+| Start-up over 8 mismatch seeds | 100 ns | 10.4 ns | tt, code 7 |
+| Start-up, stretch | 40 ns | 12.9 ns (met) | ss_hot, code 7 |
 | Output, peak differential | at least 400 mV | 714 mV | ff_hot, code 7 |
-| Output over 8 mismatch seeds | at least 400 mV | 747 mV | tt, code 7 |
-| Supply current while running | 10.5 mA | 8.44 mA | tt, code 0 |
-| Sleep current, reference off | 2 uA | 0.0027 uA | ff_hot, code 0 |
+| Output over 8 mismatch seeds | at least 400 mV | 763 mV | tt, code 7 |
+| Supply current while running | 10.5 mA | 8.55 mA | tt, code 0 |
+| Sleep current, reference off | 2 uA | 0.0029 uA | ff_hot, code 0 |
 | Phase noise at 1 MHz (model) | -112 dBc/Hz | not built yet | |
 | Model against transistors, frequency | 1% | not built yet | |
 | Coil Q, two methods | 2% | not built yet | |
 
-The project adds three rows of its own, also met on the schematic: the open bank switches' peak gate-drain voltage (1.61 V at ff_hot, code 0, against 1.98 V), the pair's peak gate-bulk voltage (1.28 V at ff_hot, code 0, against 1.98 V) and the bias mirror's least saturation margin (0.123 V at ss_hot, against 0.1 V).
+The project adds four rows of its own, also met on the extracted core:
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| Frequency settling, enable to the last 10-cycle span 100 ppm or more off the final frequency | 100 ns | 42.1 ns | ss_hot, code 0 |
+| Peak gate-drain voltage of the open bank switches | 1.98 V | 1.58 V | ff_hot, code 0 |
+| Peak gate-bulk voltage of the pair | 1.98 V | 1.24 V | ff_hot, code 0 |
+| Least saturation margin of the bias mirror's bottom devices | at least 0.1 V | 0.123 V | ss_hot |
+
+The drawn core is 177.25 um by 193.75 um (34,342 um²) with a p+ guard ring 3 um wide, and passes DRC (the kit's KLayout deck and Magic's full rules) and LVS. Its extraction adds about 0.40 pF to each tank node. Part of that is metal4 over metal3 under the MIM top plates, which Magic counts beside the MIM model's own capacitance (see signoff/pending). The band is tuned to the extraction as signed off.
+
+![lo_core layout](doc/lo_core_layout.png)
 
 ## Quick start
 
@@ -45,19 +57,22 @@ The tools below must be on the PATH, with the SKY130 kit under `$PDK_ROOT`:
 |---|---|
 | signoff | the project's sign-off |
 | xschem | netlists of the schematic leaves |
+| Magic | the core's layout, its DRC and extraction |
+| Netgen | LVS |
+| KLayout | the kit's DRC deck, and the layout plot (its Python module, as `$PYTHON_EXE`) |
 | ngspice | every bench |
 | python3 with venv | the wake bench's measurement script and the tests |
 
 Two commands set up and run everything on a fresh machine:
 
 ```
-make          # netlists, then the wake-up bench at tt, codes 0 and 7, with its figures
-make check    # the tests, then signoff run signoff/lo.toml
+make          # netlists and layout, then the wake-up bench at tt, codes 0 and 7, with its figures
+make check    # the tests, then signoff run on signoff/lo.toml and signoff/lo_core.toml
 ```
 
-Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which is still open: the Python model, the coil Q code, the core's layout, two planted faults and the datasheet are not built yet.
+Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which is still open: the Python model, the coil Q code, the model-figure fault and the datasheet are not built yet, and one extraction caveat is listed there as a tool row.
 
-`.ci/run` on a clean clone took 143 s of wall time on 8 cores, against a budget of 30 minutes: the set-up and netlists, the tests (29 s) and the sign-off run. `make review` runs the design review's extra runs outside CI.
+`.ci/run` on a clean clone took CI_WALL s of wall time on 8 cores, against a budget of 30 minutes: the set-up, netlists and layout, the tests and both sign-off runs. Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
 
 ## Ports
 
@@ -75,7 +90,10 @@ Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN m
 |---|---|
 | ip/lo_core.sch, lo_bias.sch, lo_buffer.sch | xschem leaves, each written by the script beside it (`make schematics`) |
 | ip/lo_coil.spice, ip/lo_top.spice | hand-written coil model and top level |
-| benches/ | ngspice decks (wake, tune, sleep, bias_op) and the start-up measurement |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | measurement tests, the dead-tail tune case and the planted fault |
-| doc/ | design review and design notes |
+| layout/lo_core.tcl | the core's layout, drawn by Magic from the kit's device generators (`make layout`) |
+| layout/plot_layout.py | writes doc/lo_core_layout.png from the layout (`make plot`) |
+| benches/ | ngspice decks (wake, tune, sleep, bias_op, core) and the start-up measurement |
+| signoff/ | the configurations, the locked limits and the pending list |
+| review/crossings.toml | the corners and rows of `make crossings` |
+| tests/ | measurement tests, the dead-tail tune case and the planted faults |
+| doc/ | design review, design notes and the layout plot |
