@@ -12,7 +12,8 @@ box 0 0 0 0
 proc um {value} { return [format %.3fum $value] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -70,24 +71,27 @@ proc via1 {x1 y1 x2 y2 {along ""}} {
     rect via1 $x1 $y1 $x2 $y2
 }
 
-# one kit device, its origin (the device centre) placed at cx cy; every
-# instance of one cell name shares the first instance's generated layout
-proc device {cell name kind cx cy args} {
-    box 0 0 0 0
+# one kit device centred at x y; every instance of one cell name shares the
+# first instance's generated layout. The kit's cells are symmetric about
+# their origin, so centring the placed box holds whatever the orientation.
+proc place {cell kind name x y orient args} {
+    box 0um 0um 0um 0um
     if {[cellname list exists $cell] == 0} {
-        set params [sky130::${kind}_defaults]
-        foreach {key value} $args { dict set params $key $value }
-        magic::gencell sky130::$kind $name {*}$params
+        set parameters [sky130::${kind}_defaults]
+        foreach {key value} $args { dict set parameters $key $value }
+        magic::gencell sky130::$kind $name {*}$parameters
         cellname rename [instance list celldef $name] $cell
     } else {
         getcell $cell
         identify $name
     }
     select cell $name
-    set bbox [box values]
-    set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) * 0.005}]
-    set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) * 0.005}]
-    move to [um [expr {$cx - $width / 2.0}]] [um [expr {$cy - $height / 2.0}]]
+    foreach op $orient { eval $op }
+    lassign [box values] x0 y0 x1 y1
+    set dx [expr {round($x * 200) - ($x0 + $x1) / 2}]
+    set dy [expr {round($y * 200) - ($y0 + $y1) / 2}]
+    if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
+    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
     select clear
 }
 
@@ -96,7 +100,7 @@ proc unitrow {cell prefix kind count pitch cx cy args} {
     set centres {}
     for {set k 0} {$k < $count} {incr k} {
         set x [expr {$cx + ($k - ($count - 1) / 2.0) * $pitch}]
-        device $cell ${prefix}$k $kind $x $cy {*}$args
+        place $cell $kind ${prefix}$k $x $cy {} {*}$args
         lappend centres $x
     }
     return $centres
@@ -314,7 +318,7 @@ rect metal1 8.3 [expr {$yt + $half + 0.6}] 8.64 [expr {$ym - 3.6}]
 # sleep switch, ITAIL to VSS
 set ys 16.0
 set xs 3.0
-device sleep_fet sleep_0 sky130_fd_pr__nfet_01v8 $xs $ys w 1 l 0.15 nf 1 guard 0 ;# W 1, small to keep ITAIL light
+place sleep_fet sky130_fd_pr__nfet_01v8 sleep_0 $xs $ys {} w 1 l 0.15 nf 1 guard 0 ;# W 1, small to keep ITAIL light
 tapring psc [expr {$xs - 1.305}] [expr {$ys - 1.49}] [expr {$xs + 1.305}] [expr {$ys + 1.49}] 0.34
 rect metal1 [expr {$xs + 0.335}] [expr {$ys - 0.4}] [expr {$xs + 0.965}] [expr {$ys + 0.4}]
 via1 [expr {$xs - 0.35}] [expr {$ys - 0.45}] [expr {$xs - 0.09}] [expr {$ys + 0.45}]
@@ -333,8 +337,8 @@ via1 -0.145 [expr {$yt - $half - 0.45}] 0.145 [expr {$yt - $half - 0.16}] x
 rect metal2 -0.15 0 0.15 [expr {$yt - $half - 0.16}]
 
 # bank and fixed capacitance
-# region B keeps its helpers in namespace bank, so that none of them replaces
-# a proc of region A; it needs snap internal and BANK_HEIGHT from above
+# the bank's sizes and helpers in a namespace of their own; it needs snap
+# internal and BANK_HEIGHT from above
 namespace eval bank {
 
 # sizes, as in the schematic
@@ -362,14 +366,6 @@ variable bus_x [dict create EN -71.75 ENB -70.75 B2 -69.75 B1 -68.75 B0 -67.75 \
     VSS -78 VDD -75]
 variable bus_top [dict create]
 
-proc um {value} { return [format %.3fum $value] }
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
 proc hwire {layer x0 x1 y width} {
     set h [expr {$width / 2.0}]
     rect $layer $x0 [expr {$y - $h}] $x1 [expr {$y + $h}]
@@ -388,28 +384,6 @@ proc via {layer x y {size 0}} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# the kit's cells are symmetric about their origin, so centring the placed
-# box puts the device centre at x y whatever the orientation
-proc place {cell kind name x y orient args} {
-    box 0um 0um 0um 0um
-    if {[cellname list exists $cell] == 0} {
-        set parameters [sky130::${kind}_defaults]
-        foreach {key value} $args { dict set parameters $key $value }
-        magic::gencell sky130::$kind $name {*}$parameters
-        cellname rename [instance list celldef $name] $cell
-    } else {
-        getcell $cell
-        identify $name
-    }
-    select cell $name
-    foreach op $orient { eval $op }
-    lassign [box values] x0 y0 x1 y1
-    set dx [expr {round($x * 200) - ($x0 + $x1) / 2}]
-    set dy [expr {round($y * 200) - ($y0 + $y1) / 2}]
-    if {$dx >= 0} { move e $dx } else { move w [expr {-$dx}] }
-    if {$dy >= 0} { move n $dy } else { move s [expr {-$dy}] }
-    select clear
-}
 
 # metal1 jumper under the other tracks, from a crossing track to x = -66.3
 proc bus_tap {net y} {
