@@ -92,6 +92,11 @@ Frequency still moving long after the swing had settled
 lo_core layout
 --------------
 
+The layout was drawn in two regions, the pair, tail and rings below and the
+bank and fixed capacitors above. Unless an entry names another run, its
+errors came from ``signoff run --only drc,lvs`` on a scratch configuration
+of one region while it was drawn.
+
 Band low after extraction
    Symptom: with the layout merged and the wire-load estimates taken out of
    the schematic, ``signoff sim signoff/lo.toml tune --corner tt`` on the
@@ -108,8 +113,8 @@ Band low after extraction
    codes in band at every corner.
 
 MIM units counted twice by extraction
-   Symptom: one 21.26 um MIM extracted on its own carried 40.4 fF from top to
-   bottom plate beside the model's 920 fF.
+   Symptom: a scratch cell holding one 21.26 um MIM, extracted by Magic,
+   carried 40.4 fF from top to bottom plate beside the model's 920 fF.
 
    Cause: the kit's Magic technology puts the MIM's top plate on a plane of
    its own that is not in the plane order, so it is not a shield. Magic then
