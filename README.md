@@ -45,9 +45,11 @@ The project adds four rows of its own, also met on the extracted core:
 | Peak gate-bulk voltage of the pair | 1.98 V | 1.24 V | ff_hot, code 0 |
 | Least saturation margin of the bias mirror's bottom devices | at least 0.1 V | 0.123 V | ss_hot |
 
-The drawn core is 177.25 um by 193.75 um (34,342 um²) with a p+ guard ring 3 um wide, and passes DRC (the kit's KLayout deck and Magic's full rules) and LVS. Its extraction adds about 0.40 pF to each tank node. Part of that is metal4 over metal3 under the MIM top plates, which Magic counts beside the MIM model's own capacitance (see signoff/pending). The band is tuned to the extraction as signed off.
+The drawn core is 177.25 um by 193.75 um (34,342 um², the figure lo_core.area_um2 of `signoff run signoff/lo_core.toml`) with a p+ guard ring 3 um wide, and passes DRC (the kit's KLayout deck and Magic's full rules) and LVS. Its extraction adds about 0.4 pF to each tank node. Part of that is metal4 over metal3 under the MIM top plates, which Magic counts beside the MIM model's own capacitance (see signoff/pending). The band is tuned to the extraction as signed off.
 
 ![lo_core layout](doc/lo_core_layout.png)
+
+The plot is written by `make plot` from the layout that `make layout` draws.
 
 ## Quick start
 
