@@ -74,7 +74,7 @@ make check    # the tests, then signoff run on signoff/lo.toml and signoff/lo_co
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which is still open: the Python model, the coil Q code, the model-figure fault and the datasheet are not built yet, and one extraction caveat is listed there as a tool row.
 
-`.ci/run` on a clean clone took CI_WALL s of wall time on 8 cores, against a budget of 30 minutes: the set-up, netlists and layout, the tests and both sign-off runs. Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
+`.ci/run` on a clean clone took 573 s of wall time on 8 cores, against a budget of 30 minutes: the set-up, netlists and layout, the tests and both sign-off runs. Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
 
 ## Ports
 
