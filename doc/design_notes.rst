@@ -291,21 +291,24 @@ Benches
 
 Bias wake-up read from lo_bias's cascodes
    Symptom: bias_wake_ns at ss_cold, code 0, fell from 4.5 ns to 2.7 ns when
-   the wake bench stopped probing the core's tail diode.
+   the wake bench stopped probing the core's tail diode (``signoff sim
+   signoff/lo.toml wake --corner ss_cold``, on the schematic).
 
    Cause: an extracted core renumbers and splits its devices, so the benches
    probe lo_core by its nets only and take the tail current from the sum of
    lo_bias's two tail cascodes, which stay schematic. Their current reaches
    90% before the core's mirror gate (the ITAIL net, 31 unit gates) has
    charged, so the figure is now the mirror's own wake-up. bias_op's itail_ua
-   uses the same sum (199.3 uA at ss_cold).
+   uses the same sum (199.3 uA at ss_cold, in the CI run on the extracted
+   core).
 
    Fix: none needed. The start-up rows, which include the core's part of the
    delay, did not move.
 
 Frequency measurement noise floor
    The 10-cycle spans come from linearly interpolated zero crossings of the
-   output on ngspice's own grid (10 ps maximum step, default reltol). After
+   output on ngspice's own grid (10 ps maximum step, default reltol). In wake
+   runs on the schematic, lengthened for this check (``signoff sim``), after
    200 ns, where the frequency has settled, they scatter by at most 5 ppm
    (under 3 ppm rms) at every corner and at codes 0 and 7, and the last two
    40 ns means agree within 1.5 ppm. Both are far inside the 100 ppm tolerance
