@@ -3,7 +3,7 @@ CELLS := lo_core lo_bias lo_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists layout plot check test signoff review crossings schematics clean
+.PHONY: all netlists layout plot check test signoff review crossings schematics schematic-plots datasheet clean
 
 all: $(PYTHON) netlists layout
 	signoff sim signoff/lo.toml wake --corner tt --at code=0,7 --samples 0
@@ -61,6 +61,18 @@ crossings: $(PYTHON) netlists layout
 
 schematics:
 	cd ip && for cell in $(CELLS); do python3 $${cell}_sch.py $$cell.sch || exit 1; done
+
+schematic-plots: $(CELLS:%=doc/%_schematic.png)
+
+doc/%_schematic.png: ip/%.sch doc/plot_schematic.py
+	@mkdir -p "$(HOME)/.xschem"
+	python3 doc/plot_schematic.py --rcfile $(XSCHEMRC) $< $@
+
+# the datasheet's tables and curves from a sign-off run; DATASHEET_RUN may list signoff sim folders instead
+DATASHEET_RUN := build/signoff/lo/spec
+
+datasheet: $(PYTHON) schematic-plots
+	$(PYTHON) doc/datasheet.py $(DATASHEET_RUN)
 
 clean:
 	rm -rf build

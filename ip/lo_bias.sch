@@ -4,17 +4,18 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} -400 -220 0 0 {name=p3 lab=IREF}
-C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=EN}
-C {devices/opin.sym} -400 -140 0 0 {name=p5 lab=ENB}
-C {devices/opin.sym} -400 -100 0 0 {name=p6 lab=ITAIL}
-C {devices/opin.sym} -400 -60 0 0 {name=p7 lab=IBUF}
-T {mirror units, 100 uA each} 0 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MREF
+C {devices/iopin.sym} -560 -660 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 1700 -520 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} 20 -40 0 0 {name=p3 lab=IREF}
+C {devices/ipin.sym} 1180 -500 0 0 {name=p4 lab=EN}
+C {devices/opin.sym} 1700 -500 0 0 {name=p5 lab=ENB}
+C {devices/opin.sym} 660 -240 0 0 {name=p6 lab=ITAIL}
+C {devices/opin.sym} 980 -240 0 0 {name=p7 lab=IBUF}
+T {mirror units, 100 uA each} -40 -770 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 0 -560 0 0 {name=MREF
 L=0.35
 W=48
+body=VDD
 nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -26,14 +27,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l1 sig_type=std_logic lab=ref_mid}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {vdsat 0.17 v at ss_hot, pin 0.4 v at ss_cold} -40 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -140 0 0 {name=MREFC
+T {vdsat 0.17 v at ss_hot,
+pin 0.4 v at ss_cold} 28 -530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 0 -400 0 0 {name=MREFC
 L=0.35
 W=32
+body=VDD
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -45,14 +44,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -110 0 1 {name=l5 sig_type=std_logic lab=cascode}
-C {devices/lab_pin.sym} -20 -140 0 0 {name=l6 sig_type=std_logic lab=cascode}
-C {devices/lab_pin.sym} 20 -170 0 1 {name=l7 sig_type=std_logic lab=ref_mid}
-C {devices/lab_pin.sym} 20 -140 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {lvt, low vsg leaves bottom vsd margin} -40 -95 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MT1
+T {lvt, low vsg leaves
+bottom vsd margin} 28 -370 0 0 0.2 0.2 {}
+N 20 -660 20 -590 {}
+N -20 -560 -20 -620 {}
+N 20 -530 20 -430 {}
+N -20 -400 -20 -460 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 320 -560 0 0 {name=MT1
 L=0.35
 W=48
+body=VDD
 nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -64,14 +65,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -270 0 1 {name=l9 sig_type=std_logic lab=tail_mid}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l10 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 320 -330 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {vdsat 0.17 v at ss_hot, pin 0.4 v at ss_cold} 260 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -140 0 0 {name=MTC1
+T {vdsat 0.17 v at ss_hot,
+pin 0.4 v at ss_cold} 348 -530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 320 -400 0 0 {name=MTC1
 L=0.35
 W=32
+body=VDD
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -83,14 +82,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -110 0 1 {name=l13 sig_type=std_logic lab=ITAIL}
-C {devices/lab_pin.sym} 280 -140 0 0 {name=l14 sig_type=std_logic lab=cascode}
-C {devices/lab_pin.sym} 320 -170 0 1 {name=l15 sig_type=std_logic lab=tail_mid}
-C {devices/lab_pin.sym} 320 -140 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {lvt, low vsg leaves bottom vsd margin} 260 -95 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MT2
+T {lvt, low vsg leaves
+bottom vsd margin} 348 -370 0 0 0.2 0.2 {}
+N 340 -660 340 -590 {}
+N 300 -560 300 -620 {}
+N 340 -530 340 -430 {}
+N 300 -400 300 -460 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 640 -560 0 0 {name=MT2
 L=0.35
 W=48
+body=VDD
 nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -102,14 +103,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -270 0 1 {name=l17 sig_type=std_logic lab=tail_mid}
-C {devices/lab_pin.sym} 580 -300 0 0 {name=l18 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 620 -330 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 620 -300 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {vdsat 0.17 v at ss_hot, pin 0.4 v at ss_cold} 560 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -140 0 0 {name=MTC2
+T {vdsat 0.17 v at ss_hot,
+pin 0.4 v at ss_cold} 668 -530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 640 -400 0 0 {name=MTC2
 L=0.35
 W=32
+body=VDD
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -121,14 +120,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -110 0 1 {name=l21 sig_type=std_logic lab=ITAIL}
-C {devices/lab_pin.sym} 580 -140 0 0 {name=l22 sig_type=std_logic lab=cascode}
-C {devices/lab_pin.sym} 620 -170 0 1 {name=l23 sig_type=std_logic lab=tail_mid}
-C {devices/lab_pin.sym} 620 -140 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {lvt, low vsg leaves bottom vsd margin} 560 -95 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MB
+T {lvt, low vsg leaves
+bottom vsd margin} 668 -370 0 0 0.2 0.2 {}
+N 660 -660 660 -590 {}
+N 620 -560 620 -620 {}
+N 660 -530 660 -430 {}
+N 620 -400 620 -460 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 960 -560 0 0 {name=MB
 L=0.35
 W=48
+body=VDD
 nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -140,14 +141,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -270 0 1 {name=l25 sig_type=std_logic lab=buffer_mid}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l26 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 920 -330 0 1 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 920 -300 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {vdsat 0.17 v at ss_hot, pin 0.4 v at ss_cold} 860 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -140 0 0 {name=MBC
+T {vdsat 0.17 v at ss_hot,
+pin 0.4 v at ss_cold} 988 -530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8_lvt.sym} 960 -400 0 0 {name=MBC
 L=0.35
 W=32
+body=VDD
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,27 +158,57 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -110 0 1 {name=l29 sig_type=std_logic lab=IBUF}
-C {devices/lab_pin.sym} 880 -140 0 0 {name=l30 sig_type=std_logic lab=cascode}
-C {devices/lab_pin.sym} 920 -170 0 1 {name=l31 sig_type=std_logic lab=buffer_mid}
-C {devices/lab_pin.sym} 920 -140 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {lvt, low vsg leaves bottom vsd margin} 860 -95 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 40 40 0 0 {name=R1
+T {lvt, low vsg leaves
+bottom vsd margin} 988 -370 0 0 0.2 0.2 {}
+N 980 -660 980 -590 {}
+N 940 -560 940 -620 {}
+N 980 -530 980 -430 {}
+N 940 -400 940 -460 {}
+C {sky130_fd_pr/res_high_po.sym} 20 -290 0 0 {name=R1
 W=1
 L=1.6
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 40 10 0 1 {name=l33 sig_type=std_logic lab=cascode}
-C {devices/lab_pin.sym} 40 70 0 1 {name=l34 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 20 40 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {0.9 kohm, 0.1 v lifts the cascode gate} 0 85 0 0 0.2 0.2 {}
-T {sleep gating} 300 0 0 0 0.2 0.2 {}
-T {MSW opens the IREF pin before gate and cascode are pulled up, so the} 300 20 0 0 0.2 0.2 {}
-T {1 Mohm across the reference sink carries no current in sleep.} 300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 140 0 0 {name=MSW
+C {devices/lab_pin.sym} 0 -290 0 0 {name=l1 sig_type=std_logic lab=VSS}
+T {0.9 kohm, 0.1 v lifts
+the cascode gate} 30 -250 0 0 0.2 0.2 {}
+N -140 -620 -20 -620 {}
+N -20 -620 300 -620 {}
+N 300 -620 620 -620 {}
+N 620 -620 940 -620 {}
+N -80 -460 -20 -460 {}
+N -20 -460 300 -460 {}
+N 300 -460 620 -460 {}
+N 620 -460 940 -460 {}
+N -80 -460 -80 -340 {}
+N -80 -340 20 -340 {}
+N 20 -370 20 -340 {}
+N 20 -340 20 -320 {}
+N -380 -225 -240 -225 {}
+N -240 -225 -140 -225 {}
+N -140 -225 20 -225 {}
+N -140 -620 -140 -225 {}
+N 20 -260 20 -225 {}
+N 20 -225 20 -190 {}
+C {devices/lab_wire.sym} -140 -420 0 0 {name=l2 sig_type=std_logic lab=gate}
+C {devices/lab_wire.sym} -80 -400 0 0 {name=l3 sig_type=std_logic lab=cascode}
+C {devices/lab_wire.sym} 20 -500 0 0 {name=l4 sig_type=std_logic lab=ref_mid}
+C {devices/lab_wire.sym} 980 -500 0 0 {name=l5 sig_type=std_logic lab=buffer_mid}
+N 340 -490 660 -490 {}
+C {devices/lab_wire.sym} 500 -490 0 0 {name=l6 sig_type=std_logic lab=tail_mid}
+N 340 -370 340 -320 {}
+N 340 -320 660 -320 {}
+N 660 -370 660 -320 {}
+N 660 -320 660 -240 {}
+N 980 -370 980 -240 {}
+T {sleep gating} 220 -160 0 0 0.3 0.3 {}
+T {MSW opens the IREF pin before gate and cascode are pulled up, so the} 220 -130 0 0 0.2 0.2 {}
+T {1 Mohm across the reference sink carries no current in sleep.} 220 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 0 -160 0 0 {name=MSW
 L=0.15
 W=16
+body=VSS
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -191,14 +220,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 360 110 0 1 {name=l36 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 320 140 0 0 {name=l37 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 360 170 0 1 {name=l38 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 360 140 0 1 {name=l39 sig_type=std_logic lab=VSS}
-T {10 mv drop at ss_cold} 300 185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 140 0 0 {name=MPG
+C {devices/lab_pin.sym} -20 -160 0 0 {name=l7 sig_type=std_logic lab=EN}
+T {10 mv drop at ss_cold} 28 -130 0 0 0.2 0.2 {}
+N 20 -130 20 -40 {}
+C {sky130_fd_pr/pfet3_01v8.sym} -320 -560 0 0 {name=MPG
 L=0.35
 W=4
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -210,14 +238,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 170 0 1 {name=l40 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 620 140 0 0 {name=l41 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 660 110 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 660 140 0 1 {name=l43 sig_type=std_logic lab=VDD}
-T {holds gate 0.15 v from VDD, L 0.35} 600 185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 940 140 0 0 {name=MPC
+C {devices/lab_pin.sym} -340 -560 0 0 {name=l8 sig_type=std_logic lab=EN}
+T {holds gate 0.15 v
+from VDD, L 0.35} -292 -530 0 0 0.2 0.2 {}
+N -300 -660 -300 -590 {}
+N -300 -530 -300 -500 {}
+N -300 -500 -140 -500 {}
+C {sky130_fd_pr/pfet3_01v8.sym} -520 -400 0 0 {name=MPC
 L=0.35
 W=4
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -229,15 +259,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 960 170 0 1 {name=l44 sig_type=std_logic lab=cascode}
-C {devices/lab_pin.sym} 920 140 0 0 {name=l45 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 960 110 0 1 {name=l46 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 960 140 0 1 {name=l47 sig_type=std_logic lab=VDD}
-T {same as MPG} 900 185 0 0 0.2 0.2 {}
-T {enable inverter} 300 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 340 0 0 {name=MIP
+C {devices/lab_pin.sym} -540 -400 0 0 {name=l9 sig_type=std_logic lab=EN}
+T {same as MPG} -492 -370 0 0 0.2 0.2 {}
+N -500 -660 -500 -430 {}
+N -500 -370 -500 -340 {}
+N -500 -340 -80 -340 {}
+N -500 -340 -580 -340 {}
+T {enable inverter} 1260 -640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1320 -560 0 0 {name=MIP
 L=0.35
 W=4
+body=VDD
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -249,14 +281,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 360 370 0 1 {name=l48 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 320 340 0 0 {name=l49 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 360 310 0 1 {name=l50 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 360 340 0 1 {name=l51 sig_type=std_logic lab=VDD}
-T {L 0.35 as powered in sleep} 300 385 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 480 0 0 {name=MIN
+T {L 0.35 as
+powered in sleep} 1348 -530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1320 -440 0 0 {name=MIN
 L=0.15
 W=2
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -268,87 +298,102 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 360 450 0 1 {name=l52 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 320 480 0 0 {name=l53 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 360 510 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 360 480 0 1 {name=l55 sig_type=std_logic lab=VSS}
-T {0.3 ns fall into the kick capacitor} 300 525 0 0 0.2 0.2 {}
-T {wake-up kick} -400 -520 0 0 0.2 0.2 {}
-T {ENB falling couples about 0.35 VDD into the gate and saves most of the slew from VDD.} -400 -500 0 0 0.2 0.2 {}
-T {a larger capacitor overshoots ITAIL at ff_hot, where the gate needs the least swing.} -400 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -340 -420 0 0 {name=C10 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -340 -450 0 1 {name=l56 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} -340 -390 0 1 {name=l57 sig_type=std_logic lab=ENB}
-T {3.8 ns wake at ss_cold, no overshoot} -380 -375 0 0 0.2 0.2 {}
-T {supply decoupling} 640 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 360 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
-C {devices/lab_pin.sym} 680 330 0 1 {name=l58 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 680 390 0 1 {name=l59 sig_type=std_logic lab=VSS}
-T {20 pF from 30 um units} 640 405 0 0 0.2 0.2 {}
-T {bottom plate on VSS, so no estimate} 620 450 0 0 0.2 0.2 {}
-T {wire loads} -400 100 0 0 0.2 0.2 {}
-C {devices/capa.sym} -400 200 0 0 {name=C2
+T {0.3 ns fall into
+the kick capacitor} 1348 -410 0 0 0.2 0.2 {}
+N 1340 -660 1340 -590 {}
+N 1340 -410 1340 -360 {}
+C {devices/lab_pin.sym} 1340 -360 0 1 {name=l10 sig_type=std_logic lab=VSS}
+N 1340 -530 1340 -500 {}
+N 1340 -500 1340 -470 {}
+N 1300 -560 1260 -560 {}
+N 1260 -560 1260 -500 {}
+N 1260 -500 1260 -440 {}
+N 1260 -440 1300 -440 {}
+N 1180 -500 1260 -500 {}
+N 1340 -500 1700 -500 {}
+T {wake-up kick} -600 -90 0 0 0.3 0.3 {}
+T {ENB falling couples about 0.35 VDD into the gate and saves most} -600 -60 0 0 0.2 0.2 {}
+T {of the slew from VDD. a larger capacitor overshoots ITAIL at ff_hot,} -600 -40 0 0 0.2 0.2 {}
+T {where the gate needs the least swing.} -600 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -165 0 0 {name=C10 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -240 -135 0 1 {name=l11 sig_type=std_logic lab=ENB}
+T {3.8 ns wake at
+ss_cold, no overshoot} -230 -120 0 0 0.2 0.2 {}
+N -240 -225 -240 -195 {}
+T {supply decoupling} 1620 -740 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 -600 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}
+T {20 pF from
+30 um units} 1690 -555 0 0 0.2 0.2 {}
+T {bottom plate on VSS, so no estimate} 1620 -480 0 0 0.2 0.2 {}
+N -560 -660 1840 -660 {}
+N 1680 -660 1680 -630 {}
+N 1680 -570 1680 -520 {}
+N 1680 -520 1700 -520 {}
+N 1840 -660 1840 -630 {}
+C {devices/capa.sym} 1840 -600 0 0 {name=C2
 m=1
 value=50f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} -400 170 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -400 230 0 1 {name=l61 sig_type=std_logic lab=VSS}
-T {wire-load estimate} -440 245 0 0 0.2 0.2 {}
-C {devices/capa.sym} -280 200 0 0 {name=C3
+C {devices/lab_pin.sym} 1840 -570 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {wire-load estimate} 1800 -550 0 0 0.2 0.2 {}
+N -380 -225 -380 -195 {}
+C {devices/capa.sym} -380 -165 0 0 {name=C3
 m=1
 value=5f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} -280 170 0 1 {name=l62 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} -280 230 0 1 {name=l63 sig_type=std_logic lab=VSS}
-T {wire-load estimate} -320 245 0 0 0.2 0.2 {}
-C {devices/capa.sym} -160 200 0 0 {name=C4
+C {devices/lab_pin.sym} -380 -135 0 1 {name=l13 sig_type=std_logic lab=VSS}
+T {wire-load estimate} -420 -115 0 0 0.2 0.2 {}
+N -580 -340 -580 -310 {}
+C {devices/capa.sym} -580 -280 0 0 {name=C4
 m=1
 value=5f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} -160 170 0 1 {name=l64 sig_type=std_logic lab=cascode}
-C {devices/lab_pin.sym} -160 230 0 1 {name=l65 sig_type=std_logic lab=VSS}
-T {wire-load estimate} -200 245 0 0 0.2 0.2 {}
-C {devices/capa.sym} -40 200 0 0 {name=C5
+C {devices/lab_pin.sym} -580 -250 0 1 {name=l14 sig_type=std_logic lab=VSS}
+T {wire-load estimate} -620 -230 0 0 0.2 0.2 {}
+N 500 -320 500 -290 {}
+C {devices/capa.sym} 500 -260 0 0 {name=C5
 m=1
 value=30f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} -40 170 0 1 {name=l66 sig_type=std_logic lab=ITAIL}
-C {devices/lab_pin.sym} -40 230 0 1 {name=l67 sig_type=std_logic lab=VSS}
-T {wire-load estimate} -80 245 0 0 0.2 0.2 {}
-C {devices/capa.sym} -400 360 0 0 {name=C6
+C {devices/lab_pin.sym} 500 -230 0 1 {name=l15 sig_type=std_logic lab=VSS}
+T {wire-load estimate} 460 -210 0 0 0.2 0.2 {}
+N 980 -320 1060 -320 {}
+N 1060 -320 1060 -290 {}
+C {devices/capa.sym} 1060 -260 0 0 {name=C6
 m=1
 value=30f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} -400 330 0 1 {name=l68 sig_type=std_logic lab=IBUF}
-C {devices/lab_pin.sym} -400 390 0 1 {name=l69 sig_type=std_logic lab=VSS}
-T {wire-load estimate} -440 405 0 0 0.2 0.2 {}
-C {devices/capa.sym} -280 360 0 0 {name=C7
+C {devices/lab_pin.sym} 1060 -230 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {wire-load estimate} 1020 -210 0 0 0.2 0.2 {}
+N 1500 -500 1500 -470 {}
+C {devices/capa.sym} 1500 -440 0 0 {name=C7
 m=1
 value=10f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} -280 330 0 1 {name=l70 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} -280 390 0 1 {name=l71 sig_type=std_logic lab=VSS}
-T {wire-load estimate} -320 405 0 0 0.2 0.2 {}
-C {devices/capa.sym} -160 360 0 0 {name=C8
+C {devices/lab_pin.sym} 1500 -410 0 1 {name=l17 sig_type=std_logic lab=VSS}
+T {wire-load estimate} 1460 -390 0 0 0.2 0.2 {}
+N 20 -80 100 -80 {}
+N 100 -80 100 -50 {}
+C {devices/capa.sym} 100 -20 0 0 {name=C8
 m=1
 value=20f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} -160 330 0 1 {name=l72 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} -160 390 0 1 {name=l73 sig_type=std_logic lab=VSS}
-T {wire-load estimate} -200 405 0 0 0.2 0.2 {}
-C {devices/capa.sym} -40 360 0 0 {name=C9
+C {devices/lab_pin.sym} 100 10 0 1 {name=l18 sig_type=std_logic lab=VSS}
+T {wire-load estimate} 60 30 0 0 0.2 0.2 {}
+N 1610 -500 1610 -470 {}
+C {devices/capa.sym} 1610 -440 0 0 {name=C9
 m=1
 value=3.3f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} -40 330 0 1 {name=l74 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} -40 390 0 1 {name=l75 sig_type=std_logic lab=VSS}
-T {bottom-plate estimate of C10} -80 405 0 0 0.2 0.2 {}
-T {generated by lo_bias_sch.py} -400 -700 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1610 -410 0 1 {name=l19 sig_type=std_logic lab=VSS}
+T {bottom-plate
+estimate of C10} 1570 -390 0 0 0.2 0.2 {}
+T {generated by lo_bias_sch.py} -560 -860 0 0 0.3 0.3 {}

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Write lo_bias.sch."""
 
+import functools
 import sys
 
 from schematic import Sheet
@@ -9,63 +10,135 @@ BOTTOM = ("pfet_01v8", 48, 0.35, 12)
 CASCODE = ("pfet_01v8_lvt", 32, 0.35, 8)
 N, P = "nfet_01v8", "pfet_01v8"
 
+# mirror columns, rows and buses
+COLUMNS = [0, 320, 640, 960]
+RAIL = -660
+GATE_BUS = -620
+BOTTOM_ROW = -560
+MIDDLE = -490
+CASCODE_BUS = -460
+CASCODE_ROW = -400
+GATE_LOOP = COLUMNS[0] - 140
+CASCODE_LOOP = COLUMNS[0] - 80
+PULL_GATE, PULL_CASCODE = -320, -520
+INVERTER = 1320
+DECOUPLING = 1680
+
 sheet = Sheet("lo_bias_sch.py")
+fet = functools.partial(sheet.fet, three_terminal=True)
 
 # ports, in subcircuit order
-for index, (kind, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "IREF"),
-                                     ("ipin", "EN"), ("opin", "ENB"), ("opin", "ITAIL"),
-                                     ("opin", "IBUF")]):
-    sheet.port(kind, -400, -300 + 40 * index, net)
+sheet.port("iopin", PULL_CASCODE - 40, RAIL, "VDD", flip=True)
+sheet.port("iopin", DECOUPLING + 20, -520, "VSS")
+sheet.port("iopin", COLUMNS[0] + 20, -40, "IREF")
+sheet.port("ipin", INVERTER - 140, -500, "EN")
+sheet.port("opin", INVERTER + 380, -500, "ENB")
+sheet.port("opin", COLUMNS[2] + 20, -240, "ITAIL")
+sheet.port("opin", COLUMNS[3] + 20, -240, "IBUF")
 
 # mirror units, 100 uA each
-sheet.text(0, -420, "mirror units, 100 uA each")
+sheet.text(COLUMNS[0] - 40, RAIL - 110, "mirror units, 100 uA each", 0.3)
 columns = [("MREF", "ref_mid", "MREFC", "cascode"),
            ("MT1", "tail_mid", "MTC1", "ITAIL"),
            ("MT2", "tail_mid", "MTC2", "ITAIL"),
            ("MB", "buffer_mid", "MBC", "IBUF")]
-for index, (bottom, middle, cascode, output) in enumerate(columns):
-    x = 300 * index
+for x, (bottom, middle, cascode, output) in zip(COLUMNS, columns):
     model, w, l, nf = BOTTOM
-    sheet.fet(x, -300, bottom, model, w, l, nf, middle, "gate", "VDD", "VDD",
-              "vdsat 0.17 v at ss_hot, pin 0.4 v at ss_cold")
+    fet(x, BOTTOM_ROW, bottom, model, w, l, nf, None, None, None, "VDD",
+              "vdsat 0.17 v at ss_hot,\npin 0.4 v at ss_cold", note_at=(28, 30))
     model, w, l, nf = CASCODE
-    sheet.fet(x, -140, cascode, model, w, l, nf, output, "cascode", middle, "VDD",
-              "lvt, low vsg leaves bottom vsd margin")
+    fet(x, CASCODE_ROW, cascode, model, w, l, nf, None, None, None, "VDD",
+              "lvt, low vsg leaves\nbottom vsd margin", note_at=(28, 30))
+    sheet.wire((x + 20, RAIL), (x + 20, BOTTOM_ROW - 30))
+    sheet.wire((x - 20, BOTTOM_ROW), (x - 20, GATE_BUS))
+    sheet.wire((x + 20, BOTTOM_ROW + 30), (x + 20, CASCODE_ROW - 30))
+    sheet.wire((x - 20, CASCODE_ROW), (x - 20, CASCODE_BUS))
 
-sheet.resistor(40, 40, "R1", 1, 1.6, "cascode", "gate", "0.9 kohm, 0.1 v lifts the cascode gate")
+sheet.resistor(COLUMNS[0] + 20, -290, "R1", 1, 1.6, None, None,
+               "0.9 kohm, 0.1 v lifts\nthe cascode gate", note_at=(10, 40))
+
+# gate and cascode buses, the reference drawn as a diode through R1
+sheet.wire((GATE_LOOP, GATE_BUS), *[(x - 20, GATE_BUS) for x in COLUMNS])
+sheet.wire((CASCODE_LOOP, CASCODE_BUS), *[(x - 20, CASCODE_BUS) for x in COLUMNS])
+sheet.wire((CASCODE_LOOP, CASCODE_BUS), (CASCODE_LOOP, -340), (COLUMNS[0] + 20, -340))
+sheet.wire((COLUMNS[0] + 20, CASCODE_ROW + 30), (COLUMNS[0] + 20, -340), (COLUMNS[0] + 20, -320))
+sheet.wire((-380, -225), (-240, -225), (GATE_LOOP, -225), (COLUMNS[0] + 20, -225))
+sheet.wire((GATE_LOOP, GATE_BUS), (GATE_LOOP, -225))
+sheet.wire((COLUMNS[0] + 20, -260), (COLUMNS[0] + 20, -225), (COLUMNS[0] + 20, -190))
+sheet.name(GATE_LOOP, -420, "gate")
+sheet.name(CASCODE_LOOP, -400, "cascode")
+sheet.name(COLUMNS[0] + 20, -500, "ref_mid")
+sheet.name(COLUMNS[3] + 20, -500, "buffer_mid")
+
+# copies
+sheet.wire((COLUMNS[1] + 20, MIDDLE), (COLUMNS[2] + 20, MIDDLE))
+sheet.name((COLUMNS[1] + COLUMNS[2]) // 2 + 20, MIDDLE, "tail_mid")
+sheet.wire((COLUMNS[1] + 20, CASCODE_ROW + 30), (COLUMNS[1] + 20, -320), (COLUMNS[2] + 20, -320))
+sheet.wire((COLUMNS[2] + 20, CASCODE_ROW + 30), (COLUMNS[2] + 20, -320), (COLUMNS[2] + 20, -240))
+sheet.wire((COLUMNS[3] + 20, CASCODE_ROW + 30), (COLUMNS[3] + 20, -240))
 
 # sleep gating
-sheet.text(300, 0, "sleep gating")
-sheet.text(300, 20, "MSW opens the IREF pin before gate and cascode are pulled up, so the")
-sheet.text(300, 40, "1 Mohm across the reference sink carries no current in sleep.")
-sheet.fet(340, 140, "MSW", N, 16, 0.15, 4, "gate", "EN", "IREF", "VSS", "10 mv drop at ss_cold")
-sheet.fet(640, 140, "MPG", P, 4, 0.35, 1, "gate", "EN", "VDD", "VDD",
-          "holds gate 0.15 v from VDD, L 0.35")
-sheet.fet(940, 140, "MPC", P, 4, 0.35, 1, "cascode", "EN", "VDD", "VDD", "same as MPG")
+sheet.text(COLUMNS[0] + 220, -160, "sleep gating", 0.3)
+sheet.text(COLUMNS[0] + 220, -130, "MSW opens the IREF pin before gate and cascode are pulled up, so the")
+sheet.text(COLUMNS[0] + 220, -110, "1 Mohm across the reference sink carries no current in sleep.")
+fet(COLUMNS[0], -160, "MSW", N, 16, 0.15, 4, None, "EN", None, "VSS", "10 mv drop at ss_cold",
+          note_at=(28, 30))
+sheet.wire((COLUMNS[0] + 20, -130), (COLUMNS[0] + 20, -40))
+fet(PULL_GATE, BOTTOM_ROW, "MPG", P, 4, 0.35, 1, None, "EN", None, "VDD",
+          "holds gate 0.15 v\nfrom VDD, L 0.35", note_at=(28, 30))
+sheet.wire((PULL_GATE + 20, RAIL), (PULL_GATE + 20, BOTTOM_ROW - 30))
+sheet.wire((PULL_GATE + 20, BOTTOM_ROW + 30), (PULL_GATE + 20, -500), (GATE_LOOP, -500))
+fet(PULL_CASCODE, CASCODE_ROW, "MPC", P, 4, 0.35, 1, None, "EN", None, "VDD", "same as MPG",
+          note_at=(28, 30))
+sheet.wire((PULL_CASCODE + 20, RAIL), (PULL_CASCODE + 20, CASCODE_ROW - 30))
+sheet.wire((PULL_CASCODE + 20, CASCODE_ROW + 30), (PULL_CASCODE + 20, -340), (CASCODE_LOOP, -340))
+sheet.wire((PULL_CASCODE + 20, -340), (-580, -340))
 
 # enable inverter
-sheet.text(300, 260, "enable inverter")
-sheet.fet(340, 340, "MIP", P, 4, 0.35, 1, "ENB", "EN", "VDD", "VDD", "L 0.35 as powered in sleep")
-sheet.fet(340, 480, "MIN", N, 2, 0.15, 1, "ENB", "EN", "VSS", "VSS",
-          "0.3 ns fall into the kick capacitor")
+sheet.text(INVERTER - 60, BOTTOM_ROW - 80, "enable inverter", 0.3)
+fet(INVERTER, BOTTOM_ROW, "MIP", P, 4, 0.35, 1, None, None, None, "VDD", "L 0.35 as\npowered in sleep",
+          note_at=(28, 30))
+fet(INVERTER, -440, "MIN", N, 2, 0.15, 1, None, None, None, "VSS",
+          "0.3 ns fall into\nthe kick capacitor", note_at=(28, 30))
+sheet.wire((INVERTER + 20, RAIL), (INVERTER + 20, BOTTOM_ROW - 30))
+sheet.wire((INVERTER + 20, -410), (INVERTER + 20, -360))
+sheet.label(INVERTER + 20, -360, "VSS", right=True)
+sheet.wire((INVERTER + 20, BOTTOM_ROW + 30), (INVERTER + 20, -500), (INVERTER + 20, -470))
+sheet.wire((INVERTER - 20, BOTTOM_ROW), (INVERTER - 60, BOTTOM_ROW), (INVERTER - 60, -500),
+           (INVERTER - 60, -440), (INVERTER - 20, -440))
+sheet.wire((INVERTER - 140, -500), (INVERTER - 60, -500))
+sheet.wire((INVERTER + 20, -500), (INVERTER + 380, -500))
 
 # wake-up kick
-sheet.text(-400, -520, "wake-up kick")
-sheet.text(-400, -500, "ENB falling couples about 0.35 VDD into the gate and saves most of the slew from VDD.")
-sheet.text(-400, -480, "a larger capacitor overshoots ITAIL at ff_hot, where the gate needs the least swing.")
-sheet.mim(-340, -420, "C10", 11, 11, "gate", "ENB", "3.8 ns wake at ss_cold, no overshoot")
+sheet.text(-600, -90, "wake-up kick", 0.3)
+sheet.text(-600, -60, "ENB falling couples about 0.35 VDD into the gate and saves most")
+sheet.text(-600, -40, "of the slew from VDD. a larger capacitor overshoots ITAIL at ff_hot,")
+sheet.text(-600, -20, "where the gate needs the least swing.")
+sheet.mim(-240, -165, "C10", 11, 11, None, "ENB", "3.8 ns wake at\nss_cold, no overshoot", note_at=(10, 45))
+sheet.wire((-240, -225), (-240, -195))
 
 # supply decoupling
-sheet.text(640, 260, "supply decoupling")
-sheet.mim(680, 360, "C1", 30, 30, "VDD", "VSS", "20 pF from 30 um units", mf=11)
-sheet.text(620, 450, "bottom plate on VSS, so no estimate")
+sheet.text(DECOUPLING - 60, RAIL - 80, "supply decoupling", 0.3)
+sheet.mim(DECOUPLING, RAIL + 60, "C1", 30, 30, None, None, "20 pF from\n30 um units", mf=11, note_at=(10, 45))
+sheet.text(DECOUPLING - 60, -480, "bottom plate on VSS, so no estimate")
+sheet.wire((PULL_CASCODE - 40, RAIL), (DECOUPLING + 160, RAIL))
+sheet.wire((DECOUPLING, RAIL), (DECOUPLING, RAIL + 30))
+sheet.wire((DECOUPLING, RAIL + 90), (DECOUPLING, -520), (DECOUPLING + 20, -520))
 
-# wire loads
-sheet.text(-400, 100, "wire loads")
-for index, (net, value) in enumerate([("VDD", "50f"), ("gate", "5f"), ("cascode", "5f"),
-                                      ("ITAIL", "30f"), ("IBUF", "30f"), ("ENB", "10f"),
-                                      ("IREF", "20f"), ("ENB", "3.3f")]):
-    note = "wire-load estimate" if index < 7 else "bottom-plate estimate of C10"
-    sheet.wire_load(-400 + 120 * (index % 4), 200 + 160 * (index // 4), f"C{index + 2}", value, net, note)
+# wire loads, each hung from its own net
+loads = [("VDD", "50f", DECOUPLING + 160, RAIL, "wire-load estimate"),
+         ("gate", "5f", -380, -225, "wire-load estimate"),
+         ("cascode", "5f", -580, -340, "wire-load estimate"),
+         ("ITAIL", "30f", COLUMNS[1] + 180, -320, "wire-load estimate"),
+         ("IBUF", "30f", COLUMNS[3] + 100, -320, "wire-load estimate"),
+         ("ENB", "10f", INVERTER + 180, -500, "wire-load estimate"),
+         ("IREF", "20f", COLUMNS[0] + 100, -80, "wire-load estimate"),
+         ("ENB", "3.3f", INVERTER + 290, -500, "bottom-plate\nestimate of C10")]
+for index, (net, value, x, y, note) in enumerate(loads):
+    tap = (COLUMNS[0] + 20, y) if net == "IREF" else (COLUMNS[3] + 20, y) if net == "IBUF" else None
+    if tap:
+        sheet.wire(tap, (x, y))
+    sheet.wire((x, y), (x, y + 30))
+    sheet.wire_load(x, y + 60, f"C{index + 2}", value, None, note, note_at=(-40, 50))
 
-sheet.write(sys.argv[1])
+sheet.write(sys.argv[1], title_at=(-560, RAIL - 200))

@@ -4,67 +4,82 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -300 -800 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -300 -760 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -300 -720 0 0 {name=p3 lab=TP}
-C {devices/ipin.sym} -300 -680 0 0 {name=p4 lab=TN}
-C {devices/ipin.sym} -300 -640 0 0 {name=p5 lab=IBUF}
-C {devices/ipin.sym} -300 -600 0 0 {name=p6 lab=EN}
-C {devices/ipin.sym} -300 -560 0 0 {name=p7 lab=ENB}
-C {devices/opin.sym} 1700 -520 0 0 {name=p8 lab=LOP}
-C {devices/opin.sym} 1700 -480 0 0 {name=p9 lab=LON}
-T {en unused, the pull-downs run from enb} -300 -400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -600 0 0 {name=Ccouple_p model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -630 0 1 {name=l1 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 200 -570 0 1 {name=l2 sig_type=std_logic lab=TP}
-T {98 fF, 34 fF in series with the gate} 160 -555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=Ccouple_n model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -330 0 1 {name=l3 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 200 -270 0 1 {name=l4 sig_type=std_logic lab=TN}
-T {98 fF, 34 fF in series with the gate} 160 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 -600 0 0 {name=Rbias_p
+C {devices/iopin.sym} 300 -800 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 1100 260 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 1900 -340 0 1 {name=p3 lab=TP}
+C {devices/ipin.sym} 300 -340 0 0 {name=p4 lab=TN}
+C {devices/ipin.sym} 300 -120 0 0 {name=p5 lab=IBUF}
+C {devices/ipin.sym} 300 -900 0 0 {name=p6 lab=EN}
+C {devices/ipin.sym} 780 270 0 0 {name=p7 lab=ENB}
+C {devices/opin.sym} 300 -600 0 1 {name=p8 lab=LOP}
+C {devices/opin.sym} 1900 -600 0 0 {name=p9 lab=LON}
+T {en unused, the pull-downs run from enb} 330 -912 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -440 0 0 {name=Ccouple_p model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {98 fF, 34 fF in
+series with the gate} 1450 -395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -440 0 0 {name=Ccouple_n model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {98 fF, 34 fF in
+series with the gate} 650 -395 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 -440 2 1 {name=Rbias_p
 W=0.35
 L=8
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 500 -630 0 1 {name=l5 sig_type=std_logic lab=IBUF}
-C {devices/lab_pin.sym} 500 -570 0 1 {name=l6 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 480 -600 0 0 {name=l7 sig_type=std_logic lab=VSS}
-T {8.9 kohm, 1.1 to 1.7 ns gate settling} 460 -555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 -300 0 0 {name=Rbias_n
+C {devices/lab_pin.sym} 1400 -410 0 1 {name=l1 sig_type=std_logic lab=IBUF}
+C {devices/lab_pin.sym} 1380 -440 0 0 {name=l2 sig_type=std_logic lab=VSS}
+T {8.9 kohm, 1.1 to
+1.7 ns gate settling} 1360 -365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -440 2 0 {name=Rbias_n
 W=0.35
 L=8
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 500 -330 0 1 {name=l8 sig_type=std_logic lab=IBUF}
-C {devices/lab_pin.sym} 500 -270 0 1 {name=l9 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 480 -300 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {8.9 kohm, 1.1 to 1.7 ns gate settling} 460 -255 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -800 0 0 {name=Rload_p
+C {devices/lab_pin.sym} 800 -410 0 1 {name=l3 sig_type=std_logic lab=IBUF}
+C {devices/lab_pin.sym} 820 -440 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {8.9 kohm, 1.1 to
+1.7 ns gate settling} 760 -365 0 0 0.2 0.2 {}
+N 840 -500 800 -500 {}
+N 800 -500 640 -500 {}
+N 640 -500 500 -500 {}
+N 800 -500 800 -470 {}
+N 640 -500 640 -470 {}
+N 500 -500 500 -470 {}
+N 640 -410 640 -340 {}
+N 640 -340 300 -340 {}
+N 1360 -500 1400 -500 {}
+N 1400 -500 1560 -500 {}
+N 1560 -500 1700 -500 {}
+N 1400 -500 1400 -470 {}
+N 1560 -500 1560 -470 {}
+N 1700 -500 1700 -470 {}
+N 1560 -410 1560 -340 {}
+N 1560 -340 1900 -340 {}
+C {devices/lab_wire.sym} 1480 -500 0 1 {name=l5 sig_type=std_logic lab=gate_p}
+C {devices/lab_wire.sym} 720 -500 0 0 {name=l6 sig_type=std_logic lab=gate_n}
+C {sky130_fd_pr/res_high_po.sym} 880 -660 0 0 {name=Rload_p
 W=5.73
 L=5.6
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 900 -830 0 1 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 900 -770 0 1 {name=l12 sig_type=std_logic lab=LOP}
-C {devices/lab_pin.sym} 880 -800 0 0 {name=l13 sig_type=std_logic lab=VSS}
-T {390 ohm, 0.7 V swing at tt, wide for 2 mA peaks} 860 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 -800 0 0 {name=Rload_n
+C {devices/lab_pin.sym} 860 -660 0 0 {name=l7 sig_type=std_logic lab=VSS}
+T {390 ohm, 0.7 V swing at tt,
+wide for 2 mA peaks} 890 -615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1320 -660 0 1 {name=Rload_n
 W=5.73
 L=5.6
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1300 -830 0 1 {name=l14 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1300 -770 0 1 {name=l15 sig_type=std_logic lab=LON}
-C {devices/lab_pin.sym} 1280 -800 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {390 ohm, 0.7 V swing at tt, wide for 2 mA peaks} 1260 -755 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -550 0 0 {name=Mpair_n
+C {devices/lab_pin.sym} 1340 -660 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {390 ohm, 0.7 V swing at tt,
+wide for 2 mA peaks} 1170 -615 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 860 -500 0 0 {name=Mpair_n
 L=0.15
 W=24
+body=VSS
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -76,14 +91,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -580 0 1 {name=l17 sig_type=std_logic lab=LOP}
-C {devices/lab_pin.sym} 880 -550 0 0 {name=l18 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 920 -520 0 1 {name=l19 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 920 -550 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {lvt, switches fully on 0.4 V; keeps ibuf near 1.05 V at ss} 860 -505 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -550 0 0 {name=Mpair_p
+T {lvt, switches fully on 0.4 V;
+keeps ibuf near 1.05 V at ss} 880 -425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1340 -500 0 1 {name=Mpair_p
 L=0.15
 W=24
+body=VSS
 nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -95,34 +108,45 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 -580 0 1 {name=l21 sig_type=std_logic lab=LON}
-C {devices/lab_pin.sym} 1280 -550 0 0 {name=l22 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 1320 -520 0 1 {name=l23 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1320 -550 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {lvt, switches fully on 0.4 V; keeps ibuf near 1.05 V at ss} 1260 -505 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 -100 0 0 {name=Rshift
+T {lvt, switches fully on 0.4 V;
+keeps ibuf near 1.05 V at ss} 1130 -425 0 0 0.2 0.2 {}
+N 880 -800 880 -690 {}
+N 880 -630 880 -600 {}
+N 880 -600 880 -530 {}
+N 880 -470 880 -440 {}
+N 1320 -800 1320 -690 {}
+N 1320 -630 1320 -600 {}
+N 1320 -600 1320 -530 {}
+N 1320 -470 1320 -440 {}
+N 880 -600 300 -600 {}
+N 1320 -600 1900 -600 {}
+N 300 -800 1320 -800 {}
+N 880 -440 1100 -440 {}
+N 1100 -440 1320 -440 {}
+N 1100 -440 1100 130 {}
+C {devices/lab_wire.sym} 1100 -360 0 1 {name=l9 sig_type=std_logic lab=tail}
+C {sky130_fd_pr/res_high_po.sym} 820 -50 0 0 {name=Rshift
 W=1.41
 L=7
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 700 -130 0 1 {name=l25 sig_type=std_logic lab=IBUF}
-C {devices/lab_pin.sym} 700 -70 0 1 {name=l26 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 680 -100 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {about 2 kohm, gates 0.2 V above the tail gate} 660 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 300 0 0 {name=Rdrain
+C {devices/lab_pin.sym} 800 -50 0 0 {name=l10 sig_type=std_logic lab=VSS}
+T {about 2 kohm, gates 0.2 V
+above the tail gate} 900 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 70 0 0 {name=Rdrain
 W=0.69
 L=9.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 700 270 0 1 {name=l28 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 700 330 0 1 {name=l29 sig_type=std_logic lab=diode_drain}
-C {devices/lab_pin.sym} 680 300 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {about 5 kohm, diode vds near tail vds for a true 1:20} 660 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=Mdiode
+C {devices/lab_pin.sym} 800 70 0 0 {name=l11 sig_type=std_logic lab=VSS}
+T {about 5 kohm, diode vds near
+tail vds for a true 1:20} 600 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 840 160 0 1 {name=Mdiode
 L=0.35
 W=8
+body=VSS
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -134,14 +158,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 120 0 1 {name=l31 sig_type=std_logic lab=diode_drain}
-C {devices/lab_pin.sym} 880 150 0 0 {name=l32 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 920 180 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 150 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {one 8 um unit, 100 uA} 860 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 150 0 0 {name=Mtail
+C {devices/lab_pin.sym} 820 190 0 0 {name=l12 sig_type=std_logic lab=VSS}
+T {one 8 um unit, 100 uA} 730 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1080 160 0 0 {name=Mtail
 L=0.35
 W=160
+body=VSS
 nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -153,14 +175,27 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 120 0 1 {name=l35 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1280 150 0 0 {name=l36 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 1320 180 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 150 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {20 units, 2 mA; wide for a low gate and low vdsat} 1260 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=Mpull_bias
+T {20 units, 2 mA; wide for
+a low gate and low vdsat} 1108 190 0 0 0.2 0.2 {}
+N 820 -80 820 -120 {}
+N 820 -120 300 -120 {}
+N 820 -20 820 10 {}
+N 820 10 820 40 {}
+N 820 10 900 10 {}
+N 900 10 980 10 {}
+N 900 10 900 160 {}
+N 900 160 900 240 {}
+N 860 160 900 160 {}
+N 900 160 1060 160 {}
+N 820 100 820 115 {}
+N 820 115 820 130 {}
+N 1100 190 1100 260 {}
+C {devices/lab_wire.sym} 900 100 0 1 {name=l13 sig_type=std_logic lab=mirror}
+C {devices/lab_wire.sym} 820 115 0 0 {name=l14 sig_type=std_logic lab=diode_drain}
+C {sky130_fd_pr/nfet3_01v8.sym} 600 -40 0 0 {name=Mpull_bias
 L=0.15
 W=1
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -172,14 +207,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 120 0 1 {name=l39 sig_type=std_logic lab=IBUF}
-C {devices/lab_pin.sym} 180 150 0 0 {name=l40 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 220 180 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 150 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {small, holds ibuf at vss in sleep} 160 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=Mpull_mirror
+C {devices/lab_pin.sym} 580 -40 0 0 {name=l15 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 620 -10 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {small, holds ibuf
+at vss in sleep} 628 5 0 0 0.2 0.2 {}
+N 620 -120 620 -70 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 880 270 0 0 {name=Mpull_mirror
 L=0.15
 W=1
+body=VSS
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -191,113 +227,120 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 120 0 1 {name=l43 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 480 150 0 0 {name=l44 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 520 180 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 520 150 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {small, holds the tail gate at vss in sleep} 460 195 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 600 0 0 {name=Cwire_tp
+C {devices/lab_pin.sym} 900 300 0 1 {name=l17 sig_type=std_logic lab=VSS}
+T {small, holds the tail
+gate at vss in sleep} 908 315 0 0 0.2 0.2 {}
+N 860 270 780 270 {}
+N 1680 -340 1680 -310 {}
+C {devices/capa.sym} 1680 -280 0 0 {name=Cwire_tp
 m=1
 value=10f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} 200 570 0 1 {name=l47 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 200 630 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {wire-load estimate, tank route} 160 645 0 0 0.2 0.2 {}
-C {devices/capa.sym} 360 600 0 0 {name=Cwire_tn
+C {devices/lab_pin.sym} 1680 -250 0 1 {name=l18 sig_type=std_logic lab=VSS}
+T {wire-load estimate,
+tank route} 1640 -230 0 0 0.2 0.2 {}
+N 520 -340 520 -310 {}
+C {devices/capa.sym} 520 -280 0 0 {name=Cwire_tn
 m=1
 value=10f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} 360 570 0 1 {name=l49 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 360 630 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {wire-load estimate, tank route} 320 645 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 600 0 0 {name=Cplate_tp
+C {devices/lab_pin.sym} 520 -250 0 1 {name=l19 sig_type=std_logic lab=VSS}
+T {wire-load estimate,
+tank route} 480 -230 0 0 0.2 0.2 {}
+N 1820 -340 1820 -310 {}
+C {devices/capa.sym} 1820 -280 0 0 {name=Cplate_tp
 m=1
 value=2f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} 520 570 0 1 {name=l51 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 520 630 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {wire-load estimate, mim bottom plate} 480 645 0 0 0.2 0.2 {}
-C {devices/capa.sym} 680 600 0 0 {name=Cplate_tn
+C {devices/lab_pin.sym} 1820 -250 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {wire-load estimate,
+mim bottom plate} 1780 -230 0 0 0.2 0.2 {}
+N 380 -340 380 -310 {}
+C {devices/capa.sym} 380 -280 0 0 {name=Cplate_tn
 m=1
 value=2f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} 680 570 0 1 {name=l53 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 680 630 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {wire-load estimate, mim bottom plate} 640 645 0 0 0.2 0.2 {}
-C {devices/capa.sym} 840 600 0 0 {name=Cwire_gate_p
+C {devices/lab_pin.sym} 380 -250 0 1 {name=l21 sig_type=std_logic lab=VSS}
+T {wire-load estimate,
+mim bottom plate} 340 -230 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 -440 0 0 {name=Cwire_gate_p
 m=1
 value=3f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} 840 570 0 1 {name=l55 sig_type=std_logic lab=gate_p}
-C {devices/lab_pin.sym} 840 630 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {wire-load estimate} 800 645 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1000 600 0 0 {name=Cwire_gate_n
+C {devices/lab_pin.sym} 1700 -410 0 1 {name=l22 sig_type=std_logic lab=VSS}
+T {wire-load estimate} 1660 -390 0 0 0.2 0.2 {}
+C {devices/capa.sym} 500 -440 0 0 {name=Cwire_gate_n
 m=1
 value=3f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} 1000 570 0 1 {name=l57 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 1000 630 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {wire-load estimate} 960 645 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1160 600 0 0 {name=Cwire_tail
+C {devices/lab_pin.sym} 500 -410 0 1 {name=l23 sig_type=std_logic lab=VSS}
+T {wire-load estimate} 460 -390 0 0 0.2 0.2 {}
+N 1100 -300 1180 -300 {}
+N 1180 -300 1180 -270 {}
+C {devices/capa.sym} 1180 -240 0 0 {name=Cwire_tail
 m=1
 value=5f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} 1160 570 0 1 {name=l59 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1160 630 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {wire-load estimate} 1120 645 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1320 600 0 0 {name=Cwire_mirror
+C {devices/lab_pin.sym} 1180 -210 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {wire-load estimate} 1140 -190 0 0 0.2 0.2 {}
+N 980 10 980 40 {}
+C {devices/capa.sym} 980 70 0 0 {name=Cwire_mirror
 m=1
 value=5f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} 1320 570 0 1 {name=l61 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 1320 630 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {wire-load estimate, across 20 units} 1280 645 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1480 600 0 0 {name=Cwire_ibuf
+C {devices/lab_pin.sym} 980 100 0 1 {name=l25 sig_type=std_logic lab=VSS}
+T {wire-load estimate,
+across 20 units} 940 120 0 0 0.2 0.2 {}
+N 400 -120 400 -90 {}
+C {devices/capa.sym} 400 -60 0 0 {name=Cwire_ibuf
 m=1
 value=5f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} 1480 570 0 1 {name=l63 sig_type=std_logic lab=IBUF}
-C {devices/lab_pin.sym} 1480 630 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {wire-load estimate} 1440 645 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1640 600 0 0 {name=Cwire_diode
+C {devices/lab_pin.sym} 400 -30 0 1 {name=l26 sig_type=std_logic lab=VSS}
+T {wire-load estimate} 360 -10 0 0 0.2 0.2 {}
+N 820 115 640 115 {}
+N 640 115 640 145 {}
+C {devices/capa.sym} 640 175 0 0 {name=Cwire_diode
 m=1
 value=2f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} 1640 570 0 1 {name=l65 sig_type=std_logic lab=diode_drain}
-C {devices/lab_pin.sym} 1640 630 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {wire-load estimate} 1600 645 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 600 0 0 {name=Cwire_lop
+C {devices/lab_pin.sym} 640 205 0 1 {name=l27 sig_type=std_logic lab=VSS}
+T {wire-load estimate} 600 225 0 0 0.2 0.2 {}
+N 400 -600 400 -570 {}
+C {devices/capa.sym} 400 -540 0 0 {name=Cwire_lop
 m=1
 value=10f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} 1800 570 0 1 {name=l67 sig_type=std_logic lab=LOP}
-C {devices/lab_pin.sym} 1800 630 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {wire-load estimate, output route} 1760 645 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1960 600 0 0 {name=Cwire_lon
+C {devices/lab_pin.sym} 400 -510 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {wire-load estimate,
+output route} 360 -490 0 0 0.2 0.2 {}
+N 1800 -600 1800 -570 {}
+C {devices/capa.sym} 1800 -540 0 0 {name=Cwire_lon
 m=1
 value=10f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} 1960 570 0 1 {name=l69 sig_type=std_logic lab=LON}
-C {devices/lab_pin.sym} 1960 630 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {wire-load estimate, output route} 1920 645 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2120 600 0 0 {name=Cwire_vdd
+C {devices/lab_pin.sym} 1800 -510 0 1 {name=l29 sig_type=std_logic lab=VSS}
+T {wire-load estimate,
+output route} 1760 -490 0 0 0.2 0.2 {}
+N 1100 -800 1100 -770 {}
+C {devices/capa.sym} 1100 -740 0 0 {name=Cwire_vdd
 m=1
 value=30f
 footprint=1206
 device="wire-load estimate"}
-C {devices/lab_pin.sym} 2120 570 0 1 {name=l71 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 630 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {wire-load estimate, supply rail} 2080 645 0 0 0.2 0.2 {}
-T {generated by lo_buffer_sch.py} -400 -700 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 1100 -710 0 1 {name=l30 sig_type=std_logic lab=VSS}
+T {wire-load estimate,
+supply rail} 1060 -690 0 0 0.2 0.2 {}
+T {generated by lo_buffer_sch.py} 300 -980 0 0 0.3 0.3 {}

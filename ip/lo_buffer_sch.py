@@ -1,70 +1,134 @@
 #!/usr/bin/env python3
 """Write lo_buffer.sch."""
 
+import functools
 import sys
 
 from schematic import Sheet
 
 N, LVT = "nfet_01v8", "nfet_01v8_lvt"
 
+# the pair is drawn symmetric about CENTRE, its TN side on the left
+CENTRE = 1100
+LEFT, RIGHT = 860, 1340
+RAIL = -800
+OUTPUT = -600
+PAIR = -500
+TAIL = -440
+INPUT = -340
+MIRROR = 160
+DIODE = CENTRE - 260
+
+
+def mirrored(x):
+    return 2 * CENTRE - x
+
+
 sheet = Sheet("lo_buffer_sch.py")
+fet = functools.partial(sheet.fet, three_terminal=True)
 
 # ports, in subcircuit order
-for index, (kind, net) in enumerate([("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "TP"),
-                                     ("ipin", "TN"), ("ipin", "IBUF"), ("ipin", "EN"),
-                                     ("ipin", "ENB"), ("opin", "LOP"), ("opin", "LON")]):
-    sheet.port(kind, -300 if kind != "opin" else 1700, -800 + 40 * index, net)
-sheet.text(-300, -400, "en unused, the pull-downs run from enb", 0.25)
+sheet.port("iopin", 300, RAIL, "VDD", flip=True)
+sheet.port("iopin", CENTRE, MIRROR + 100, "VSS")
+sheet.port("ipin", mirrored(300), INPUT, "TP", flip=True)
+sheet.port("ipin", 300, INPUT, "TN")
+sheet.port("ipin", 300, MIRROR - 280, "IBUF")
+sheet.port("ipin", 300, RAIL - 100, "EN")
+sheet.port("ipin", DIODE - 60, MIRROR + 110, "ENB")
+sheet.port("opin", 300, OUTPUT, "LOP", flip=True)
+sheet.port("opin", mirrored(300), OUTPUT, "LON")
+sheet.text(330, RAIL - 112, "en unused, the pull-downs run from enb", 0.25)
 
 # coupling and gate bias
-sheet.mim(200, -600, "Ccouple_p", 7, 7, "gate_p", "TP", "98 fF, 34 fF in series with the gate")
-sheet.mim(200, -300, "Ccouple_n", 7, 7, "gate_n", "TN", "98 fF, 34 fF in series with the gate")
-sheet.resistor(500, -600, "Rbias_p", 0.35, 8, "IBUF", "gate_p", "8.9 kohm, 1.1 to 1.7 ns gate settling")
-sheet.resistor(500, -300, "Rbias_n", 0.35, 8, "IBUF", "gate_n", "8.9 kohm, 1.1 to 1.7 ns gate settling")
+sheet.mim(mirrored(640), PAIR + 60, "Ccouple_p", 7, 7, None, None, "98 fF, 34 fF in\nseries with the gate",
+          note_at=(-110, 45))
+sheet.mim(640, PAIR + 60, "Ccouple_n", 7, 7, None, None, "98 fF, 34 fF in\nseries with the gate",
+          note_at=(10, 45))
+sheet.resistor(mirrored(800), PAIR + 60, "Rbias_p", 0.35, 8, "IBUF", None,
+               "8.9 kohm, 1.1 to\n1.7 ns gate settling", rotation=2, flip=True, note_at=(-40, 75))
+sheet.resistor(800, PAIR + 60, "Rbias_n", 0.35, 8, "IBUF", None,
+               "8.9 kohm, 1.1 to\n1.7 ns gate settling", rotation=2, note_at=(-40, 75))
+for side in (1, -1):
+    def at(x):
+        return x if side == 1 else mirrored(x)
+    sheet.wire((at(LEFT - 20), PAIR), (at(800), PAIR), (at(640), PAIR), (at(500), PAIR))
+    for x in (800, 640, 500):
+        sheet.wire((at(x), PAIR), (at(x), PAIR + 30))
+    sheet.wire((at(640), PAIR + 90), (at(640), INPUT), (at(300), INPUT))
+sheet.name(mirrored(720), PAIR, "gate_p", right=True)
+sheet.name(720, PAIR, "gate_n")
 
 # pair and loads
-sheet.resistor(900, -800, "Rload_p", 5.73, 5.6, "VDD", "LOP",
-               "390 ohm, 0.7 V swing at tt, wide for 2 mA peaks")
-sheet.resistor(1300, -800, "Rload_n", 5.73, 5.6, "VDD", "LON",
-               "390 ohm, 0.7 V swing at tt, wide for 2 mA peaks")
-sheet.fet(900, -550, "Mpair_n", LVT, 24, 0.15, 6, "LOP", "gate_n", "tail", "VSS",
-          "lvt, switches fully on 0.4 V; keeps ibuf near 1.05 V at ss")
-sheet.fet(1300, -550, "Mpair_p", LVT, 24, 0.15, 6, "LON", "gate_p", "tail", "VSS",
-          "lvt, switches fully on 0.4 V; keeps ibuf near 1.05 V at ss")
+sheet.resistor(LEFT + 20, RAIL + 140, "Rload_p", 5.73, 5.6, None, None,
+               "390 ohm, 0.7 V swing at tt,\nwide for 2 mA peaks", note_at=(10, 45))
+sheet.resistor(RIGHT - 20, RAIL + 140, "Rload_n", 5.73, 5.6, None, None,
+               "390 ohm, 0.7 V swing at tt,\nwide for 2 mA peaks", flip=True, note_at=(-150, 45))
+fet(LEFT, PAIR, "Mpair_n", LVT, 24, 0.15, 6, None, None, None, "VSS",
+    "lvt, switches fully on 0.4 V;\nkeeps ibuf near 1.05 V at ss", note_at=(20, 75))
+fet(RIGHT, PAIR, "Mpair_p", LVT, 24, 0.15, 6, None, None, None, "VSS",
+    "lvt, switches fully on 0.4 V;\nkeeps ibuf near 1.05 V at ss", flip=True, note_at=(-210, 75))
+for x in (LEFT + 20, RIGHT - 20):
+    sheet.wire((x, RAIL), (x, RAIL + 110))
+    sheet.wire((x, RAIL + 170), (x, OUTPUT), (x, PAIR - 30))
+    sheet.wire((x, PAIR + 30), (x, TAIL))
+sheet.wire((LEFT + 20, OUTPUT), (300, OUTPUT))
+sheet.wire((RIGHT - 20, OUTPUT), (mirrored(300), OUTPUT))
+sheet.wire((300, RAIL), (RIGHT - 20, RAIL))
+sheet.wire((LEFT + 20, TAIL), (CENTRE, TAIL), (RIGHT - 20, TAIL))
+sheet.wire((CENTRE, TAIL), (CENTRE, MIRROR - 30))
+sheet.name(CENTRE, TAIL + 80, "tail", right=True)
 
 # tail mirror
-sheet.resistor(700, -100, "Rshift", 1.41, 7, "IBUF", "mirror",
-               "about 2 kohm, gates 0.2 V above the tail gate")
-sheet.resistor(700, 300, "Rdrain", 0.69, 9.5, "mirror", "diode_drain",
-               "about 5 kohm, diode vds near tail vds for a true 1:20")
-sheet.fet(900, 150, "Mdiode", N, 8, 0.35, 2, "diode_drain", "mirror", "VSS", "VSS",
-          "one 8 um unit, 100 uA")
-sheet.fet(1300, 150, "Mtail", N, 160, 0.35, 40, "tail", "mirror", "VSS", "VSS",
-          "20 units, 2 mA; wide for a low gate and low vdsat")
+sheet.resistor(DIODE - 20, MIRROR - 210, "Rshift", 1.41, 7, None, None,
+               "about 2 kohm, gates 0.2 V\nabove the tail gate", note_at=(80, -30))
+sheet.resistor(DIODE - 20, MIRROR - 90, "Rdrain", 0.69, 9.5, None, None,
+               "about 5 kohm, diode vds near\ntail vds for a true 1:20", note_at=(-220, -25))
+fet(DIODE, MIRROR, "Mdiode", N, 8, 0.35, 2, None, None, "VSS", "VSS",
+    "one 8 um unit, 100 uA", flip=True, note_at=(-110, 45))
+fet(CENTRE - 20, MIRROR, "Mtail", N, 160, 0.35, 40, None, None, None, "VSS",
+    "20 units, 2 mA; wide for\na low gate and low vdsat", note_at=(28, 30))
+sheet.wire((DIODE - 20, MIRROR - 240), (DIODE - 20, MIRROR - 280), (300, MIRROR - 280))
+sheet.wire((DIODE - 20, MIRROR - 180), (DIODE - 20, MIRROR - 150), (DIODE - 20, MIRROR - 120))
+sheet.wire((DIODE - 20, MIRROR - 150), (DIODE + 60, MIRROR - 150), (DIODE + 140, MIRROR - 150))
+sheet.wire((DIODE + 60, MIRROR - 150), (DIODE + 60, MIRROR), (DIODE + 60, MIRROR + 80))
+sheet.wire((DIODE + 20, MIRROR), (DIODE + 60, MIRROR), (CENTRE - 40, MIRROR))
+sheet.wire((DIODE - 20, MIRROR - 60), (DIODE - 20, MIRROR - 45), (DIODE - 20, MIRROR - 30))
+sheet.wire((CENTRE, MIRROR + 30), (CENTRE, MIRROR + 100))
+sheet.name(DIODE + 60, MIRROR - 60, "mirror", right=True)
+sheet.name(DIODE - 20, MIRROR - 45, "diode_drain")
 
 # sleep pull-downs
-sheet.fet(200, 150, "Mpull_bias", N, 1, 0.15, 1, "IBUF", "ENB", "VSS", "VSS",
-          "small, holds ibuf at vss in sleep")
-sheet.fet(500, 150, "Mpull_mirror", N, 1, 0.15, 1, "mirror", "ENB", "VSS", "VSS",
-          "small, holds the tail gate at vss in sleep")
+fet(600, MIRROR - 200, "Mpull_bias", N, 1, 0.15, 1, None, "ENB", "VSS", "VSS",
+    "small, holds ibuf\nat vss in sleep", note_at=(28, 45))
+sheet.wire((620, MIRROR - 280), (620, MIRROR - 230))
+fet(DIODE + 40, MIRROR + 110, "Mpull_mirror", N, 1, 0.15, 1, None, None, "VSS", "VSS",
+    "small, holds the tail\ngate at vss in sleep", note_at=(28, 45))
+sheet.wire((DIODE + 20, MIRROR + 110), (DIODE - 60, MIRROR + 110))
 
-# wire-load estimates
+# wire-load estimates, each hung from its own net
 loads = [
-    ("Cwire_tp", "TP", "10f", "wire-load estimate, tank route"),
-    ("Cwire_tn", "TN", "10f", "wire-load estimate, tank route"),
-    ("Cplate_tp", "TP", "2f", "wire-load estimate, mim bottom plate"),
-    ("Cplate_tn", "TN", "2f", "wire-load estimate, mim bottom plate"),
-    ("Cwire_gate_p", "gate_p", "3f", "wire-load estimate"),
-    ("Cwire_gate_n", "gate_n", "3f", "wire-load estimate"),
-    ("Cwire_tail", "tail", "5f", "wire-load estimate"),
-    ("Cwire_mirror", "mirror", "5f", "wire-load estimate, across 20 units"),
-    ("Cwire_ibuf", "IBUF", "5f", "wire-load estimate"),
-    ("Cwire_diode", "diode_drain", "2f", "wire-load estimate"),
-    ("Cwire_lop", "LOP", "10f", "wire-load estimate, output route"),
-    ("Cwire_lon", "LON", "10f", "wire-load estimate, output route"),
-    ("Cwire_vdd", "VDD", "30f", "wire-load estimate, supply rail"),
+    ("Cwire_tp", "10f", mirrored(520), INPUT, "wire-load estimate,\ntank route"),
+    ("Cwire_tn", "10f", 520, INPUT, "wire-load estimate,\ntank route"),
+    ("Cplate_tp", "2f", mirrored(380), INPUT, "wire-load estimate,\nmim bottom plate"),
+    ("Cplate_tn", "2f", 380, INPUT, "wire-load estimate,\nmim bottom plate"),
+    ("Cwire_gate_p", "3f", mirrored(500), PAIR, "wire-load estimate"),
+    ("Cwire_gate_n", "3f", 500, PAIR, "wire-load estimate"),
+    ("Cwire_tail", "5f", CENTRE + 80, -300, "wire-load estimate"),
+    ("Cwire_mirror", "5f", DIODE + 140, MIRROR - 150, "wire-load estimate,\nacross 20 units"),
+    ("Cwire_ibuf", "5f", 400, MIRROR - 280, "wire-load estimate"),
+    ("Cwire_diode", "2f", DIODE - 200, MIRROR - 45, "wire-load estimate"),
+    ("Cwire_lop", "10f", 400, OUTPUT, "wire-load estimate,\noutput route"),
+    ("Cwire_lon", "10f", mirrored(400), OUTPUT, "wire-load estimate,\noutput route"),
+    ("Cwire_vdd", "30f", CENTRE, RAIL, "wire-load estimate,\nsupply rail"),
 ]
-for index, (name, net, value, note) in enumerate(loads):
-    sheet.wire_load(200 + 160 * index, 600, name, value, net, note)
+for name, value, x, y, note in loads:
+    if name == "Cwire_tail":
+        sheet.wire((CENTRE, y), (x, y))
+    elif name == "Cwire_diode":
+        sheet.wire((DIODE - 20, y), (x, y))
+    if not name.startswith("Cwire_gate"):
+        sheet.wire((x, y), (x, y + 30))
+    sheet.wire_load(x, (PAIR if name.startswith("Cwire_gate") else y) + 60, name, value, None, note,
+                    note_at=(-40, 50))
 
-sheet.write(sys.argv[1])
+sheet.write(sys.argv[1], title_at=(300, RAIL - 180))

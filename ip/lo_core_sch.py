@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Write lo_core.sch from the device table below."""
 
+import functools
 import sys
 
 from schematic import Sheet
@@ -15,84 +16,200 @@ BANK_W = 12.55
 SWITCH_W = {0: 30, 1: 60, 2: 120}
 SWITCH_NF = {0: 8, 1: 15, 2: 30}
 RETURN_L = {0: 14, 1: 7, 2: 3}
-RETURN_NOTE = {0: "about 14 kohm, light tank load",
-               1: "about 7.7 kohm, scaled to the bit's capacitance",
-               2: "about 3.8 kohm, scaled to the bit's capacitance"}
+RETURN_NOTE = {0: "about 14 kohm,\nlight tank load",
+               1: "about 7.7 kohm, scaled\nto the bit's capacitance",
+               2: "about 3.8 kohm, scaled\nto the bit's capacitance"}
 
-PORTS = [("VDD", "iopin"), ("VSS", "iopin"), ("TP", "iopin"), ("TN", "iopin"),
-         ("ITAIL", "ipin"), ("EN", "ipin"), ("ENB", "ipin"),
-         ("B2", "ipin"), ("B1", "ipin"), ("B0", "ipin")]
-
-sheet = Sheet("lo_core_sch.py")
 N, P = "nfet_01v8", "pfet_01v8"
 
-# ports
-for index, (net, kind) in enumerate(PORTS):
-    sheet.port(kind, -400, index * 30, net)
+# pair and tank rails
+LEFT, RIGHT = 300, 700
+CENTRE = (LEFT + RIGHT) // 2
+TP_RAIL, TN_RAIL = -300, -140
+CS = 80
+POWER = 200
+TP_BUS, TN_BUS = 1160, 1120
+
+# bank columns, the same in every row
+BANK = 1300
+CAP_PITCH = 200
+SWITCH = BANK + 3 * CAP_PITCH + 200
+LADDER = SWITCH + 220
+PULL = LADDER + 320
+PULL_PITCH = 170
+FOLLOWER = PULL + 3 * PULL_PITCH + 200
+NOR = FOLLOWER + 200
+ROW = 100
+ROW_PITCH = 660
+
+# tail row
+TAIL_ROW = 2200
+TAIL_PITCH = 150
+SLEEP, DIODE = 100, 300
+
+sheet = Sheet("lo_core_sch.py")
+fet = functools.partial(sheet.fet, three_terminal=True)
+
+
+def unit(index):
+    return DIODE + TAIL_PITCH * (index + 1)
+
+
+def supply(pin, net, length=20):
+    """A short stub keeps the supply label clear of the symbol's own text."""
+    x, y = pin
+    sheet.wire((x, y), (x, y + length))
+    sheet.label(x, y + length, net, right=True)
+
+
+# ports, in subcircuit order
+sheet.port("iopin", 160, TP_RAIL - 160, "VDD", flip=True)
+sheet.port("iopin", 160, TP_RAIL - 120, "VSS", flip=True)
+sheet.port("iopin", 160, TP_RAIL, "TP", flip=True)
+sheet.port("iopin", CENTRE + 60, TN_RAIL, "TN", flip=True)
+sheet.port("ipin", SLEEP - 120, TAIL_ROW - 60, "ITAIL")
+sheet.port("ipin", CENTRE - 140, POWER, "EN")
+sheet.port("ipin", SLEEP - 140, TAIL_ROW, "ENB")
+for bit in (2, 1, 0):
+    sheet.port("ipin", BANK - 20, ROW + ROW_PITCH * bit + 250, f"B{bit}")
 
 # cross-coupled pair
-sheet.text(0, -160, "cross-coupled pair, own p-well tied to CS", 0.35)
-sheet.text(0, -110, "the pocket to deep n-well junction on CS is left to extraction")
-sheet.fet(100, 0, "Mpair_p", N, PAIR_W, 0.15, PAIR_NF, "TP", "TN", "CS", "CS",
-          "30 mS at ss_hot, 3 mA")
-sheet.fet(350, 0, "Mpair_n", N, PAIR_W, 0.15, PAIR_NF, "TN", "TP", "CS", "CS",
-          "30 mS at ss_hot, 3 mA")
+sheet.text(LEFT - 120, TP_RAIL - 60, "cross-coupled pair, own p-well tied to CS", 0.35)
+sheet.text(LEFT - 120, TP_RAIL - 20, "the pocket to deep n-well junction on CS is left to extraction")
+fet(LEFT, 0, "Mpair_p", N, PAIR_W, 0.15, PAIR_NF, None, None, None, "CS", "30 mS at ss_hot,\n3 mA",
+    flip=True, note_at=(-140, 40))
+fet(RIGHT, 0, "Mpair_n", N, PAIR_W, 0.15, PAIR_NF, None, None, None, "CS", "30 mS at ss_hot,\n3 mA",
+    note_at=(40, 40))
+sheet.wire((160, TP_RAIL), (LEFT - 20, TP_RAIL), (TP_BUS, TP_RAIL))
+sheet.wire((LEFT - 20, TP_RAIL), (LEFT - 20, -60), (LEFT - 20, -30))
+sheet.wire((CENTRE + 60, TN_RAIL), (RIGHT + 20, TN_RAIL), (TN_BUS, TN_RAIL))
+sheet.wire((RIGHT + 20, TN_RAIL), (RIGHT + 20, -80), (RIGHT + 20, -30))
+# the two gate wires cross once without a junction
+sheet.wire((LEFT - 20, -60), (CENTRE + 40, -60), (CENTRE + 40, 0), (RIGHT - 20, 0))
+sheet.wire((RIGHT + 20, -80), (CENTRE - 40, -80), (CENTRE - 40, 0), (LEFT + 20, 0))
+sheet.wire((LEFT - 20, 30), (LEFT - 20, CS), (CENTRE, CS), (RIGHT + 20, CS), (RIGHT + 20, 30))
+sheet.name(CENTRE + 100, CS, "CS")
 
-# tail
-sheet.text(0, 140, "tail mirror 1:30 and power-down", 0.35)
-sheet.fet(100, 300, "Mpower", N, POWER_W, 0.15, POWER_NF, "CS", "EN", "TAIL", "VSS",
-          "cascodes the tail, 0.18 V drop")
-sheet.fet(350, 300, "Msleep", N, 1, 0.15, 1, "ITAIL", "ENB", "VSS", "VSS",
-          "small, keeps ITAIL node light")
-sheet.fet(600, 300, "Mdiode", N, UNIT_W, UNIT_L, UNIT_NF, "ITAIL", "ITAIL", "VSS", "VSS",
-          "unit, 200 uA")
+# power-down switch and sleep pull-down
+sheet.text(LEFT - 120, TAIL_ROW - 220, "tail mirror 1:30 and power-down", 0.35)
+fet(CENTRE - 20, POWER, "Mpower", N, POWER_W, 0.15, POWER_NF, None, None, None, "VSS",
+    "cascodes the tail,\n0.18 V drop", note_at=(40, 40))
+sheet.wire((CENTRE, CS), (CENTRE, POWER - 30))
+sheet.wire((CENTRE - 140, POWER), (CENTRE - 40, POWER))
+pins = fet(SLEEP, TAIL_ROW, "Msleep", N, 1, 0.15, 1, None, None, None, "VSS",
+           "small, keeps\nITAIL node light", note_at=(-40, 105))
+supply(pins["S"], "VSS")
+sheet.wire((SLEEP - 140, TAIL_ROW), (SLEEP - 20, TAIL_ROW))
+
+# tail mirror, gates on one wire below the row
+pins = fet(DIODE, TAIL_ROW, "Mdiode", N, UNIT_W, UNIT_L, UNIT_NF, None, None, None, "VSS", "unit, 200 uA",
+           note_at=(-40, 105))
+supply(pins["S"], "VSS")
 for index in range(TAIL_UNITS):
-    column, row = index % 10, index // 10
-    sheet.fet(100 + 250 * column, 500 + 160 * row, f"Mtail{index + 1}", N,
-              UNIT_W, UNIT_L, UNIT_NF, "TAIL", "ITAIL", "VSS", "VSS", "unit, 200 uA")
+    pins = fet(unit(index), TAIL_ROW, f"Mtail{index + 1}", N, UNIT_W, UNIT_L, UNIT_NF, None, None, None,
+               "VSS", "unit, 200 uA", note_at=(-40, 105))
+    supply(pins["S"], "VSS")
+gate = TAIL_ROW + 90
+mirror = [DIODE] + [unit(index) for index in range(TAIL_UNITS)]
+sheet.wire((SLEEP - 120, TAIL_ROW - 60), (SLEEP + 20, TAIL_ROW - 60), (DIODE - 80, TAIL_ROW - 60),
+           (DIODE + 20, TAIL_ROW - 60), (DIODE + 20, TAIL_ROW - 30))
+sheet.wire((SLEEP + 20, TAIL_ROW - 60), (SLEEP + 20, TAIL_ROW - 30))
+sheet.wire((DIODE - 80, TAIL_ROW - 60), (DIODE - 80, gate), *[(x - 20, gate) for x in mirror])
+for x in mirror:
+    sheet.wire((x - 20, TAIL_ROW), (x - 20, gate))
+drains = [unit(index) + 20 for index in range(TAIL_UNITS)]
+sheet.wire(*sorted([(x, TAIL_ROW - 60) for x in drains] + [(CENTRE, TAIL_ROW - 60)]))
+for x in drains:
+    sheet.wire((x, TAIL_ROW - 60), (x, TAIL_ROW - 30))
+sheet.wire((CENTRE, POWER + 30), (CENTRE, TAIL_ROW - 60))
+sheet.name(CENTRE, POWER + 200, "TAIL", right=True)
 
 # fixed tank capacitance
-sheet.text(0, 900, "fixed tank capacitance", 0.35)
-for index in range(FIXED_COUNT):
-    sheet.mim(100 + 250 * index, 1050, f"Cfixed_p{index + 1}", FIXED_W, FIXED_L, "TP", "VSS",
-              "puts code 4 at 0.95 GHz, extracted")
-    sheet.mim(100 + 250 * (index + FIXED_COUNT), 1050, f"Cfixed_n{index + 1}", FIXED_W, FIXED_L,
-              "TN", "VSS", "puts code 4 at 0.95 GHz, extracted")
+sheet.text(BANK - 20, TP_RAIL - 60, "fixed tank capacitance", 0.35)
+fixed = [BANK + 200 * index for index in range(FIXED_COUNT)]
+for index, x in enumerate(fixed):
+    pins = sheet.mim(x, TP_RAIL + 60, f"Cfixed_p{index + 1}", FIXED_W, FIXED_L, None, None,
+                     "puts code 4 at\n0.95 GHz, extracted", note_at=(10, 60))
+    supply(pins["c1"], "VSS")
+    pins = sheet.mim(x, TN_RAIL + 60, f"Cfixed_n{index + 1}", FIXED_W, FIXED_L, None, None,
+                     "puts code 4 at\n0.95 GHz, extracted", note_at=(10, 60))
+    supply(pins["c1"], "VSS")
+    sheet.wire((x, TP_RAIL), (x, TP_RAIL + 30))
+    sheet.wire((x, TN_RAIL), (x, TN_RAIL + 30))
+sheet.wire((TP_BUS, TP_RAIL), *[(x, TP_RAIL) for x in fixed])
+# the TN rail and every TN branch cross the TP bus without a junction
+sheet.wire((TN_BUS, TN_RAIL), *[(x, TN_RAIL) for x in fixed])
 
-# switched bank
-y0 = 1250
-for bit in range(3):
-    y = y0 + bit * 700
-    sheet.text(0, y - 40, f"bank bit {bit}", 0.35)
-    units = 2 ** bit
-    for unit in range(units):
-        sheet.mim(100 + 200 * unit, y + 100, f"Cbank{bit}_p{unit + 1}", BANK_W, BANK_W, "TP",
-                  f"a_{bit}", "0.3 pF step unit")
-        sheet.mim(100 + 200 * unit, y + 300, f"Cbank{bit}_n{unit + 1}", BANK_W, BANK_W, "TN",
-                  f"b_{bit}", "0.3 pF step unit")
-    x = 1000
-    sheet.fet(x, y + 200, f"Mswitch{bit}", N, SWITCH_W[bit], 0.15, SWITCH_NF[bit], f"a_{bit}",
-              f"B{bit}", f"b_{bit}", "VSS", "q above 30 at 0.84 GHz")
-    sheet.resistor(x + 250, y + 100, f"Rreturn{bit}_a", 0.35, RETURN_L[bit], f"a_{bit}", f"RET{bit}",
-                   RETURN_NOTE[bit])
-    sheet.resistor(x + 250, y + 300, f"Rreturn{bit}_b", 0.35, RETURN_L[bit], f"b_{bit}", f"RET{bit}",
-                   RETURN_NOTE[bit])
-    sheet.fet(x + 500, y + 100, f"Mfollow{bit}", N, 8, 0.5, 1, "VDD", f"HOLD{bit}", f"RET{bit}",
-              "VSS", "wide, low output resistance")
-    sheet.fet(x + 500, y + 300, f"Mground{bit}", N, 0.42, 0.5, 1, f"RET{bit}", f"B{bit}", "VSS",
-              "VSS", "long, low leakage")
-    sheet.fet(x + 750, y + 300, f"Msink{bit}", N, 0.42, 1, 1, f"RET{bit}", "EN", "VSS", "VSS",
-              "about 50 uA, sets follower gm")
-    sheet.fet(x + 1000, y + 300, f"Mclear{bit}", N, 0.42, 0.5, 1, f"RET{bit}", "ENB", "VSS", "VSS",
-              "return to VSS in sleep")
-    sheet.text(x + 700, y - 20, f"HOLD{bit} = B{bit} nor ENB", 0.25)
-    sheet.fet(x + 1250, y + 100, f"Mhold{bit}_p1", P, 1, 0.35, 1, f"HOLD{bit}_STACK", f"B{bit}",
-              "VDD", "VDD", "powered in sleep, L 0.35")
-    sheet.fet(x + 1500, y + 100, f"Mhold{bit}_p2", P, 1, 0.35, 1, f"HOLD{bit}", "ENB",
-              f"HOLD{bit}_STACK", "VDD", "powered in sleep, L 0.35")
-    sheet.fet(x + 1250, y + 300, f"Mhold{bit}_n1", N, 0.42, 0.35, 1, f"HOLD{bit}", f"B{bit}", "VSS",
-              "VSS", "small gate load")
-    sheet.fet(x + 1500, y + 300, f"Mhold{bit}_n2", N, 0.42, 0.35, 1, f"HOLD{bit}", "ENB", "VSS",
-              "VSS", "small gate load")
+# switched bank, one row a bit between a TP branch above and a TN branch below
+rows = [ROW + ROW_PITCH * bit for bit in range(3)]
+sheet.wire((TP_BUS, TP_RAIL), *[(TP_BUS, y) for y in rows])
+sheet.wire((TN_BUS, TN_RAIL), *[(TN_BUS, y + 500) for y in rows])
+for bit, top in enumerate(rows):
+    a, b = top + 150, top + 350
+    ret = a + 100
+    units = [BANK + CAP_PITCH * index for index in range(2 ** bit)]
+    sheet.text(BANK - 20, top - 80, f"bank bit {bit}", 0.35)
+    for index, x in enumerate(units):
+        sheet.mim(x, top + 60, f"Cbank{bit}_p{index + 1}", BANK_W, BANK_W, None, None, "0.3 pF step unit",
+                  note_at=(10, 45))
+        sheet.mim(x, b + 90, f"Cbank{bit}_n{index + 1}", BANK_W, BANK_W, None, None, "0.3 pF step unit",
+                  rotation=2, flip=True, note_at=(10, -60))
+        sheet.wire((x, top), (x, top + 30))
+        sheet.wire((x, top + 90), (x, a))
+        sheet.wire((x, b), (x, b + 60))
+        sheet.wire((x, b + 120), (x, b + 150))
+    sheet.wire((TP_BUS, top), *[(x, top) for x in units])
+    sheet.wire((TN_BUS, b + 150), *[(x, b + 150) for x in units])
 
-sheet.write(sys.argv[1])
+    fet(SWITCH, a + 100, f"Mswitch{bit}", N, SWITCH_W[bit], 0.15, SWITCH_NF[bit], None, None, None, "VSS",
+        "q above 30 at\n0.84 GHz", note_at=(40, 40))
+    sheet.wire((BANK - 20, a + 100), (SWITCH - 20, a + 100))
+    sheet.resistor(LADDER, a + 40, f"Rreturn{bit}_a", 0.35, RETURN_L[bit], None, None, RETURN_NOTE[bit],
+                   note_at=(100, -20))
+    sheet.resistor(LADDER, b - 40, f"Rreturn{bit}_b", 0.35, RETURN_L[bit], None, None, RETURN_NOTE[bit],
+                   rotation=2, flip=True, note_at=(100, -20))
+    sheet.wire(*[(x, a) for x in units], (SWITCH + 20, a), (LADDER, a))
+    sheet.wire(*[(x, b) for x in units], (SWITCH + 20, b), (LADDER, b))
+    sheet.wire((SWITCH + 20, a), (SWITCH + 20, a + 70))
+    sheet.wire((SWITCH + 20, a + 130), (SWITCH + 20, b))
+    sheet.wire((LADDER, a), (LADDER, a + 10))
+    sheet.wire((LADDER, b - 10), (LADDER, b))
+    sheet.wire((LADDER, a + 70), (LADDER, ret), (LADDER, b - 70))
+    sheet.name(units[-1] + 80, a, f"a_{bit}")
+    sheet.name(units[-1] + 80, b, f"b_{bit}")
+
+    # return follower and its pull-downs
+    pulls = [PULL + PULL_PITCH * index for index in range(3)]
+    pins = fet(FOLLOWER, ret - 80, f"Mfollow{bit}", N, 8, 0.5, 1, None, None, None, "VSS",
+               "wide, low\noutput resistance", flip=True, note_at=(-150, 40))
+    supply(pins["D"], "VDD", -20)
+    for x, name, l, g, note in ((pulls[0], "Mground", 0.5, f"B{bit}", "long, low leakage"),
+                                (pulls[1], "Msink", 1, "EN", "about 50 uA, sets\nfollower gm"),
+                                (pulls[2], "Mclear", 0.5, "ENB", "return to VSS\nin sleep")):
+        pins = fet(x, ret + 80, f"{name}{bit}", N, 0.42, l, 1, None, g, None, "VSS", note, note_at=(-40, 80))
+        supply(pins["S"], "VSS")
+    sheet.wire((LADDER, ret), *[(x + 20, ret) for x in pulls], (FOLLOWER - 20, ret))
+    for x in pulls:
+        sheet.wire((x + 20, ret), (x + 20, ret + 50))
+    sheet.wire((FOLLOWER - 20, ret), (FOLLOWER - 20, ret - 50))
+    sheet.name(PULL - 80, ret, f"RET{bit}")
+
+    # hold gate
+    hold = ret - 80
+    sheet.text(NOR - 60, ret - 380, f"HOLD{bit} = B{bit} nor ENB", 0.25)
+    pins = fet(NOR, ret - 280, f"Mhold{bit}_p1", P, 1, 0.35, 1, None, f"B{bit}", None, "VDD",
+               "powered in sleep,\nL 0.35", note_at=(120, -10))
+    supply(pins["S"], "VDD", -20)
+    fet(NOR, ret - 150, f"Mhold{bit}_p2", P, 1, 0.35, 1, None, "ENB", None, "VDD",
+        "powered in sleep,\nL 0.35", note_at=(120, -10))
+    for x, name, g in ((NOR, "n1", f"B{bit}"), (NOR + 170, "n2", "ENB")):
+        pins = fet(x, ret + 20, f"Mhold{bit}_{name}", N, 0.42, 0.35, 1, None, g, None, "VSS",
+                   "small gate load", note_at=(-40, 80))
+        supply(pins["S"], "VSS")
+    sheet.wire((NOR + 20, ret - 250), (NOR + 20, ret - 180))
+    sheet.wire((NOR + 20, ret - 120), (NOR + 20, hold), (NOR + 20, ret - 10))
+    sheet.wire((FOLLOWER + 20, hold), (NOR + 20, hold), (NOR + 190, hold), (NOR + 190, ret - 10))
+    sheet.name(NOR + 20, ret - 215, f"HOLD{bit}_STACK", right=True)
+    sheet.name(FOLLOWER + 100, hold, f"HOLD{bit}")
+
+sheet.write(sys.argv[1], title_at=(LEFT - 120, TP_RAIL - 240))

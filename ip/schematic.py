@@ -1,4 +1,4 @@
-"""Writes xschem schematics whose pins are joined by net labels."""
+"""Writes xschem schematics, with pins joined by wires or by net labels."""
 
 PINS = {
     "nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
@@ -19,6 +19,15 @@ JUNCTIONS = (
 )
 
 
+def turn(dx, dy, rotation, flip):
+    """Pin offset after xschem's flip about the origin, then its quarter turns."""
+    if flip:
+        dx = -dx
+    for _ in range(rotation):
+        dx, dy = -dy, dx
+    return dx, dy
+
+
 class Sheet:
     def __init__(self, generator):
         self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
@@ -34,39 +43,68 @@ class Sheet:
         self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {1 if right else 0} "
                           f"{{name=l{self.labels} sig_type=std_logic lab={net}}}")
 
-    def port(self, kind, x, y, net):
+    def name(self, x, y, net, right=False):
+        """Name the wired net through (x, y) without joining anything by name."""
+        self.labels += 1
+        self.lines.append(f"C {{devices/lab_wire.sym}} {x} {y} 0 {1 if right else 0} "
+                          f"{{name=l{self.labels} sig_type=std_logic lab={net}}}")
+
+    def wire(self, *points):
+        for (x1, y1), (x2, y2) in zip(points[:-1], points[1:]):
+            self.lines.append(f"N {x1} {y1} {x2} {y2} {{}}")
+
+    def port(self, kind, x, y, net, flip=False):
         """Ports are listed in the subcircuit in the order they are placed."""
         self.ports += 1
-        self.lines.append(f"C {{devices/{kind}.sym}} {x} {y} 0 0 {{name=p{self.ports} lab={net}}}")
+        self.lines.append(f"C {{devices/{kind}.sym}} {x} {y} 0 {1 if flip else 0} "
+                          f"{{name=p{self.ports} lab={net}}}")
 
-    def place(self, symbol, x, y, attributes, pins, nets, note):
-        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attributes}}}")
+    def place(self, symbol, x, y, attributes, pins, nets, note, rotation=0, flip=False, note_at=(-40, 45)):
+        """Label every pin whose net is given and return where each pin lies.
+
+        A pin given the net None is left for a wire.
+        """
+        self.lines.append(f"C {{{symbol}}} {x} {y} {rotation} {1 if flip else 0} {{{attributes}}}")
+        where = {}
+        for pin, (dx, dy) in pins.items():
+            dx, dy = turn(dx, dy, rotation, flip)
+            where[pin] = (x + dx, y + dy)
         for pin, net in nets.items():
-            dx, dy = pins[pin]
-            self.label(x + dx, y + dy, net, right=dx >= 0)
-        self.text(x - 40, y + 45, note)
+            if net is not None:
+                self.label(*where[pin], net, right=where[pin][0] >= x)
+        self.text(x + note_at[0], y + note_at[1], note)
+        return where
 
-    def fet(self, x, y, name, model, w, l, nf, d, g, s, b, note):
-        attributes = (f"name={name}\nL={l}\nW={w}\nnf={nf}\nmult=1\n{JUNCTIONS}"
+    def fet(self, x, y, name, model, w, l, nf, d, g, s, b, note, three_terminal=False, **placing):
+        """A three-terminal symbol carries the body as its body attribute and shows it by the channel."""
+        pins = dict(PINS[model[:4]])
+        nets = {"D": d, "G": g, "S": s, "B": b}
+        symbol = model
+        body = ""
+        if three_terminal:
+            symbol = model[:4] + "3" + model[4:]
+            body = f"body={b}\n"
+            del pins["B"], nets["B"]
+        attributes = (f"name={name}\nL={l}\nW={w}\n{body}nf={nf}\nmult=1\n{JUNCTIONS}"
                       f"model={model}\nspiceprefix=X\n")
-        self.place(f"sky130_fd_pr/{model}.sym", x, y, attributes, PINS[model[:4]],
-                   {"D": d, "G": g, "S": s, "B": b}, note)
+        return self.place(f"sky130_fd_pr/{symbol}.sym", x, y, attributes, pins, nets, note, **placing)
 
-    def mim(self, x, y, name, w, l, top, bottom, note, mf=1):
+    def mim(self, x, y, name, w, l, top, bottom, note, mf=1, **placing):
         attributes = f"name={name} model=cap_mim_m3_1 W={w} L={l} MF={mf} spiceprefix=X"
-        self.place("sky130_fd_pr/cap_mim_m3_1.sym", x, y, attributes, PINS["cap_mim_m3_1"],
-                   {"c0": top, "c1": bottom}, note)
+        return self.place("sky130_fd_pr/cap_mim_m3_1.sym", x, y, attributes, PINS["cap_mim_m3_1"],
+                          {"c0": top, "c1": bottom}, note, **placing)
 
-    def resistor(self, x, y, name, w, l, plus, minus, note, body="VSS"):
+    def resistor(self, x, y, name, w, l, plus, minus, note, body="VSS", **placing):
         attributes = f"name={name}\nW={w}\nL={l}\nmodel=res_high_po\nspiceprefix=X\nmult=1"
-        self.place("sky130_fd_pr/res_high_po.sym", x, y, attributes, PINS["res_high_po"],
-                   {"P": plus, "M": minus, "B": body}, note)
+        return self.place("sky130_fd_pr/res_high_po.sym", x, y, attributes, PINS["res_high_po"],
+                          {"P": plus, "M": minus, "B": body}, note, **placing)
 
-    def wire_load(self, x, y, name, value, net, note="wire-load estimate"):
+    def wire_load(self, x, y, name, value, net, note="wire-load estimate", **placing):
         attributes = f"name={name}\nm=1\nvalue={value}\nfootprint=1206\ndevice=\"wire-load estimate\""
-        self.place("devices/capa.sym", x, y, attributes, PINS["capa"], {"p": net, "m": "VSS"}, note)
+        return self.place("devices/capa.sym", x, y, attributes, PINS["capa"], {"p": net, "m": "VSS"},
+                          note, **placing)
 
-    def write(self, path):
-        self.text(-400, -700, f"generated by {self.generator}", 0.3)
+    def write(self, path, title_at=(-400, -700)):
+        self.text(*title_at, f"generated by {self.generator}", 0.3)
         with open(path, "w") as handle:
             handle.write("\n".join(self.lines) + "\n")

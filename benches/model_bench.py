@@ -1,0 +1,489 @@
+#!/usr/bin/env python3
+"""The oscillator's model from block runs, against the whole circuit's transient.
+
+Every phase-noise figure printed here is an estimate from .noise.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+import startup  # noqa: E402
+from model import amplitude, compare, envelope, phase_noise, tank  # noqa: E402
+
+CODES = list(range(8))
+LOW, HIGH = 0.6e9, 1.4e9
+HARMONICS = (3, 5, 7)
+DRIVE_SPAN = (0.75, 1.25)
+DRIVE_TIME = 12e-9
+DRIVE_CYCLES = 4
+STEP = 10e-12
+WHOLE_TIME = 100e-9
+LONG_TIME = 300e-9
+FREQ_WINDOW = 30e-9
+SEED = 1e-6
+OFFSETS = np.logspace(4, 7, 31)
+PN_OFFSET = 1e6
+WAVE_POINTS = 2500
+WAVE_CODE = 4
+
+# lines of an ngspice log that void a run
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|"
+                     r"no such vector|cannot open|aborted", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+class Bench:
+    def __init__(self, environment):
+        try:
+            self.folder = environment["SIGNOFF_DIR"]
+            self.header = environment["SIGNOFF_HEADER"]
+            self.netlist = environment["SIGNOFF_NETLIST"]
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.temperature = float(environment["SIGNOFF_TEMP"]) + 273.15
+        except KeyError as error:
+            raise SimulationError(f"{error.args[0]} is not set; run through signoff") from error
+        self.corner = environment.get("SIGNOFF_CORNER", "")
+
+    def run(self, name, title, body):
+        """Write NAME.sp in the run folder, run it in ngspice and return its log."""
+        deck = os.path.join(self.folder, f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write(f"* model: {title}\n.include {self.header}\n.include {self.netlist}\n")
+            handle.write(body)
+        result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
+            handle.write(log)
+        failure = FAILURE.search(log)
+        if result.returncode != 0 or failure:
+            reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
+            raise SimulationError(f"{name}.sp: ngspice failed ({reason}); see {name}.log")
+        return log
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+
+def echoed(log, name):
+    """The value that a deck printed as 'name = value'."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise SimulationError(f"{name}: printed {len(found)} times, expected once")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise SimulationError(f"{name}: {found[0]!r} is not a number") from error
+
+
+def read_columns(path, names):
+    try:
+        return startup.read_wrdata(path, names)
+    except startup.WaveformError as error:
+        raise SimulationError(str(error)) from error
+
+
+def read_admittance(path):
+    """Frequency and complex admittance from a wrdata file of its real and imaginary parts."""
+    freq, columns = read_columns(path, ["real", "imag"])
+    return freq, columns["real"] + 1j * columns["imag"]
+
+
+def complex_interpolator(freq, value):
+    def interpolate(at):
+        if not freq[0] <= at <= freq[-1]:
+            raise SimulationError(f"{at:.4g} Hz lies outside the sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz")
+        return complex(np.interp(at, freq, value.real), np.interp(at, freq, value.imag))
+    return interpolate
+
+
+# block circuit: core, bias and the buffer's input as the core's load, tank nodes held by sources
+BLOCKS = """\
+.param code=4 vdc={vdc} amp=0.5 freq=1e9 en_start={vdd}
+vsup vdd 0 {{vdd}}
+ven en_drv 0 pwl(0 {{en_start}} 1n {{vdd}})
+ren en_drv en 500
+iref iref 0 100u
+rnorton iref 0 1meg
+vb2 b2_drv 0 {{vdd*floor(code/4)}}
+rb2 b2_drv b2 500
+vb1 b1_drv 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
+rb1 b1_drv b1 500
+vb0 b0_drv 0 {{vdd*(code-2*floor(code/2))}}
+rb0 b0_drv b0 500
+xcore vdd 0 tp tn itail_core en enb b2 b1 b0 lo_core
+vitail itail itail_core 0
+xbias vdd 0 iref en enb itail ibuf lo_bias
+xbuf vdd 0 tp tn ibuf en enb lop lon lo_buffer
+cloadp lop 0 200f
+cloadn lon 0 200f
+vtp tp 0 dc {{vdc}} ac 0.5 sin({{vdc}} {{amp/2}} {{freq}} 0 0 0)
+vtn tn 0 dc {{vdc}} ac 0.5 180 sin({{vdc}} {{amp/2}} {{freq}} 0 0 180)
+* tank currents sensed for .noise
+htp sense_p 0 vtp 1
+htn sense_n 0 vtn 1
+* KLU breaks .noise
+.options sparse
+"""
+
+
+def bias_deck(bench):
+    body = BLOCKS.format(vdc=bench.vdd, vdd=bench.vdd) + """\
+.control
+set num_threads=1
+op
+let idc = -i(vtp)
+echo idc_side = $&idc
+alterparam en_start = 0
+reset
+save i(vitail) v(en)
+tran 10p 40n 0 10p
+wrdata bias.dat i(vitail) v(en)
+.endc
+.end
+"""
+    log = bench.run("bias", "tail bias and its wake-up", body)
+    current = echoed(log, "idc_side")
+    time, columns = read_columns(bench.path("bias.dat"), ["itail", "en"])
+    enable = startup.crossing(time, columns["en"], bench.vdd / 2)
+    awake = startup.settle_time(time, columns["itail"], enable) if enable is not None else None
+    if enable is None or awake is None:
+        raise SimulationError("bias.dat: the enable edge or the tail's wake-up was not found")
+    return current, enable, awake
+
+
+def small_signal_deck(bench, vdc):
+    lines = [".control", "set num_threads=1"]
+    for code in CODES:
+        lines += [
+            f"alterparam code = {code}",
+            f"alterparam en_start = {bench.vdd}",
+            "reset",
+            # noise first: its spectrum plot is noise1 only in an empty plot list
+            f"noise v(sense_p,sense_n) vtp lin 17 {LOW} {HIGH}",
+            "setplot noise1",
+            f"wrdata noise{code}.dat onoise_spectrum",
+            f"ac lin 161 {LOW} {HIGH}",
+            "let y = i(vtn) - i(vtp)",
+            f"wrdata on{code}.dat real(y) imag(y)",
+            f"ac dec 100 {LOW} {HIGH * max(HARMONICS)}",
+            "let y = i(vtn) - i(vtp)",
+            f"wrdata harmonics{code}.dat real(y) imag(y)",
+            "destroy all",
+            "alterparam en_start = 0",
+            "reset",
+            f"ac lin 161 {LOW} {HIGH}",
+            "let y = i(vtn) - i(vtp)",
+            f"wrdata off{code}.dat real(y) imag(y)",
+            "destroy all",
+        ]
+    body = BLOCKS.format(vdc=vdc, vdd=bench.vdd) + "\n".join(lines + [".endc", ".end", ""])
+    bench.run("small_signal", "admittance and noise of the blocks at their bias point", body)
+
+    results = {}
+    for code in CODES:
+        freq, on = read_admittance(bench.path(f"on{code}.dat"))
+        _, off = read_admittance(bench.path(f"off{code}.dat"))
+        harmonic_freq, harmonic = read_admittance(bench.path(f"harmonics{code}.dat"))
+        noise_freq, noise = read_columns(bench.path(f"noise{code}.dat"), ["onoise"])
+        results[code] = {
+            "on": complex_interpolator(freq, on),
+            "off": complex_interpolator(freq, off),
+            "harmonic": complex_interpolator(harmonic_freq, harmonic),
+            # the sensed voltage is i(TP) - i(TN), so its density over 4 is the differential current's
+            "noise": lambda at, f=noise_freq, n=noise["onoise"]: float(np.interp(at, f, n ** 2)) / 4,
+        }
+    return results
+
+
+def drive_deck(bench, name, vdc, drives):
+    """Drive the tank nodes at each (code, amplitude, frequency); return per-side admittance and currents."""
+    lines = [".control", "set num_threads=1", "save v(tp) v(tn) i(vtp) i(vtn)"]
+    for index, (code, amp, freq) in enumerate(drives):
+        lines += [
+            f"alterparam code = {code}",
+            f"alterparam amp = {amp:.6g}",
+            f"alterparam freq = {freq:.8g}",
+            "reset",
+            f"tran {STEP} {DRIVE_TIME} 0 {STEP}",
+            f"wrdata {name}{index}.dat v(tp)-v(tn) i(vtn)-i(vtp)",
+            "destroy all",
+        ]
+    body = BLOCKS.format(vdc=vdc, vdd=bench.vdd) + "\n".join(lines + [".endc", ".end", ""])
+    bench.run(name, "large-signal drive of the tank nodes", body)
+
+    results = []
+    for index, (code, amp, freq) in enumerate(drives):
+        time, columns = read_columns(bench.path(f"{name}{index}.dat"), ["v", "i"])
+        results.append(amplitude.describing_function(time, columns["v"], columns["i"], freq,
+                                                     HARMONICS, DRIVE_CYCLES))
+    return results
+
+
+def whole_deck(bench, name, codes, duration):
+    lines = [".control", "set num_threads=1", "save v(xdut.tp) v(xdut.tn) v(en)"]
+    for code in codes:
+        lines += [
+            f"alterparam code = {code}",
+            "reset",
+            f"tran {STEP} {duration} 0 {STEP}",
+            f"wrdata {name}{code}.dat v(xdut.tp)-v(xdut.tn) v(en)",
+            "destroy all",
+        ]
+    body = f"""\
+.include {os.path.join(ROOT, 'ip', 'lo_top.spice')}
+.include {os.path.join(ROOT, 'benches', 'fixture.spice')}
+.param code=0
+ven en_drv 0 pwl(0 0 1n {{vdd}})
+ren en_drv en 500
+iref iref 0 100u
+* 1 uV differential seed
+.ic v(xdut.tp)={{vdd+0.5u}} v(xdut.tn)={{vdd-0.5u}}
+""" + "\n".join(lines + [".endc", ".end", ""])
+    bench.run(name, "the whole circuit at each code", body)
+
+    results = {}
+    for code in codes:
+        time, columns = read_columns(bench.path(f"{name}{code}.dat"), ["tank", "en"])
+        enable = startup.crossing(time, columns["en"], bench.vdd / 2)
+        if enable is None:
+            raise SimulationError(f"{name}{code}.dat: the enable edge was not found")
+        rise, final = startup.startup_time(time, columns["tank"], enable)
+        freq = startup.frequency(time, columns["tank"], FREQ_WINDOW) if final else None
+        alive = rise is not None and freq is not None
+        results[code] = {
+            "freq": freq if alive else None,
+            "amplitude": final if alive else None,
+            "startup": rise if alive else None,
+            "time": time,
+            "tank": columns["tank"],
+        }
+    return results
+
+
+def whole_circuit(bench):
+    """Whole-circuit figures at every code; a code not settled in the short run gets the wake run's length."""
+    results = whole_deck(bench, "whole", CODES, WHOLE_TIME)
+    slow = [code for code in CODES if results[code]["freq"] is None]
+    if slow:
+        results.update(whole_deck(bench, "whole_long", slow, LONG_TIME))
+    return results
+
+
+class Oscillator:
+    """The model of one code, solved in three steps from the block runs."""
+
+    def __init__(self, code, block, coil, side_current):
+        self.code = code
+        self.block = block
+        self.coil = coil
+        self.side_current = side_current
+        self.alive = False
+        self.loop_gain = None
+
+    def small_signal(self):
+        block, coil = self.block, self.coil
+        self.small_freq = tank.resonance(lambda f: (coil(f) + block["on"](f)).imag, LOW, HIGH)
+        if self.small_freq is None:
+            return
+        freq = self.small_freq
+        self.loop_gain = -block["on"](freq).real / coil(freq).real
+        self.small_conductance = (coil(freq) + block["on"](freq)).real
+        loaded = (coil(freq) + block["off"](freq)).real
+        self.guess = amplitude.limited_amplitude(2 * self.side_current, 1 / loaded)
+        self.alive = self.small_conductance < 0
+
+    def first_drives(self):
+        return [(self.code, self.guess * span, self.small_freq) for span in DRIVE_SPAN]
+
+    def first_solution(self, measured):
+        """Amplitude and frequency from two drives at the small-signal frequency."""
+        freq = self.small_freq
+        self.drives = [(amp, self.coil(freq).real + admittance.real, admittance.imag / (2 * math.pi * freq))
+                       for (_, amp, _), (admittance, _) in zip(self.first_drives(), measured)]
+        amps, conductances, capacitances = (np.array(column) for column in zip(*self.drives))
+        self.alpha, self.beta = amplitude.current_limited_fit(amps, conductances)
+        settled = amplitude.settled_amplitude(amps, conductances)
+        if settled is None:
+            self.alive = False
+            return
+        self.capacitance_rise = (capacitances[1] - capacitances[0]) / (amps[1] - amps[0])
+        capacitance = capacitances[0] + self.capacitance_rise * (settled - amps[0])
+        self.first_freq = tank.resonance(
+            lambda f: self.coil(f).imag + 2 * math.pi * f * capacitance, LOW, HIGH)
+        self.first_amplitude = settled
+        self.alive = self.first_freq is not None
+
+    def final_drive(self):
+        return (self.code, self.first_amplitude, self.first_freq)
+
+    def final_solution(self, measured, enable_time, awake_time, temperature):
+        """Newton step on the amplitude, Im Y = 0 with Im Y_DF as a capacitance, then the harmonics."""
+        admittance, currents = measured
+        amp, freq, coil, block = self.first_amplitude, self.first_freq, self.coil, self.block
+        settled = amplitude.newton_amplitude(amp, coil(freq).real + admittance.real, self.beta)
+        capacitance = admittance.imag / (2 * math.pi * freq) + self.capacitance_rise * (settled - amp)
+
+        def susceptance(f):
+            return coil(f).imag + 2 * math.pi * f * capacitance
+
+        large = tank.resonance(susceptance, LOW, HIGH)
+        if large is None or settled <= 0:
+            self.alive = False
+            return
+        steepness = tank.slope(susceptance, large)
+
+        # harmonic shift; the harmonics see the coil and the blocks' linear susceptance
+        def harmonic_tank(f):
+            return coil(f) + 1j * block["harmonic"](f).imag
+
+        self.shift = tank.harmonic_shift(amp / 2, currents, harmonic_tank, large, steepness)
+        self.freq = large * (1 + self.shift)
+        self.amplitude = settled
+
+        # start-up envelope
+        small = self.small_freq
+        rate_off = envelope.growth_rate((coil(small) + block["off"](small)).real,
+                                        tank.slope(lambda f: (coil(f) + block["off"](f)).imag, small))
+        curve = envelope.limited_conductance(self.small_conductance, -self.beta / settled, self.beta,
+                                             min(drive[0] for drive in self.drives))
+        self.envelope_time = np.linspace(0, LONG_TIME, 3001)
+        self.envelope = envelope.envelope(self.envelope_time, SEED, awake_time, rate_off, curve, steepness)
+        self.startup = envelope.rise_time(self.envelope_time, self.envelope, settled, enable_time)
+
+        # phase noise, an estimate from .noise, every quantity differential
+        coil_loss = coil(self.freq).real
+        loss = (coil_loss + block["off"](self.freq).real) / 2
+        psd = block["noise"](self.freq) + 4 * phase_noise.BOLTZMANN * temperature * coil_loss / 2
+        self.noise_factor = phase_noise.noise_factor(psd, loss, temperature)
+        self.power = phase_noise.tank_power(settled, loss)
+        self.quality = phase_noise.loaded_quality(self.freq, steepness, 2 * loss)
+        self.pn = phase_noise.leeson(OFFSETS, self.freq, self.quality, self.power, self.noise_factor,
+                                     temperature)
+        self.pn_1mhz = float(phase_noise.leeson(PN_OFFSET, self.freq, self.quality, self.power,
+                                                self.noise_factor, temperature))
+
+
+def main():
+    try:
+        bench = Bench(os.environ)
+        coil_values = tank.coil_parameters(os.path.join(ROOT, "ip", "lo_coil.spice"))
+    except (SimulationError, tank.CoilError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    def coil(freq):
+        return complex(tank.coil_admittance(2 * math.pi * freq, coil_values))
+
+    try:
+        side_current, enable_time, awake_time = bias_deck(bench)
+        # tank DC level: the supply less the coil's series drop
+        vdc = bench.vdd - coil_values["rs"] * side_current
+        blocks = small_signal_deck(bench, vdc)
+
+        model = {code: Oscillator(code, blocks[code], coil, side_current) for code in CODES}
+        for oscillator in model.values():
+            oscillator.small_signal()
+
+        running = [oscillator for oscillator in model.values() if oscillator.alive]
+        drives = [drive for oscillator in running for drive in oscillator.first_drives()]
+        measured = drive_deck(bench, "drive", vdc, drives) if drives else []
+        for index, oscillator in enumerate(running):
+            oscillator.first_solution(measured[len(DRIVE_SPAN) * index:len(DRIVE_SPAN) * (index + 1)])
+
+        running = [oscillator for oscillator in running if oscillator.alive]
+        drives = [oscillator.final_drive() for oscillator in running]
+        measured = drive_deck(bench, "redrive", vdc, drives) if drives else []
+        for oscillator, result in zip(running, measured):
+            oscillator.final_solution(result, enable_time, awake_time, bench.temperature)
+
+        circuit = whole_circuit(bench)
+    except SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    report(bench, model, circuit)
+    return 0
+
+
+def report(bench, model, transistors):
+    def running(code):
+        return model[code].alive and transistors[code]["freq"] is not None
+
+    errors = [compare.frequency_error_pct(model[code].freq if model[code].alive else None,
+                                          transistors[code]["freq"]) for code in CODES]
+    # a code dead in the model or in the transistors has no phase noise to judge
+    noise = [model[code].pn_1mhz if running(code) else 0.0 for code in CODES]
+    pn_code, pn_worst = compare.worst(noise)
+    _, worst_error = compare.worst(errors)
+
+    def figure(name, number, scale=1.0, digits=6):
+        print(f"{name} = {number * scale if number is not None else 0.0:.{digits}g}")
+
+    for code in CODES:
+        oscillator, circuit = model[code], transistors[code]
+        alive = oscillator.alive
+        figure(f"model_f{code}_ghz", oscillator.freq if alive else None, 1e-9)
+        figure(f"transistor_f{code}_ghz", circuit["freq"], 1e-9)
+        figure(f"model_amplitude{code}_mv", oscillator.amplitude if alive else None, 1e3)
+        figure(f"transistor_amplitude{code}_mv", circuit["amplitude"], 1e3)
+        figure(f"model_startup{code}_ns", oscillator.startup if alive else None, 1e9)
+        figure(f"transistor_startup{code}_ns", circuit["startup"], 1e9)
+        figure(f"small_signal_f{code}_ghz", oscillator.small_freq if oscillator.loop_gain else None, 1e-9)
+        figure(f"loop_gain{code}", oscillator.loop_gain, digits=4)
+        figure(f"harmonic_shift{code}_pct", oscillator.shift if alive else None, 100, 4)
+        figure(f"noise_factor{code}", oscillator.noise_factor if alive else None, digits=4)
+        figure(f"pn{code}_1mhz_dbc", noise[code], digits=5)
+        figure(f"freq_error{code}_pct", errors[code], digits=4)
+    print("model: every phase-noise figure is an estimate from .noise (Leeson, with the noise factor "
+          f"of the core and buffer at their bias point); the worst is at code {pn_code}")
+    figure("pn_1mhz_dbc", pn_worst, digits=5)
+    figure("freq_error_pct", worst_error, digits=4)
+
+    def listed(values, scale=1.0):
+        return [value * scale if value is not None else None for value in values]
+
+    shown = model[WAVE_CODE]
+    circuit = transistors[WAVE_CODE]
+    decimate = max(1, len(circuit["time"]) // WAVE_POINTS)
+    shown_span = shown.envelope_time <= circuit["time"][-1] if shown.alive else None
+    summary = {
+        "corner": bench.corner,
+        "codes": CODES,
+        "f_model_ghz": listed([model[c].freq if model[c].alive else None for c in CODES], 1e-9),
+        "f_transistor_ghz": listed([transistors[c]["freq"] for c in CODES], 1e-9),
+        "amplitude_model_v": listed([model[c].amplitude if model[c].alive else None for c in CODES]),
+        "amplitude_transistor_v": listed([transistors[c]["amplitude"] for c in CODES]),
+        "startup_model_ns": listed([model[c].startup if model[c].alive else None for c in CODES], 1e9),
+        "startup_transistor_ns": listed([transistors[c]["startup"] for c in CODES], 1e9),
+        "pn_code": pn_code,
+        "pn_offset_hz": OFFSETS.tolist(),
+        "pn_dbc": model[pn_code].pn.tolist() if running(pn_code) else [None] * len(OFFSETS),
+        "envelope": {
+            "code": WAVE_CODE,
+            "time_ns": (shown.envelope_time[shown_span] * 1e9).tolist() if shown.alive else [],
+            "model_v": shown.envelope[shown_span].tolist() if shown.alive else [],
+        },
+        "transistor_wave": {
+            "code": WAVE_CODE,
+            "time_ns": (circuit["time"][::decimate] * 1e9).tolist(),
+            "tank_v": circuit["tank"][::decimate].tolist(),
+        },
+    }
+    with open(bench.path("model.json"), "w") as handle:
+        json.dump(summary, handle)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,172 @@
+bield-tank LC local oscillator
+==============================
+
+bield-tank is a free-running LC oscillator for a duty-cycled sub-GHz sensor
+radio on SKY130. It sleeps between packets, wakes from a 1 ns enable edge to
+full output swing in time for the next slot, tunes over a 3-bit binary MIM bank
+and drives a mixer's LO input (200 fF per side) through a differential buffer.
+The tank coils are off-core spirals with an n+-diffusion patterned ground
+shield, modelled by the lumped network of "Q-Enhancement of Spiral Inductor
+with N+-Diffusion Patterned Ground Shields" (Fig. 4(a), Table 1, NPG row).
+
+Block diagram
+-------------
+
+::
+
+                          VDD
+               +-----------+-----------+
+            lo_coil                 lo_coil
+               | TP                    | TN
+         +-----+-----------------------+-----+
+         | lo_core: NMOS pair, tail mirror,  |<-- EN, B2 B1 B0
+         | power-down switch, 3-bit MIM bank |
+         +-----^-----------------------------+
+               | ITAIL                TP, TN (AC coupled)
+ IREF, EN --> lo_bias ---- IBUF ---> lo_buffer ---> LOP, LON
+                                                    200 fF each
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - View
+     - Contents
+   * - lo_core
+     - xschem leaf, drawn in Magic Tcl, simulated from its extraction
+     - NMOS cross-coupled pair in its own p-well pocket, 1:30 tail mirror,
+       power-down switch, 3-bit binary MIM bank with nfet_01v8 switches and
+       their return bias, fixed MIM, all inside a deep n-well with a guard ring
+   * - lo_bias
+     - xschem leaf, simulated as a schematic
+     - cascoded PMOS mirror from IREF with outputs ITAIL and IBUF, enable
+       gating, the EN inverter, the wake-up kick and supply decoupling
+   * - lo_buffer
+     - xschem leaf, simulated as a schematic
+     - AC-coupled differential common-source pair with poly-resistor loads and
+       a tail mirrored from IBUF
+   * - lo_coil
+     - hand-written SPICE
+     - one lumped coil, far port at VDD
+   * - lo_top
+     - hand-written SPICE
+     - the three leaves and two coils
+
+Operation
+---------
+
+EN high starts the oscillator. The bias mirror copies the reference current
+sunk from IREF into the tail (ITAIL) and the buffer (IBUF). A small MIM from
+ENB to the mirror's gate kicks the gate down at the enable edge, so the tail
+conducts within a few nanoseconds. The cross-coupled pair then grows the tank's
+seed into a current-limited oscillation, whose amplitude is set by the tail
+current and the loaded tank. The buffer's gates are AC coupled from TP and TN
+and biased from IBUF through poly resistors, and its tail mirrors IBUF, so its
+mean current is fixed whatever the tank swing.
+
+B2, B1 and B0 switch the binary bank, B2 the most significant. A higher code
+adds capacitance and lowers the frequency. An open bit's switch nodes return
+through poly resistors to a net held near 1 V, so they can neither float nor be
+pumped by the swing, and a closed bit's return is pulled to VSS. The return
+nets start from VSS at every enable and charge through the return resistors
+into the bank capacitors, so the frequency settles after the amplitude does.
+That settling is given as its own figure in the interface table.
+
+EN low gates the mirror, the tail and the buffer together, pulls every bias
+node to its off rail and every bank return to VSS, and opens the IREF pin, so
+the reference may be switched off. No PMOS that stays powered in sleep is of
+minimum length, because such a device leaks at the fast, hot corner.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - the deep n-well ring and the guard ring return to these pins, never to
+       the baseband's supply
+   * - EN
+     - input
+     - CMOS, VSS to VDD
+     - high runs the oscillator, low gates the mirror, the tail and the
+       buffer together
+   * - B2, B1, B0
+     - input
+     - CMOS, VSS to VDD
+     - bank code, binary, B2 the most significant
+   * - IREF
+     - input
+     - 100 uA sunk from the pin
+     - bias reference, off in sleep; the pin's voltage at each corner is in
+       the interface table, and the reference sink must hold its current down
+       to the lowest of them
+   * - LOP, LON
+     - output
+     - buffer swing, see the results
+     - differential LO output into the mixer's input, 200 fF per side
+
+Operating conditions
+--------------------
+
+The IP runs from 1.62 to 1.98 V over -40 to 85 C. It is verified at the
+corners below, and over eight fixed mismatch seeds at tt on the start-up and
+swing rows. The corners that CI leaves out (fast and cold at 1.98 V, fast and
+hot at 1.62 V, slow and fast devices against the opposite passives) are run by
+``make crossings``.
+
+.. include:: datasheet_conditions.rst
+
+Results
+-------
+
+The tables and curves below are written by ``make datasheet`` from the run
+named at their head. Every transistor row simulates the whole circuit, with
+lo_core from its extracted layout (capacitance only) and lo_bias and lo_buffer
+from their schematics, with estimated wire loads. For that reason signoff's own
+Status column reads "met on the schematic" for every transistor row, although
+the core is extracted. Phase noise is an estimate from .noise through Leeson's
+formula, because ngspice has no periodic noise analysis.
+
+.. include:: datasheet_results.rst
+
+Layout
+------
+
+.. figure:: lo_core_layout.png
+   :alt: lo_core layout
+
+   The drawn lo_core, as written by ``make plot`` from the layout that
+   ``make layout`` draws. Its extraction is what the transistor rows simulate.
+
+Schematics
+----------
+
+Each schematic is written by the script beside it in ip/ and rendered by
+``make schematic-plots`` through xschem's own SVG export.
+
+.. figure:: lo_core_schematic.png
+   :alt: lo_core schematic
+
+   lo_core. Its devices are joined by net labels, and the layout follows the
+   regions of the architecture rather than this sheet.
+
+.. figure:: lo_bias_schematic.png
+   :alt: lo_bias schematic
+
+   lo_bias. The reference column on the left is a diode through R1, whose
+   drop sets the cascode gate. The copies to ITAIL (two units) and IBUF share
+   its gate and cascode buses.
+
+.. figure:: lo_buffer_schematic.png
+   :alt: lo_buffer schematic
+
+   lo_buffer. The pair's loads are above it and its tail below, mirrored from
+   IBUF through a diode with a level-shifting resistor. The coupling
+   capacitors and gate-bias resistors sit at the inputs on each side.
