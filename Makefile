@@ -70,9 +70,10 @@ doc/%_schematic.png: ip/%.sch doc/plot_schematic.py
 
 # the datasheet's tables and curves from a sign-off run; DATASHEET_RUN may list signoff sim folders instead
 DATASHEET_RUN := build/signoff/lo/spec
+DATASHEET_NAME := $(DATASHEET_RUN)
 
 datasheet: $(PYTHON) schematic-plots
-	$(PYTHON) doc/datasheet.py $(DATASHEET_RUN)
+	$(PYTHON) doc/datasheet.py --name "$(DATASHEET_NAME)" $(DATASHEET_RUN)
 
 clean:
 	rm -rf build

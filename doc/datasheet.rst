@@ -154,8 +154,11 @@ Each schematic is written by the script beside it in ip/ and rendered by
 .. figure:: lo_core_schematic.png
    :alt: lo_core schematic
 
-   lo_core. Its devices are joined by net labels, and the layout follows the
-   regions of the architecture rather than this sheet.
+   lo_core. The cross-coupled pair sits under TP and TN with the power-down
+   switch below it, and the tail diode and its 30 units run along the bottom
+   on one gate wire. The fixed MIMs and the three bank bits hang from the
+   tank buses, each bit with its switch, return resistors, follower, sinks
+   and hold gate.
 
 .. figure:: lo_bias_schematic.png
    :alt: lo_bias schematic

@@ -325,3 +325,95 @@ Open-node drift read from partial cycles
 
    Fix: the mean is a time integral over whole cycles of the output. The
    drift is now 0.3 mV.
+
+Model and coil benches
+----------------------
+
+Noise spectrum missing after .ac runs
+   Symptom: the model's block deck stopped with "no such plot named noise1"
+   after the .ac runs of a code.
+
+   Cause: ngspice gives each new plot the next free number, so after an .ac
+   run the noise spectrum was noise2.
+
+   Fix: .noise runs first after each ``destroy all``.
+
+Slow codes read as dead under the tail fault
+   Symptom: with the planted tail_copies_long fault, codes 5 to 7 at ss_hot
+   and ff_hot had no settled envelope within the model bench's 100 ns
+   whole-circuit run and printed as dead.
+
+   Cause: a loop gain near 1.2 gives a start-up of 96 to 103 ns.
+
+   Fix: a code that has not settled by 100 ns is run again for 300 ns, the
+   wake testbench's length, before it is called dead. No clean corner needs
+   the rerun.
+
+Bare ngspice runs disagree with signoff
+   Symptom: the same block deck gave 0.892 mA of DC per tank side at ss_hot
+   when run by hand and 0.927 mA under ``signoff sim``.
+
+   Cause: signoff's .spiceinit sets ``ngbehavior=hsa``, which the hand runs
+   lacked.
+
+   Fix: every model figure is taken from signoff runs only.
+
+Touchstone errors without a file name
+   Symptom: scikit-rf reported an empty file as "Ran out of input", a cut-short
+   row as a NumPy reshape error and two-port data under a .s1p name as a
+   broadcast error, none naming the file.
+
+   Cause: scikit-rf flattens every value and reshapes them, so a bad row shows
+   up only as a NumPy error.
+
+   Fix: every data row of a .s1p file is checked for three numbers first, and
+   any scikit-rf failure is raised again with the file name.
+
+Coil Q agreement limited by wrdata digits
+   Symptom: the two Q routes differed by about 1.2e-6%, not at rounding level.
+
+   Cause: ngspice's wrdata writes 8 significant digits by default.
+
+   Fix: ``set numdgt=15`` in the coil deck, after which the worst difference
+   is 3e-13%.
+
+Schematic drawings
+------------------
+
+Wire over a pin
+   Symptom: a device pin that lay on the middle of a wire joined that net.
+
+   Cause: xschem connects a pin that touches a wire anywhere along it, while
+   two wires that only cross stay apart.
+
+   Fix: wires end at pins, and bodies are set by the three-terminal symbols'
+   body attribute instead of a label on the pin.
+
+Supply labels over symbol text
+   Symptom: VSS and VDD labels placed directly on MIM and FET pins covered the
+   symbols' own MF and W/L text.
+
+   Fix: a short wire stub is drawn first and the label is placed at its end.
+
+Fault patches and label numbering
+   Symptom: a fault patch that added a label in lo_core's generator renamed
+   every later label of lo_core.sch, so the patch grew to hundreds of lines.
+
+   Cause: labels are numbered by a running counter in ip/schematic.py.
+
+   Fix: the bank_return_vdd patch changes wires only, joining the return
+   resistors to the follower's existing VDD stub.
+
+Headless schematic export
+   Symptom: with no display, xschem's ``--png`` writes nothing and ``--svg``
+   leaves out text outside the drawing's extent. ImageMagick then stops on
+   xschem's SVG with "vector graphics nested too deeply", and the
+   generated-by stamp fell outside the trimmed image.
+
+   Cause: no X server (xvfb-run is not installed), an extent that ignores
+   text, ImageMagick's own SVG renderer tripping on class styles (rsvg-convert
+   is not installed), and ``-trim`` keeping the old page offset.
+
+   Fix: doc/plot_schematic.py exports with ``xschem print svg`` over a box
+   taken from the .sch file, writes the styles inline into each element, and
+   adds ``+repage`` after the trim.

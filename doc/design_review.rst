@@ -29,7 +29,7 @@ Findings of the first review
      - high
      - 4.2 pF per side at code 0 and 0.30 pF a step, from Im Y = 0 of the whole coil network.
      - tune at tt (band_centre) and at every corner (band); the model's known-answer test.
-     - CI run, tune at tt on the extracted core: f0 to f7 are 1.080, 1.044, 1.010, 0.980, 0.951, 0.925, 0.900 and 0.878 GHz, code 4 in band. Four codes in band at every corner, three at every crossing. The fixed MIM was cut after extraction (design notes, lo_core layout). The model's test is not built yet.
+     - CI run, tune at tt on the extracted core: f0 to f7 are 1.080, 1.044, 1.010, 0.980, 0.951, 0.925, 0.900 and 0.878 GHz, code 4 in band. Four codes in band at every corner, three at every crossing. The fixed MIM was cut after extraction (design notes, lo_core layout). tests/test_model.py resonates the NPG coil network with 4.7 pF per side at 1.018 GHz, where a bare 4.81 nH gives 1.059 GHz.
    * - 2
      - The bank's return wired to VDD leaves sleep current at leakage, so a fault aimed at sleep_current is never caught.
      - high
@@ -40,20 +40,20 @@ Findings of the first review
      - A tenfold slip of the pair's length stops the oscillator, so the model bench crashes and nothing is caught.
      - high
      - A slip that moves a model figure past its limit while the oscillator still runs, and a model bench that prints a finite failing value for a dead circuit.
-     - A fault on a model row.
-     - Not built yet; listed in signoff/pending.
+     - The ``tail_copies_long`` fault on phase_noise, and the model bench's dead-code handling.
+     - CI run: caught. With lo_bias's tail copies drawn at L = 0.7 um against the reference's 0.35 um, the tail falls from 5.8 mA to 1.65 to 2.08 mA, every code still oscillates at every corner (loop gain at code 4 of 1.34 or more), and the estimate rises to -110.9 dBc/Hz at ss_hot and -111.1 dBc/Hz at ff_hot. The clean copy meets phase_noise. A dead code prints freq_error_pct = 100 and pn_1mhz_dbc = 0, both failing values, and tests/test_model.py covers that path.
    * - 4
      - tt, code 4: an LC-only model reads 2 to 3.4% above the transistors, and each large-signal effect uses most of the 1%.
      - high
      - The model solves Im Y = 0 with the coil network and the blocks' admittance from .ac, then applies a large-signal correction from a block run at full swing.
      - model_frequency at every corner and the model's known-answer tests.
-     - Not built yet; listed in signoff/pending. The core's own transient ran about 1% above a small-signal estimate, so the correction's sign is upward here.
+     - CI run: freq_error_pct, the worst of the eight codes, is at most 0.11% at every corner (ff_hot, code 0). The describing function puts the frequency 1.0 to 2.8% above the small-signal zero and the harmonic shift adds -0.37 to -0.50%. tests/test_model.py resonates the NPG coil with 4.7 pF per side at 1.018 GHz and checks the harmonic shift of a square-wave current in an ideal tank.
    * - 5
      - ss_hot, code 7: the loaded tank is about 90 Ω, so loop gain and start-up margin fall.
      - medium
      - 30 mS per pair device at ss_hot, a 6 mA tail, fast bias wake-up.
      - wake at ss_hot, code 7.
-     - CI run: 12.9 ns start-up and 873 mV output at ss_hot, code 7. The pair's gm at ss_hot is 29.4 mS at 2.88 mA (core testbench, schematic). The model's figures for this case are not built yet.
+     - CI run: 12.9 ns start-up and 873 mV output at ss_hot, code 7. The pair's gm at ss_hot is 29.4 mS at 2.88 mA (core testbench, schematic). The model bench in the CI run gives a small-signal loop gain of 2.87 at ss_hot, code 7 (3.28 at code 4), and a start-up of 13.6 ns against the transistors' 13.7 ns.
    * - 6
      - tt, code 0: a mirror-biased buffer pair's mean current grows with the tank swing, and the supply reaches 9.9 to 13.3 mA.
      - high
@@ -83,7 +83,7 @@ Findings of the first review
      - low
      - A dummy second port or an .ac sweep with a 50 Ω source, and the resistive loss factor written so that it tends to 1.
      - The coil Q code's tests and coil_q.
-     - Not built yet; listed in signoff/pending.
+     - CI run: coil_q met, the two ways agree to 3e-13% from 0.5 to 2 GHz (Q of 2.383, 3.973 and 4.866 at 0.5, 0.95 and 2 GHz). S11 comes from an .ac sweep through a 50 Ω source, written as a one-port Touchstone file. tests/test_coil.py returns ωL/Rs for a bare series R-L by both ways and fails on a missing, empty, truncated, non-numeric and two-port file.
    * - 11
      - A textbook cascode bias left the mirror's bottom devices in triode.
      - low
@@ -162,12 +162,34 @@ signoff/lo_core.toml with lo_core extracted from its layout.
      - Two named large-signal corrections span -0.6 to +0.3%, while the first cut's transient ran about 1% above its small-signal estimate, so a model built from them misses the 1% frequency row.
      - medium
      - The model measures the core's large-signal admittance directly and adds only the harmonic shift.
-     - Open: the model is not built yet (signoff/pending).
+     - CI run: model_frequency met at every corner, freq_error_pct at most 0.11% over the eight codes. The model was compared with the whole circuit's transient at codes 0, 4 and 7 at every corner before it was frozen, and the bench now compares every code.
    * - 17
      - From .noise at the balanced bias point, the obvious slips (half the tail, a lost mirror column) move the phase-noise estimate by only about 4.5 dB and pass, and no slip inside the blocks moves freq_error_pct.
      - medium
      - The model-figure fault is chosen from the model's own figures, in a simulated view, with the loop gain at code 4 above 1 at every corner.
-     - Open: the fault and the model are not built yet (signoff/pending).
+     - CI run: the clean estimate is -120.8 to -121.9 dBc/Hz. Cutting the tail to about a third (tail_copies_long) raises it by about 10 dB at ss_hot and is caught at ss_hot and ff_hot, while the loop gain at code 4 stays at 1.34 or more. The margin is small (1.1 dB) because any deeper cut leaves code 7 near the edge of starting.
+
+The model-figure fault
+----------------------
+
+The fault tail_copies_long draws lo_bias's two tail copies, MT1 and MT2, at
+L = 0.7 um while the reference MREF keeps 0.35 um. Lengthening the output
+devices of a mirror for output resistance, while the reference keeps its
+length, is a common slip when a bias block is tuned by hand. Every copy keeps
+the reference's width and still biases, and nothing on the sheet looks
+asymmetric. The patch changes the generator and the schematic alike
+(tests/faults/tail_copies_long.patch), and the fault's entry in
+signoff/lo.toml rebuilds the netlists and reruns phase_noise at every corner.
+
+The slip was chosen from the model's own figures. A halved tail or a lost
+mirror column moves the estimate by only about 4.5 dB (finding 17), and
+narrower copies (W of 12, 9.6, 9 and 8 um) or other lengths (0.5 and 1 um),
+tried on netlist copies outside signoff, either left the estimate near
+-113 dBc/Hz at ss_hot or stopped code 7 or the whole oscillator (loop gain
+about 0.8). At 0.7 um the tail is 1.65 to 2.08 mA, every code oscillates at
+every corner, the loop gain at code 4 is at least 1.34, and the tank swing
+at code 4 falls to about a quarter, so the estimate crosses -112 dBc/Hz at
+the two hot corners.
 
 Corner crossings
 ----------------
