@@ -104,8 +104,9 @@ Cp alone                +0.2%     +0.7%      +3.1%
 Results
 -------
 
-The figures below are from ``signoff sim`` of the coil bench on the
-schematic-level lumped model. The coil has no process corners, so every
+The figures below are from the coil bench in the CI run of commit 424d927
+(``signoff run signoff/lo.toml`` in .ci/run on a clean clone), on the lumped
+coil model. The coil has no process corners, so every
 corner gives the same values.
 
 =========  =========  =========

@@ -188,8 +188,8 @@ Phase noise rests on the tail current more than on anything else in the
 blocks, because the swing falls faster than the tail once the pair no longer
 switches fully. The planted fault tail_copies_long (the tail copies of
 lo_bias at twice the reference's length) cuts the tail from 5.8 mA to
-1.85 mA at ss_hot. In its run under ``signoff run signoff/lo.toml --only
-faults`` the amplitude at code 4 fell from 796 mV to 197 mV and the
+1.85 mA at ss_hot. In the faults check of the CI run of commit 424d927
+the amplitude at code 4 fell from 796 mV to 197 mV and the
 estimate rose by 9.9 dB to -110.9 dBc/Hz, while the loop gain at code 4 was
 still 1.37.
 
@@ -209,9 +209,10 @@ writes model.json in its run folder for the datasheet.
 Agreement with the transistors
 ------------------------------
 
-The figures below are from ``signoff sim signoff/lo.toml model --corner C``
-at each corner, lo_core extracted and lo_bias, lo_buffer from their
-schematics. Frequencies are in GHz, amplitudes in mV peak differential on
+The figures below are from the model bench in the CI run of commit 424d927
+(``signoff run signoff/lo.toml`` in .ci/run on a clean clone), lo_core
+extracted and lo_bias, lo_buffer from their schematics. Earlier runs of
+``signoff sim signoff/lo.toml model`` at each corner gave the same figures. Frequencies are in GHz, amplitudes in mV peak differential on
 the tank and start-up in ns.
 
 .. list-table::

@@ -18,32 +18,35 @@ IREF, EN --> lo_bias ---- IBUF ---> lo_buffer ---> LOP, LON
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lo.toml` with lo_core simulated from its extracted layout (Magic, capacitance only), lo_bias and lo_buffer from their schematics, and the NPG coil model. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The row of the drawn core alone comes from `signoff run signoff/lo_core.toml` on the same extraction.
+Every figure below comes from the CI run of commit 424d927 (`.ci/run` on a clean clone, `signoff run signoff/lo.toml`, SIGNOFF PASS) with lo_core simulated from its extracted layout (Magic, capacitance only), lo_bias and lo_buffer from their schematics, and the NPG coil model. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The View column says whether a figure comes from the transistors (the whole circuit on that view), the Python model or the coil model. The row of the drawn core alone comes from `signoff run signoff/lo_core.toml` in the same run (SIGNOFF PASS). The datasheet, doc/datasheet.rst, gives every row by corner.
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Codes in the 0.90 to 1.00 GHz band | at least 1 | 4 | every corner |
-| Frequency at code 4 | 0.90 to 1.00 GHz | 0.951 GHz | tt |
-| Codes in band, the core alone with its coils | at least 1 | 4 | every corner |
-| Start-up, enable to 90% of final output | 100 ns | 12.9 ns | ss_hot, code 7 |
-| Start-up over 8 mismatch seeds | 100 ns | 10.4 ns | tt, code 7 |
-| Start-up, stretch | 40 ns | 12.9 ns (met) | ss_hot, code 7 |
-| Output, peak differential | at least 400 mV | 714 mV | ff_hot, code 7 |
-| Output over 8 mismatch seeds | at least 400 mV | 763 mV | tt, code 7 |
-| Supply current while running | 10.5 mA | 8.55 mA | tt, code 0 |
-| Sleep current, reference off | 2 uA | 0.0029 uA | ff_hot, code 0 |
-| Phase noise at 1 MHz (model) | -112 dBc/Hz | not built yet | |
-| Model against transistors, frequency | 1% | not built yet | |
-| Coil Q, two methods | 2% | not built yet | |
+| Row | Limit | Result | Where | View |
+|---|---|---|---|---|
+| Codes in the 0.90 to 1.00 GHz band | at least 1 | 4 | every corner | transistors |
+| Frequency at code 4 | 0.90 to 1.00 GHz | 0.951 GHz | tt | transistors |
+| Codes in band, the core alone with its coils | at least 1 | 4 | every corner | transistors |
+| Start-up, enable to 90% of final output | 100 ns | 12.9 ns | ss_hot, code 7 | transistors |
+| Start-up over 8 mismatch seeds | 100 ns | 10.4 ns | tt, code 7 | transistors |
+| Start-up, stretch | 40 ns | 12.9 ns (met) | ss_hot, code 7 | transistors |
+| Output, peak differential | at least 400 mV | 714 mV | ff_hot, code 7 | transistors |
+| Output over 8 mismatch seeds | at least 400 mV | 763 mV | tt, code 7 | transistors |
+| Supply current while running | 10.5 mA | 8.55 mA | tt, code 0 | transistors |
+| Sleep current, reference off | 2 uA | 0.0029 uA | ff_hot, code 0 | transistors |
+| Phase noise at 1 MHz, an estimate from .noise | -112 dBc/Hz | -120.8 dBc/Hz | ss_hot, code 7 | model |
+| Phase noise at 1 MHz, stretch, an estimate from .noise | -120 dBc/Hz | -120.8 dBc/Hz (met) | ss_hot, code 7 | model |
+| Model against transistors, frequency, worst of 8 codes | 1% | 0.11% | ff_hot, code 0 | model and transistors |
+| Coil Q, reduced form against S11, 0.5 to 2 GHz | 2% | 3e-13% (printed as 0) | no corners | coil model |
 
 The project adds four rows of its own, also met on the extracted core:
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| Frequency settling, enable to the last 10-cycle span 100 ppm or more off the final frequency | 100 ns | 42.1 ns | ss_hot, code 0 |
-| Peak gate-drain voltage of the open bank switches | 1.98 V | 1.58 V | ff_hot, code 0 |
-| Peak gate-bulk voltage of the pair | 1.98 V | 1.24 V | ff_hot, code 0 |
-| Least saturation margin of the bias mirror's bottom devices | at least 0.1 V | 0.123 V | ss_hot |
+| Row | Limit | Result | Where | View |
+|---|---|---|---|---|
+| Frequency settling, enable to the last 10-cycle span 100 ppm or more off the final frequency | 100 ns | 42.1 ns | ss_hot, code 0 | transistors |
+| Peak gate-drain voltage of the open bank switches | 1.98 V | 1.58 V | ff_hot, code 0 | transistors |
+| Peak gate-bulk voltage of the pair | 1.98 V | 1.24 V | ff_hot, code 0 | transistors |
+| Least saturation margin of the bias mirror's bottom devices | at least 0.1 V | 0.123 V | ss_hot | transistors |
+
+Every planted fault was caught in the same run: bank_return_vdd (code 4 at 1.081 GHz), tail_copies_long (phase-noise estimate -110.9 dBc/Hz at ss_hot, with every code still oscillating) and itail_via_missing (LVS).
 
 The drawn core is 177.25 um by 193.75 um (34,342 um², the figure lo_core.area_um2 of `signoff run signoff/lo_core.toml`) with a p+ guard ring 3 um wide, and passes DRC (the kit's KLayout deck and Magic's full rules) and LVS. Its extraction adds about 0.4 pF to each tank node. Part of that is metal4 over metal3 under the MIM top plates, which Magic counts beside the MIM model's own capacitance (see signoff/pending). The band is tuned to the extraction as signed off.
 
@@ -63,7 +66,8 @@ The tools below must be on the PATH, with the SKY130 kit under `$PDK_ROOT`:
 | Netgen | LVS |
 | KLayout | the kit's DRC deck, and the layout plot (its Python module, as `$PYTHON_EXE`) |
 | ngspice | every bench |
-| python3 with venv | the wake bench's measurement script and the tests |
+| python3 with venv | the wake bench's measurement script, the model and coil benches, and the tests |
+| ImageMagick (`convert`) | the schematic plots of `make schematic-plots` and `make datasheet`, outside CI |
 
 Two commands set up and run everything on a fresh machine:
 
@@ -72,9 +76,9 @@ make          # netlists and layout, then the wake-up bench at tt, codes 0 and 7
 make check    # the tests, then signoff run on signoff/lo.toml and signoff/lo_core.toml
 ```
 
-Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`, which is still open: the Python model, the coil Q code, the model-figure fault and the datasheet are not built yet, and one extraction caveat is listed there as a tool row.
+Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list in `signoff/pending`. Both configurations end SIGNOFF PASS. The pending list holds one extraction caveat, as a tool row, which CI prints.
 
-`.ci/run` on a clean clone took 573 s of wall time on 8 cores, against a budget of 30 minutes: the set-up, netlists and layout, the tests and both sign-off runs. Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
+`.ci/run` on a clean clone took 1055 s of wall time on 8 cores, against a budget of 30 minutes: the set-up, netlists and layout, the tests and both sign-off runs. Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
 
 ## Ports
 
@@ -94,8 +98,9 @@ Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN m
 | ip/lo_coil.spice, ip/lo_top.spice | hand-written coil model and top level |
 | layout/lo_core.tcl | the core's layout, drawn by Magic from the kit's device generators (`make layout`) |
 | layout/plot_layout.py | writes doc/lo_core_layout.png from the layout (`make plot`) |
-| benches/ | ngspice decks (wake, tune, sleep, bias_op, core) and the start-up measurement |
+| benches/ | ngspice decks (wake, tune, sleep, bias_op, core), the start-up measurement, and the model and coil command benches (model_bench.py, coil.py) |
+| model/ | the Python model: tank and frequency, describing function and amplitude, start-up envelope, Leeson phase noise, the coil's Q |
 | signoff/ | the configurations, the locked limits and the pending list |
 | review/crossings.toml | the corners and rows of `make crossings` |
-| tests/ | measurement tests, the dead-tail tune case and the planted faults |
-| doc/ | design review, design notes and the layout plot |
+| tests/ | tests of the measurements, the model, the coil's Q and the datasheet script, the dead-tail tune case, their inputs (tests/cases) and the planted faults |
+| doc/ | datasheet (datasheet.rst, written with its plots by `make datasheet` from a run), model and coil manuals, design review, design notes, schematic and layout plots |
