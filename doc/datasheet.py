@@ -207,6 +207,9 @@ class Datasheet:
         return (f"{drawn} from its extracted layout, {' and '.join(schematic)} from "
                 f"{'its schematic' if len(schematic) == 1 else 'their schematics'}")
 
+    def transistors(self):
+        return f"transistors, {', '.join(self.drawn)} extracted" if self.drawn else "transistors, schematics"
+
     # results by corner
     def results(self):
         table = []
@@ -237,7 +240,7 @@ class Datasheet:
                 cells[0] = "; ".join(cell for cell in (cells[0], f"{cells[-1]} (no corner)") if cell)
             bench = spec["figure"].split(".")[0]
             row = self.run.table[about]
-            table.append([about, BASIS.get(bench, "transistors"), row["Limit"], row.get("Unit", spec.get("unit", ""))]
+            table.append([about, BASIS.get(bench, self.transistors()), row["Limit"], row.get("Unit", spec.get("unit", ""))]
                          + cells[:-1] + [row["Status"]])
         return table
 
