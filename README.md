@@ -78,7 +78,7 @@ make check    # the tests, then signoff run on signoff/lo.toml and signoff/lo_co
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list in `signoff/pending`. Both configurations end SIGNOFF PASS. The pending list holds one extraction caveat, as a tool row, which CI prints.
 
-`.ci/run` on a clean clone took 1055 s of wall time on 8 cores, against a budget of 30 minutes: the set-up, netlists and layout, the tests and both sign-off runs. Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
+`.ci/run` on a clean clone took 1055 s of wall time on 8 cores at commit 424d927, and 1095 s at commit 3a67be1 with the same figures, against a budget of 30 minutes: the set-up, netlists and layout, the tests and both sign-off runs. Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
 
 ## Ports
 
