@@ -1,6 +1,7 @@
 PYTHON := .venv/bin/python
 CELLS := lo_core lo_bias lo_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/lo_*.tcl))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 .PHONY: all netlists layout plot check test signoff review crossings schematics schematic-plots datasheet clean
@@ -15,18 +16,18 @@ build/netlist/%.spice: ip/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
 
-layout: build/layout/lo_core.gds
+layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/lo_core.gds: layout/lo_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null >build/layout/lo_core.log 2>&1
-	@test -s $@ || { tail build/layout/lo_core.log >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail build/layout/$*.log >&2; exit 1; }
 
-plot: doc/lo_core_layout.png
+plot: $(LAYOUTS:%=doc/%_layout.png)
 
-doc/lo_core_layout.png: build/layout/lo_core.gds layout/plot_layout.py
-	$(PYTHON_EXE) layout/plot_layout.py
+doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $*
 
 $(PYTHON): requirements.txt
 	python3 -m venv .venv

@@ -1,11 +1,13 @@
-# generates doc/lo_core_layout.png from build/layout/lo_core.gds; run with $PYTHON_EXE
+# generates doc/CELL_layout.png from build/layout/CELL.gds; run with $PYTHON_EXE and the cell name
 import os
 import sys
 
 import klayout.lay as lay
 
-GDS = "build/layout/lo_core.gds"
-PNG = "doc/lo_core_layout.png"
+if len(sys.argv) != 2:
+    sys.exit("usage: plot_layout.py CELL")
+GDS = f"build/layout/{sys.argv[1]}.gds"
+PNG = f"doc/{sys.argv[1]}_layout.png"
 WIDTH = 760
 
 view = lay.LayoutView()
