@@ -18,7 +18,7 @@ FREQ_CYCLES = 10
 FREQ_TOLERANCE = 100e-6
 FREQ_DRIFT = 20e-6
 BITS = 3
-COLUMNS = ["out", "en", "itail", "tp", "tn", "cs"] + [
+COLUMNS = ["out", "en", "tp", "tn", "cs"] + [
     f"{name}{bit}" for bit in range(BITS) for name in ("g", "a", "b")
 ]
 
@@ -256,9 +256,6 @@ def figures(path, run_end_ns):
     result["freq_settle_ns"] = freq_settle * 1e9 if freq_settle is not None else run_end_ns
     if oscillating and freq_settle is None:
         print("startup: frequency has not settled by the end of the run; its settling is printed as the run length")
-
-    bias_done = settle_time(time, wave["itail"], enable_time)
-    result["bias_wake_ns"] = (bias_done - enable_time) * 1e9 if bias_done else run_end_ns
 
     gate_bulk = {"tp": wave["tp"] - wave["cs"], "tn": wave["tn"] - wave["cs"]}
     result["pair_vgb_peak_v"] = worst_peak(time, gate_bulk, enable_time)[1]

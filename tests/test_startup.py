@@ -21,7 +21,7 @@ def growing_sine(start, tau, amplitude=0.6, end=END, freq=FREQ):
 
 
 def write_wake(path, time, out, enable, **columns):
-    defaults = {"itail": np.ones_like(time), "tp": np.full_like(time, 1.8), "tn": np.full_like(time, 1.8)}
+    defaults = {"tp": np.full_like(time, 1.8), "tn": np.full_like(time, 1.8)}
     wave = {name: columns.get(name, defaults.get(name, np.zeros_like(time))) for name in startup.COLUMNS}
     wave["out"], wave["en"] = out, enable
     with open(path, "w") as handle:
