@@ -2,9 +2,10 @@ PYTHON := .venv/bin/python
 CELLS := lo_core lo_bias lo_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/lo_*.tcl))
+CONFIGS := lo lo_core lo_buffer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists layout plot check test signoff review crossings schematics schematic-plots datasheet clean
+.PHONY: all netlists layout plot check test pytest signoff $(CONFIGS:%=signoff-%) review crossings schematics schematic-plots datasheet clean
 
 all: $(PYTHON) netlists layout
 	signoff sim signoff/lo.toml wake --corner tt --at code=0,7 --samples 0
@@ -35,13 +36,21 @@ $(PYTHON): requirements.txt
 	@touch $@
 
 test: $(PYTHON) netlists layout
-	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory pytest
 
 signoff: $(PYTHON) netlists layout
-	signoff run signoff/lo.toml
-	signoff run signoff/lo_core.toml
+	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:%=signoff-%)
 
-check: test signoff
+# the tests and every configuration side by side, once everything is built
+check: $(PYTHON) netlists layout
+	$(MAKE) --no-print-directory -j $(words pytest $(CONFIGS)) --output-sync=target pytest $(CONFIGS:%=signoff-%)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# the whole circuit's configuration runs longest, so it gets every core and the blocks share two
+$(CONFIGS:%=signoff-%):
+	signoff run signoff/$(@:signoff-%=%).toml -j $(if $(filter signoff-lo,$@),$(shell nproc),2)
 
 # design review runs, outside CI
 review: $(PYTHON) netlists layout

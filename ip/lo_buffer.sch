@@ -42,18 +42,14 @@ T {8.9 kohm, 1.1 to
 1.7 ns gate settling} 760 -365 0 0 0.2 0.2 {}
 N 840 -500 800 -500 {}
 N 800 -500 640 -500 {}
-N 640 -500 500 -500 {}
 N 800 -500 800 -470 {}
 N 640 -500 640 -470 {}
-N 500 -500 500 -470 {}
 N 640 -410 640 -340 {}
 N 640 -340 300 -340 {}
 N 1360 -500 1400 -500 {}
 N 1400 -500 1560 -500 {}
-N 1560 -500 1700 -500 {}
 N 1400 -500 1400 -470 {}
 N 1560 -500 1560 -470 {}
-N 1700 -500 1700 -470 {}
 N 1560 -410 1560 -340 {}
 N 1560 -340 1900 -340 {}
 C {devices/lab_wire.sym} 1480 -500 0 1 {name=l5 sig_type=std_logic lab=gate_p}
@@ -80,7 +76,7 @@ C {sky130_fd_pr/nfet3_01v8_lvt.sym} 860 -500 0 0 {name=Mpair_n
 L=0.15
 W=24
 body=VSS
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -92,12 +88,13 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 T {lvt, switches fully on 0.4 V;
-keeps ibuf near 1.05 V at ss} 880 -425 0 0 0.2 0.2 {}
+keeps ibuf near 1.05 V at ss;
+nf 8 for a common centroid} 880 -425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1340 -500 0 1 {name=Mpair_p
 L=0.15
 W=24
 body=VSS
-nf=6
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -109,7 +106,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 T {lvt, switches fully on 0.4 V;
-keeps ibuf near 1.05 V at ss} 1130 -425 0 0 0.2 0.2 {}
+keeps ibuf near 1.05 V at ss;
+nf 8 for a common centroid} 1130 -425 0 0 0.2 0.2 {}
 N 880 -800 880 -690 {}
 N 880 -630 880 -600 {}
 N 880 -600 880 -530 {}
@@ -182,7 +180,6 @@ N 820 -120 300 -120 {}
 N 820 -20 820 10 {}
 N 820 10 820 40 {}
 N 820 10 900 10 {}
-N 900 10 980 10 {}
 N 900 10 900 160 {}
 N 900 160 900 240 {}
 N 860 160 900 160 {}
@@ -231,116 +228,4 @@ C {devices/lab_pin.sym} 900 300 0 1 {name=l17 sig_type=std_logic lab=VSS}
 T {small, holds the tail
 gate at vss in sleep} 908 315 0 0 0.2 0.2 {}
 N 860 270 780 270 {}
-N 1680 -340 1680 -310 {}
-C {devices/capa.sym} 1680 -280 0 0 {name=Cwire_tp
-m=1
-value=10f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 1680 -250 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {wire-load estimate,
-tank route} 1640 -230 0 0 0.2 0.2 {}
-N 520 -340 520 -310 {}
-C {devices/capa.sym} 520 -280 0 0 {name=Cwire_tn
-m=1
-value=10f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 520 -250 0 1 {name=l19 sig_type=std_logic lab=VSS}
-T {wire-load estimate,
-tank route} 480 -230 0 0 0.2 0.2 {}
-N 1820 -340 1820 -310 {}
-C {devices/capa.sym} 1820 -280 0 0 {name=Cplate_tp
-m=1
-value=2f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 1820 -250 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {wire-load estimate,
-mim bottom plate} 1780 -230 0 0 0.2 0.2 {}
-N 380 -340 380 -310 {}
-C {devices/capa.sym} 380 -280 0 0 {name=Cplate_tn
-m=1
-value=2f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 380 -250 0 1 {name=l21 sig_type=std_logic lab=VSS}
-T {wire-load estimate,
-mim bottom plate} 340 -230 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 -440 0 0 {name=Cwire_gate_p
-m=1
-value=3f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 1700 -410 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {wire-load estimate} 1660 -390 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 -440 0 0 {name=Cwire_gate_n
-m=1
-value=3f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 500 -410 0 1 {name=l23 sig_type=std_logic lab=VSS}
-T {wire-load estimate} 460 -390 0 0 0.2 0.2 {}
-N 1100 -300 1180 -300 {}
-N 1180 -300 1180 -270 {}
-C {devices/capa.sym} 1180 -240 0 0 {name=Cwire_tail
-m=1
-value=5f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 1180 -210 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {wire-load estimate} 1140 -190 0 0 0.2 0.2 {}
-N 980 10 980 40 {}
-C {devices/capa.sym} 980 70 0 0 {name=Cwire_mirror
-m=1
-value=5f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 980 100 0 1 {name=l25 sig_type=std_logic lab=VSS}
-T {wire-load estimate,
-across 20 units} 940 120 0 0 0.2 0.2 {}
-N 400 -120 400 -90 {}
-C {devices/capa.sym} 400 -60 0 0 {name=Cwire_ibuf
-m=1
-value=5f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 400 -30 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {wire-load estimate} 360 -10 0 0 0.2 0.2 {}
-N 820 115 640 115 {}
-N 640 115 640 145 {}
-C {devices/capa.sym} 640 175 0 0 {name=Cwire_diode
-m=1
-value=2f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 640 205 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {wire-load estimate} 600 225 0 0 0.2 0.2 {}
-N 400 -600 400 -570 {}
-C {devices/capa.sym} 400 -540 0 0 {name=Cwire_lop
-m=1
-value=10f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 400 -510 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {wire-load estimate,
-output route} 360 -490 0 0 0.2 0.2 {}
-N 1800 -600 1800 -570 {}
-C {devices/capa.sym} 1800 -540 0 0 {name=Cwire_lon
-m=1
-value=10f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 1800 -510 0 1 {name=l29 sig_type=std_logic lab=VSS}
-T {wire-load estimate,
-output route} 1760 -490 0 0 0.2 0.2 {}
-N 1100 -800 1100 -770 {}
-C {devices/capa.sym} 1100 -740 0 0 {name=Cwire_vdd
-m=1
-value=30f
-footprint=1206
-device="wire-load estimate"}
-C {devices/lab_pin.sym} 1100 -710 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {wire-load estimate,
-supply rail} 1060 -690 0 0 0.2 0.2 {}
 T {generated by lo_buffer_sch.py} 300 -980 0 0 0.3 0.3 {}

@@ -51,8 +51,8 @@ sheet.resistor(800, PAIR + 60, "Rbias_n", 0.35, 8, "IBUF", None,
 for side in (1, -1):
     def at(x):
         return x if side == 1 else mirrored(x)
-    sheet.wire((at(LEFT - 20), PAIR), (at(800), PAIR), (at(640), PAIR), (at(500), PAIR))
-    for x in (800, 640, 500):
+    sheet.wire((at(LEFT - 20), PAIR), (at(800), PAIR), (at(640), PAIR))
+    for x in (800, 640):
         sheet.wire((at(x), PAIR), (at(x), PAIR + 30))
     sheet.wire((at(640), PAIR + 90), (at(640), INPUT), (at(300), INPUT))
 sheet.name(mirrored(720), PAIR, "gate_p", right=True)
@@ -63,10 +63,11 @@ sheet.resistor(LEFT + 20, RAIL + 140, "Rload_p", 5.73, 5.6, None, None,
                "390 ohm, 0.7 V swing at tt,\nwide for 2 mA peaks", note_at=(10, 45))
 sheet.resistor(RIGHT - 20, RAIL + 140, "Rload_n", 5.73, 5.6, None, None,
                "390 ohm, 0.7 V swing at tt,\nwide for 2 mA peaks", flip=True, note_at=(-150, 45))
-fet(LEFT, PAIR, "Mpair_n", LVT, 24, 0.15, 6, None, None, None, "VSS",
-    "lvt, switches fully on 0.4 V;\nkeeps ibuf near 1.05 V at ss", note_at=(20, 75))
-fet(RIGHT, PAIR, "Mpair_p", LVT, 24, 0.15, 6, None, None, None, "VSS",
-    "lvt, switches fully on 0.4 V;\nkeeps ibuf near 1.05 V at ss", flip=True, note_at=(-210, 75))
+fet(LEFT, PAIR, "Mpair_n", LVT, 24, 0.15, 8, None, None, None, "VSS",
+    "lvt, switches fully on 0.4 V;\nkeeps ibuf near 1.05 V at ss;\nnf 8 for a common centroid", note_at=(20, 75))
+fet(RIGHT, PAIR, "Mpair_p", LVT, 24, 0.15, 8, None, None, None, "VSS",
+    "lvt, switches fully on 0.4 V;\nkeeps ibuf near 1.05 V at ss;\nnf 8 for a common centroid", flip=True,
+    note_at=(-210, 75))
 for x in (LEFT + 20, RIGHT - 20):
     sheet.wire((x, RAIL), (x, RAIL + 110))
     sheet.wire((x, RAIL + 170), (x, OUTPUT), (x, PAIR - 30))
@@ -89,7 +90,7 @@ fet(CENTRE - 20, MIRROR, "Mtail", N, 160, 0.35, 40, None, None, None, "VSS",
     "20 units, 2 mA; wide for\na low gate and low vdsat", note_at=(28, 30))
 sheet.wire((DIODE - 20, MIRROR - 240), (DIODE - 20, MIRROR - 280), (300, MIRROR - 280))
 sheet.wire((DIODE - 20, MIRROR - 180), (DIODE - 20, MIRROR - 150), (DIODE - 20, MIRROR - 120))
-sheet.wire((DIODE - 20, MIRROR - 150), (DIODE + 60, MIRROR - 150), (DIODE + 140, MIRROR - 150))
+sheet.wire((DIODE - 20, MIRROR - 150), (DIODE + 60, MIRROR - 150))
 sheet.wire((DIODE + 60, MIRROR - 150), (DIODE + 60, MIRROR), (DIODE + 60, MIRROR + 80))
 sheet.wire((DIODE + 20, MIRROR), (DIODE + 60, MIRROR), (CENTRE - 40, MIRROR))
 sheet.wire((DIODE - 20, MIRROR - 60), (DIODE - 20, MIRROR - 45), (DIODE - 20, MIRROR - 30))
@@ -104,31 +105,5 @@ sheet.wire((620, MIRROR - 280), (620, MIRROR - 230))
 fet(DIODE + 40, MIRROR + 110, "Mpull_mirror", N, 1, 0.15, 1, None, None, "VSS", "VSS",
     "small, holds the tail\ngate at vss in sleep", note_at=(28, 45))
 sheet.wire((DIODE + 20, MIRROR + 110), (DIODE - 60, MIRROR + 110))
-
-# wire-load estimates, each hung from its own net
-loads = [
-    ("Cwire_tp", "10f", mirrored(520), INPUT, "wire-load estimate,\ntank route"),
-    ("Cwire_tn", "10f", 520, INPUT, "wire-load estimate,\ntank route"),
-    ("Cplate_tp", "2f", mirrored(380), INPUT, "wire-load estimate,\nmim bottom plate"),
-    ("Cplate_tn", "2f", 380, INPUT, "wire-load estimate,\nmim bottom plate"),
-    ("Cwire_gate_p", "3f", mirrored(500), PAIR, "wire-load estimate"),
-    ("Cwire_gate_n", "3f", 500, PAIR, "wire-load estimate"),
-    ("Cwire_tail", "5f", CENTRE + 80, -300, "wire-load estimate"),
-    ("Cwire_mirror", "5f", DIODE + 140, MIRROR - 150, "wire-load estimate,\nacross 20 units"),
-    ("Cwire_ibuf", "5f", 400, MIRROR - 280, "wire-load estimate"),
-    ("Cwire_diode", "2f", DIODE - 200, MIRROR - 45, "wire-load estimate"),
-    ("Cwire_lop", "10f", 400, OUTPUT, "wire-load estimate,\noutput route"),
-    ("Cwire_lon", "10f", mirrored(400), OUTPUT, "wire-load estimate,\noutput route"),
-    ("Cwire_vdd", "30f", CENTRE, RAIL, "wire-load estimate,\nsupply rail"),
-]
-for name, value, x, y, note in loads:
-    if name == "Cwire_tail":
-        sheet.wire((CENTRE, y), (x, y))
-    elif name == "Cwire_diode":
-        sheet.wire((DIODE - 20, y), (x, y))
-    if not name.startswith("Cwire_gate"):
-        sheet.wire((x, y), (x, y + 30))
-    sheet.wire_load(x, (PAIR if name.startswith("Cwire_gate") else y) + 60, name, value, None, note,
-                    note_at=(-40, 50))
 
 sheet.write(sys.argv[1], title_at=(300, RAIL - 180))

@@ -13,4 +13,14 @@ xbuf VDD VSS TP TN IBUF EN ENB LOP LON lo_buffer
 xcoilp TP VDD VSS lo_coil
 xcoiln TN VDD VSS lo_coil
 
+* wire-load estimates of the routes between the drawn blocks and to the pins
+cwire_tp TP VSS 10f
+cwire_tn TN VSS 10f
+cwire_itail ITAIL VSS 30f
+cwire_ibuf IBUF VSS 30f
+cwire_enb ENB VSS 10f
+cwire_iref IREF VSS 20f
+cwire_lop LOP VSS 10f
+cwire_lon LON VSS 10f
+
 .ends lo_top
