@@ -2,7 +2,7 @@ PYTHON := .venv/bin/python
 CELLS := lo_core lo_bias lo_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/lo_*.tcl))
-CONFIGS := lo lo_core lo_buffer
+CONFIGS := lo lo_core lo_bias lo_buffer
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 .PHONY: all netlists layout plot check test pytest signoff $(CONFIGS:%=signoff-%) review crossings schematics schematic-plots datasheet clean
@@ -59,8 +59,7 @@ review: $(PYTHON) netlists layout
 	    -e 's#^\.control#.options reltol=1e-4\n.control#' benches/wake.sp > build/review/wake_fine.sp
 	sed -e 's#benches/wake.sp#build/review/wake_fine.sp#' signoff/lo.toml > build/review/lo_fine.toml
 	signoff sim build/review/lo_fine.toml wake --corner tt --at code=7 --samples 0
-	signoff sim signoff/lo.toml bias_op --corner ss_cold --samples 0
-	signoff sim signoff/lo.toml bias_op --corner ff_hot --samples 0
+	signoff sim signoff/lo.toml bias --corner ss_cold,ff_hot --samples 0
 
 # the corner crossings that CI leaves out, on the cells and benches of signoff/lo.toml
 crossings: $(PYTHON) netlists layout
