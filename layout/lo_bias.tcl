@@ -170,7 +170,9 @@ set XE [expr {$XR + 2.0}]
 set cell_w [expr {$C1 + 1.86}]
 set cell_h [expr {$C1 + 0.4}]
 set Y_DECAP [expr {$RING_LOW - 3.1}]
-set x_left [expr {-$XR + 2.0}]
+# the columns hang from the control block, whose supply and ENB verticals
+# they carry, so a longer mirror row can never cross them
+set x_left [expr {$XE - 103.0}]
 set columns {}
 for {set c 0} {$c < 4} {incr c} { lappend columns [expr {$x_left + $cell_w / 2.0 + $c * ($cell_w + 1.5)}] }
 set x11 [expr {[lindex $columns 3] - $cell_w / 2.0 + ($C11 + 1.86) / 2.0}]
