@@ -38,11 +38,12 @@ Block diagram
        power-down switch, 3-bit binary MIM bank with nfet_01v8 switches and
        their return bias, fixed MIM, all inside a deep n-well with a guard ring
    * - lo_bias
-     - xschem leaf, simulated as a schematic
-     - cascoded PMOS mirror from IREF with outputs ITAIL and IBUF, enable
-       gating, the EN inverter, the wake-up kick and supply decoupling
+     - xschem leaf, drawn in Magic Tcl, simulated from its extraction
+     - cascoded PMOS mirror from IREF with outputs ITAIL and IBUF, its cascode
+       gates set by a replica branch, enable gating, the EN inverter, the
+       wake-up kicks and 20 pF of supply decoupling
    * - lo_buffer
-     - xschem leaf, simulated as a schematic
+     - xschem leaf, drawn in Magic Tcl, simulated from its extraction
      - AC-coupled differential common-source pair with poly-resistor loads and
        a tail mirrored from IBUF
    * - lo_coil
@@ -50,15 +51,20 @@ Block diagram
      - one lumped coil, far port at VDD
    * - lo_top
      - hand-written SPICE
-     - the three leaves and two coils
+     - the three leaves and two coils, with wire-load estimates of the routes
+       between them
 
 Operation
 ---------
 
 EN high starts the oscillator. The bias mirror copies the reference current
-sunk from IREF into the tail (ITAIL) and the buffer (IBUF). A small MIM from
-ENB to the mirror's gate kicks the gate down at the enable edge, so the tail
-conducts within a few nanoseconds. The cross-coupled pair then grows the tank's
+sunk from IREF into the tail (ITAIL) and the buffer (IBUF). Its cascode gates
+come from a replica branch, a low-threshold diode between two poly resistors,
+so the bottom devices keep their saturation margin however the regular and
+low thresholds spread, and each output holds its current when its node moves
+toward VDD. Small MIMs from ENB to the mirror's gate and to the cascode net
+kick both down at the enable edge, so the tail conducts within a few
+nanoseconds. The cross-coupled pair then grows the tank's
 seed into a current-limited oscillation, whose amplitude is set by the tail
 current and the loaded tank. The buffer's gates are AC coupled from TP and TN
 and biased from IBUF through poly resistors, and its tail mirrors IBUF, so its
@@ -73,8 +79,8 @@ into the bank capacitors, so the frequency settles after the amplitude does.
 That settling is given as its own figure in the interface table.
 
 EN low gates the mirror, the tail and the buffer together, pulls every bias
-node to its off rail and every bank return to VSS, and opens the IREF pin, so
-the reference may be switched off. No PMOS that stays powered in sleep is of
+node to its off rail and every bank return to VSS, and opens the IREF pin and
+the replica branch, so the reference may be switched off. No PMOS that stays powered in sleep is of
 minimum length, because such a device leaks at the fast, hot corner.
 
 Ports
@@ -128,22 +134,43 @@ Results
 
 The tables and curves below are written by ``make datasheet`` from the run
 named at their head. Every transistor row simulates the whole circuit, with
-lo_core from its extracted layout (capacitance only) and lo_bias and lo_buffer
-from their schematics, with estimated wire loads. For that reason signoff's own
-Status column reads "met on the schematic" for every transistor row, although
-the core is extracted. Phase noise is an estimate from .noise through Leeson's
-formula, because ngspice has no periodic noise analysis.
+lo_core, lo_bias and lo_buffer from their extracted layouts (capacitance only)
+and estimated wire loads on the routes between them. Phase noise is an
+estimate from .noise through Leeson's formula, because ngspice has no periodic
+noise analysis.
 
 .. include:: datasheet_results.rst
 
 Layout
 ------
 
+Each block is drawn by its own Magic Tcl script in layout/, and the plots are
+written by ``make plot`` from the layouts that ``make layout`` draws. The
+extractions are what the transistor rows simulate.
+
 .. figure:: lo_core_layout.png
    :alt: lo_core layout
 
-   The drawn lo_core, as written by ``make plot`` from the layout that
-   ``make layout`` draws. Its extraction is what the transistor rows simulate.
+   lo_core. The pair sits in its own p-well pocket above the power-down
+   switch and the tail row, and the bank and the fixed MIMs fill the deep
+   n-well above them, mirrored about the axis with TP on the left.
+
+.. figure:: lo_bias_layout.png
+   :alt: lo_bias layout
+
+   lo_bias. The four bottom devices share one interdigitated row and the
+   cascodes a second row in step with it, with the replica diode's units at
+   the row ends. The control devices sit at the right and the decoupling MIM
+   array fills the area below, with the two kick capacitors in one of its
+   places.
+
+.. figure:: lo_buffer_layout.png
+   :alt: lo_buffer layout
+
+   lo_buffer. The pair's units are interdigitated about the axis, with the
+   coupling capacitors and bias resistors mirrored at the sides, the load
+   resistors and their dummy strips above and the tail row with its diode at
+   the centre below.
 
 Schematics
 ----------
@@ -163,9 +190,11 @@ Each schematic is written by the script beside it in ip/ and rendered by
 .. figure:: lo_bias_schematic.png
    :alt: lo_bias schematic
 
-   lo_bias. The reference column on the left is a diode through R1, whose
-   drop sets the cascode gate. The copies to ITAIL (two units) and IBUF share
-   its gate and cascode buses.
+   lo_bias. The reference column on the left is a cascoded diode, its gate
+   taken from its cascode's drain. The copies to ITAIL (two units) and IBUF
+   share its gate and cascode buses, and the cascode bus is set by the
+   replica branch at the right (RTOP, the low-threshold diode MBIAS, RSINK1,
+   RSINK2 and the enable switch MSINK).
 
 .. figure:: lo_buffer_schematic.png
    :alt: lo_buffer schematic

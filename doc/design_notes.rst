@@ -247,6 +247,49 @@ Slow wake-up and kick overshoot
    Fix: an 11 um kick capacitor gives 3.9 ns at ss_cold with under 1%
    overshoot.
 
+IBUF cascode short of saturation at 1.62 V
+   Symptom: with each output held at its running voltage and moved 0.1 V
+   toward VDD, IBUF changed by 0.62 to 0.88% at ss_cold, ss_hot and
+   ff_hot_low, against the 0.5% that the mirror_compliance row allows (the
+   bias bench on the schematic, before the mend).
+
+   Cause: the cascode gate sat a fixed 0.09 V (R1) above the mirror gate, so
+   the bottom devices' Vsd was the regular-threshold Vsg less the
+   low-threshold cascode's. The two thresholds move by about 0.04 V and
+   0.17 V between ss and ff, so no R1 served both ss_hot (which needs a low
+   cascode gate for bottom margin) and ff_hot_low (which needs a high one for
+   cascode margin).
+
+   Fix: the cascode gates come from a replica branch (RTOP, the
+   low-threshold diode MBIAS, RSINK1 and RSINK2, and the enable switch MSINK).
+   The bottom Vsd is then a resistor ratio of VDD less a low-threshold Vsg, so
+   the low threshold cancels and the resistor corner drops out. The reference
+   is a cascoded diode, MREF's gate taken from MREFC's drain. Bottoms are
+   80/0.4 um and cascodes 96/0.5 um. The branch draws 22 to 44 uA. On the
+   extraction (``signoff run signoff/lo_bias.toml`` and a scratch
+   configuration of the four crossings) the worst compliance is 0.34%, IBUF
+   at ff_hot_low, and the IREF pin sits at 0.42 V at ss_cold.
+
+   Two attempts came first. Low-threshold bottom devices gave an ITAIL/IREF
+   ratio of 2.13 to 2.26 at ff and 0.3 to 1.9% of compliance, because the
+   reference cascode fell into triode. Wider cascodes on R1 reached 0.49% but
+   slowed the wake-up to 5 to 10 ns, since 100 uA had to slew the cascode
+   gates from VDD, and a kick on that net overshot ITAIL by 70 to 350%.
+
+Bias wake-up slower on the extraction
+   Symptom: 5.1 ns from EN to ITAIL within 10% at ss_cold on the first
+   extraction, against 3.1 ns on the schematic.
+
+   Cause: ENB fell more slowly under the kick plates and routing on a 2 um
+   MIN, the gate net gained about 130 fF, and the cascode net was
+   under-kicked at the slow cold corners, so the bottoms sat near triode while
+   the replica branch settled.
+
+   Fix: MIN widened to 4 um, C10 to 11 um and the cascode kick capacitor C11
+   to 22 um. The bias bench now gives 0.9 to 4.8 ns over the corners and
+   crossings, with at most 5.1% overshoot on ITAIL. A larger C10 overshoots at
+   ss_hot and ff_hot_rc_high.
+
 lo_buffer
 ---------
 
@@ -286,6 +329,70 @@ IBUF above the bias mirror's compliance
    operating-point bench shows IBUF at 99.2 uA with its cascode 0.065 V above
    Vdsat.
 
+lo_bias layout
+--------------
+
+Errors came from ``signoff run signoff/lo_bias.toml --only drc,lvs`` while
+the block was drawn.
+
+Layout slips
+   Symptom: Magic's met1.3b on a dummy tie bar, met3.2 between two metal3
+   verticals, met1.6 on lone gate contacts, and an LVS mismatch after which
+   the bias bench read ITAIL at 14 times IREF.
+
+   Cause: a sign slip ran the tie bar across the whole row, the verticals
+   were 0.2 um apart, the contacts were under the minimum metal1 area, and the
+   kick capacitors' lines crossed the ENB and cascode verticals.
+
+   Fix: the bar's sign, verticals 1 um apart, padded contacts, and the
+   verticals reordered so that ENB lands on C10's bottom plate.
+
+Metal4 strip on every MIM bottom plate
+   Symptom: a metal4 sheet over the decoupling array would short its plates.
+
+   Cause: the kit's MIM generator draws a metal4 strip over the bottom plate
+   even with bconnect 0.
+
+   Fix: the top plates are joined down each column on metal4 with via4 in
+   3 um gaps to a metal5 VDD sheet, and the bottom plates by a metal3 VSS
+   sheet.
+
+lo_buffer layout
+----------------
+
+Errors came from ``signoff run signoff/lo_buffer.toml --only drc,lvs`` and
+capacitances from ``signoff extract`` while the block was drawn.
+
+Pair not common centroid
+   Symptom: with nf 6, each device was three units of two fingers, which
+   cannot share a centroid in one row.
+
+   Fix: nf 8, four 3 um units a device placed ABBA BAAB, in the schematic and
+   the layout alike.
+
+No room for the crossing at the axis
+   Symptom: the drain and gate tracks could not trade sides at the axis.
+
+   Cause: in ABBA BAAB the two units beside the axis belong to different
+   devices.
+
+   Fix: a third dummy unit on the axis.
+
+MIM landing too close to the bottom plate
+   Symptom: capm.11, capm.2b and m3.3cd, the top plate's metal3 landing
+   0.32 um from the bottom plate.
+
+   Fix: the coupling capacitors moved outward by 1 um.
+
+Unequal gate nets
+   Symptom: gate_n carried 17.45 fF against gate_p's 17.05 fF, with 3.2 fF
+   between them.
+
+   Cause: gate_n bridged both gate crossings.
+
+   Fix: each gate bridges once and the far bands moved 0.3 um out, giving
+   16.95 and 16.89 fF with 2.88 fF between them.
+
 Benches
 -------
 
@@ -304,6 +411,20 @@ Bias wake-up read from lo_bias's cascodes
 
    Fix: none needed. The start-up rows, which include the core's part of the
    delay, did not move.
+
+Probes lost with the drawn bias and buffer
+   Symptom: the wake bench read the tail current from lo_bias's cascode
+   devices and the buffer's current from its tail device, and the bias
+   operating-point bench read each mirror device's Vds and Vdsat. None of
+   these exist in an extracted netlist.
+
+   Fix: the wake bench reads nets only. The bias bench wires the leaves
+   itself with ammeters in the bench, so the bias wake-up is the current into
+   lo_core's ITAIL pin (4.3 ns at tt with all three blocks extracted, ``signoff
+   sim signoff/lo.toml bias --corner tt``), longer than the cascodes' own
+   figure above because it includes charging the core's mirror gate. The
+   mirror margins became the compliance of each output, and the buffer's mean
+   current is shown on the buffer bench.
 
 Frequency measurement noise floor
    The 10-cycle spans come from linearly interpolated zero crossings of the

@@ -169,6 +169,50 @@ signoff/lo_core.toml with lo_core extracted from its layout.
      - The model-figure fault is chosen from the model's own figures, in a simulated view, with the loop gain at code 4 above 1 at every corner.
      - CI run: the clean estimate is -120.8 to -121.9 dBc/Hz. Cutting the tail to about a third (tail_copies_long) raises it by about 10 dB at ss_hot and is caught at ss_hot and ff_hot, while the loop gain at code 4 stays at 1.34 or more. The margin is small (1.1 dB) because any deeper cut leaves code 7 near the edge of starting.
 
+Findings of the review of the extended plan
+-------------------------------------------
+
+The plan's extension (lo_bias and lo_buffer drawn, then the fine bank, the
+quadrature divider, the prescaler and the frequency-locked loop) was reviewed
+from the landed frequencies and the plan's own numbers, by reading and hand
+calculation. The numbering follows the tables above. Parts that are not
+built yet stand in signoff/pending under the names given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 24 42
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by and status
+   * - 18
+     - tt, a target of 0.925 GHz: with F held at 32 while B is searched, B can end a whole coarse step above the target while F reaches only half the fine range below it, so calibration ends 0.65% high with no flag. Six or seven targets a corner miss 0.1%.
+     - high
+     - F stays at 0 while B is searched, and only the fine bank's off capacitance is taken out of the fixed MIM.
+     - The fll bench's accuracy row over targets every 5 MHz on every corner's table, and the tune bench's (B, F) points. Not built yet (calibration_accuracy, lo_fine, lo_fll).
+   * - 19
+     - The direct mode, DIVEN low: the divider is off, the prescaler sees no clock, and a calibration sets ERR_DEAD after its first window.
+     - high
+     - lo_div2 runs while EN and either DIVEN or CALEN are high.
+     - The prescale bench with DIVEN low and CALEN high, the d_cosim calibration in the direct mode and the currents at each state. Not built yet (calibration_direct_mode, lo_div2, lo_prescale).
+   * - 20
+     - The prescaler's converter loads I alone, about 0.83 ps a femtofarad with 1.2 kΩ loads, so a 7 fF input uses the whole 1° target, and its load changes with CALEN.
+     - medium
+     - An identical dummy converter input on Q, gated by the same CALEN and EN, with quadrature measured at both CALEN states.
+     - The quadrature row at both CALEN states, every corner and 8 seeds. Not built yet (quadrature_dummy_load).
+   * - 21
+     - Once lo_bias is drawn, a fault that patches its schematic alone is no longer simulated, and the wake bench's probes of lo_bias's and lo_buffer's devices return nothing, so every wake row is void.
+     - high
+     - A fault in a drawn block patches its schematic and its layout script together and is built with ``make -B netlists layout``. Every probe of lo_bias and lo_buffer is a net. The tail's wake-up is the current into lo_core's ITAIL pin, read by the bias bench, which wires the leaves itself with ammeters.
+     - The faults check and the wake rows with all three leaves extracted. CI_RUN_21
+   * - 22
+     - A transistor sweep of all 64 fine codes takes about 190 CPU-minutes for four corners, more than CI's whole budget.
+     - high
+     - CI runs fine codes on transistors only at F = 0, 1, 31, 32, 62 and 63 at B = 0 and 7, each its own job. Range, step and monotonicity are judged on the model's tables, and the full sweep is a make target.
+     - The CI wall time, recorded in the README at each landing. CI_RUN_22
+
 The model-figure fault
 ----------------------
 
