@@ -25,11 +25,11 @@ foreach k 0 1 2 3 4 5 6 7
   let t_first = 0
   let t_last = 0
   let vpp = 0
-  tran 10p 125n 0 10p
+  tran 10p 85n 0 10p
   let vout = v(lop)-v(lon)
-  meas tran t_first when vout=0 rise=1 td=95n
-  meas tran t_last when vout=0 rise=21 td=95n
-  meas tran vpp pp vout from=95n to=125n
+  meas tran t_first when vout=0 rise=1 td=55n
+  meas tran t_last when vout=0 rise=21 td=55n
+  meas tran vpp pp vout from=55n to=85n
   if (vpp > 0.1) & (t_last > t_first)
     let freq = 20/(t_last - t_first)/1e9
   end

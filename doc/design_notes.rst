@@ -466,9 +466,9 @@ Slow codes read as dead under the tail fault
 
    Cause: a loop gain near 1.2 gives a start-up of 96 to 103 ns.
 
-   Fix: a code that has not settled by 100 ns is run again for 300 ns, the
-   wake testbench's length, before it is called dead. No clean corner needs
-   the rerun.
+   Fix: a code that has not settled by the end of the whole-circuit run
+   (100 ns then, 70 ns now) is run again for 300 ns, the wake testbench's
+   length, before it is called dead. No clean corner needs the rerun.
 
 Bare ngspice runs disagree with signoff
    Symptom: the same block deck gave 0.892 mA of DC per tank side at ss_hot

@@ -58,7 +58,7 @@ terminal at AC ground.
      - Y_DF and the harmonic currents I_3, I_5 and I_7 at that point
    * - whole
      - lo_top with the supply, loads, code sources and enable edge of the
-       wake testbench, 1 uV differential seed, 100 ns at each code and
+       wake testbench, 1 uV differential seed, 70 ns at each code and
        300 ns for a code not settled by then
      - the transistors' frequency (rising zero crossings over the last
        30 ns), settled amplitude and start-up of v(TP) - v(TN)
@@ -181,7 +181,7 @@ pn_1mhz_dbc is the worst value over the eight codes. A code at which either
 the model or the whole circuit finds no oscillation prints 0, and
 freq_error_pct is the worst of |f_model - f_transistor| / f_transistor over
 the eight codes, 100 at a dead code. A code whose tank has not settled by the
-end of the 100 ns run is run again for 300 ns, the wake testbench's length,
+end of the 70 ns run is run again for 300 ns, the wake testbench's length,
 before it is called dead.
 
 Phase noise rests on the tail current more than on anything else in the

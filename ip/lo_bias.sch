@@ -16,7 +16,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 0 -560 0 0 {name=MREF
 L=0.4
 W=80
 body=VDD
-nf=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -28,12 +28,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {L 0.4 for output resistance,
-pin 0.42 v at ss_cold} 28 -530 0 0 0.2 0.2 {}
+pin 0.41 v at ss_cold} 28 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 0 -400 0 0 {name=MREFC
 L=0.5
 W=96
 body=VDD
-nf=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -54,7 +54,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 320 -560 0 0 {name=MT1
 L=0.4
 W=80
 body=VDD
-nf=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -66,12 +66,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {L 0.4 for output resistance,
-pin 0.42 v at ss_cold} 348 -530 0 0 0.2 0.2 {}
+pin 0.41 v at ss_cold} 348 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 320 -400 0 0 {name=MTC1
 L=0.5
 W=96
 body=VDD
-nf=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -92,7 +92,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 640 -560 0 0 {name=MT2
 L=0.4
 W=80
 body=VDD
-nf=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -104,12 +104,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {L 0.4 for output resistance,
-pin 0.42 v at ss_cold} 668 -530 0 0 0.2 0.2 {}
+pin 0.41 v at ss_cold} 668 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 640 -400 0 0 {name=MTC2
 L=0.5
 W=96
 body=VDD
-nf=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -130,7 +130,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 960 -560 0 0 {name=MB
 L=0.4
 W=80
 body=VDD
-nf=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -142,12 +142,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {L 0.4 for output resistance,
-pin 0.42 v at ss_cold} 988 -530 0 0 0.2 0.2 {}
+pin 0.41 v at ss_cold} 988 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8_lvt.sym} 960 -400 0 0 {name=MBC
 L=0.5
 W=96
 body=VDD
-nf=20
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -208,7 +208,7 @@ C {sky130_fd_pr/pfet3_01v8_lvt.sym} 1280 -400 0 0 {name=MBIAS
 L=0.5
 W=38.4
 body=VDD
-nf=8
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -385,8 +385,8 @@ T {a larger C10 overshoots the outputs at ss_hot. C11 may pull the cascode} -600
 T {gate below its final value, which only adds bottom vsd.} -600 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -165 0 0 {name=C10 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -240 -135 0 1 {name=l20 sig_type=std_logic lab=ENB}
-T {4.3 ns wake at ss_cold,
-under 6% overshoot} -230 -120 0 0 0.2 0.2 {}
+T {3.6 ns wake at ss_cold,
+under 14% overshoot} -230 -120 0 0 0.2 0.2 {}
 N -240 -225 -240 -195 {}
 T {supply decoupling} 1940 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -600 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}

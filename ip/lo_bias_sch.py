@@ -6,9 +6,9 @@ import sys
 
 from schematic import Sheet
 
-BOTTOM = ("pfet_01v8", 80, 0.4, 20)
-CASCODE = ("pfet_01v8_lvt", 96, 0.5, 20)
-REPLICA = ("pfet_01v8_lvt", 38.4, 0.5, 8)
+BOTTOM = ("pfet_01v8", 80, 0.4, 8)
+CASCODE = ("pfet_01v8_lvt", 96, 0.5, 8)
+REPLICA = ("pfet_01v8_lvt", 38.4, 0.5, 4)
 N, P = "nfet_01v8", "pfet_01v8"
 
 # mirror columns, rows and buses
@@ -47,7 +47,7 @@ columns = [("MREF", "ref_mid", "MREFC", "gate"),
 for x, (bottom, middle, cascode, output) in zip(COLUMNS, columns):
     model, w, l, nf = BOTTOM
     fet(x, BOTTOM_ROW, bottom, model, w, l, nf, None, None, None, "VDD",
-              "L 0.4 for output resistance,\npin 0.42 v at ss_cold", note_at=(28, 30))
+              "L 0.4 for output resistance,\npin 0.41 v at ss_cold", note_at=(28, 30))
     model, w, l, nf = CASCODE
     fet(x, CASCODE_ROW, cascode, model, w, l, nf, None, None, None, "VDD",
               "lvt for headroom,\nL 0.5 for output resistance", note_at=(28, 30))
@@ -139,7 +139,7 @@ sheet.text(-600, -90, "wake-up kick", 0.3)
 sheet.text(-600, -60, "ENB falling couples into the gate and saves most of its slew from VDD.")
 sheet.text(-600, -40, "a larger C10 overshoots the outputs at ss_hot. C11 may pull the cascode")
 sheet.text(-600, -20, "gate below its final value, which only adds bottom vsd.")
-sheet.mim(-240, -165, "C10", 11, 11, None, "ENB", "4.3 ns wake at ss_cold,\nunder 6% overshoot",
+sheet.mim(-240, -165, "C10", 11, 11, None, "ENB", "3.6 ns wake at ss_cold,\nunder 14% overshoot",
           note_at=(10, 45))
 sheet.wire((-240, -225), (-240, -195))
 

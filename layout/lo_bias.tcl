@@ -10,9 +10,9 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # sizes, as in the schematic: total width, length, fingers
 set SIZE [dict create \
-    MREF {80 0.4 20} MT1 {80 0.4 20} MT2 {80 0.4 20} MB {80 0.4 20} \
-    MREFC {96 0.5 20} MTC1 {96 0.5 20} MTC2 {96 0.5 20} MBC {96 0.5 20} \
-    MBIAS {38.4 0.5 8} \
+    MREF {80 0.4 8} MT1 {80 0.4 8} MT2 {80 0.4 8} MB {80 0.4 8} \
+    MREFC {96 0.5 8} MTC1 {96 0.5 8} MTC2 {96 0.5 8} MBC {96 0.5 8} \
+    MBIAS {38.4 0.5 4} \
     MSW {16 0.15 4} MSINK {1 0.5 1} MIN {4 0.15 1} \
     MPG {4 0.35 1} MPC {4 0.35 1} MIP {4 0.35 1}]
 # poly lengths, and MIM sides
@@ -65,27 +65,47 @@ foreach device [concat $BOTTOMS $CASCODES MBIAS] { set lmax [expr {max($lmax, [l
 set PITCH [expr {2 * $lmax + 1.2}]
 proc column_x {k} { return [expr {($k - ($::COUNT - 1) / 2.0) * $::PITCH}] }
 
-set YB 0.0
-set YC 6.6
-
-# nets of each row: source and drain of every device, the row's tracks
-# (metal2 offsets from the row's centre) and its gate net
-set NETS [dict create \
-    MREF {VDD ref_mid} MT1 {VDD tail_mid} MT2 {VDD tail_mid} MB {VDD buffer_mid} \
-    MREFC {ref_mid gate} MTC1 {tail_mid ITAIL} MTC2 {tail_mid ITAIL} MBC {buffer_mid IBUF} \
-    MBIAS {replica cascode}]
-set TRACKS(bottom) [dict create VDD -1.5 ref_mid -0.5 tail_mid 0.5 buffer_mid 1.5]
-set TRACKS(cascode) [dict create ref_mid -1.95 tail_mid -1.3 buffer_mid -0.65 replica 0 \
-    gate 0.65 ITAIL 1.3 IBUF 1.95]
-
-# one row: units, tracks, gate straps and dummies; returns the straps' y
-proc mirror_row {row names yc kind dummy_size} {
+# gate straps start 0.205 past a row's widest finger
+proc strap {names dummy_size} {
     set wmax 0
     foreach name $names {
         set device [expr {$name eq "dummy" ? $dummy_size : $name}]
         set wmax [expr {max($wmax, [finger $device])}]
     }
-    set strap [expr {$wmax / 2.0 + 0.205}]
+    return [expr {$wmax / 2.0 + 0.205}]
+}
+
+# metal2 offsets from a row's centre, evenly spread over the finger
+proc spread {nets half inset} {
+    set step [expr {round(200.0 * ($half - $inset) / ([llength $nets] - 1)) / 100.0}]
+    set offsets [dict create]
+    set k 0
+    foreach net $nets {
+        dict set offsets $net [expr {($k - ([llength $nets] - 1) / 2.0) * $step}]
+        incr k
+    }
+    return $offsets
+}
+
+# the two rows' gate straps 1.15 apart
+set YB 0.0
+set YC [expr {$YB + [strap $bottom_row MREF] + [strap $cascode_row MREFC] + 2 * 0.32 + 1.15}]
+
+# nets of each row: source and drain of every device, the row's tracks
+# and its gate net. The bottom tracks stop 0.5 inside the finger, which
+# keeps VDD 0.865 above the lower gate strap, the spacing of the control
+# block's PMOS sources and MPG's drain.
+set NETS [dict create \
+    MREF {VDD ref_mid} MT1 {VDD tail_mid} MT2 {VDD tail_mid} MB {VDD buffer_mid} \
+    MREFC {ref_mid gate} MTC1 {tail_mid ITAIL} MTC2 {tail_mid ITAIL} MBC {buffer_mid IBUF} \
+    MBIAS {replica cascode}]
+set TRACKS(bottom) [spread {VDD ref_mid tail_mid buffer_mid} [expr {[finger MREF] / 2.0}] 0.5]
+set TRACKS(cascode) [spread {ref_mid tail_mid buffer_mid replica gate ITAIL IBUF} \
+    [expr {[finger MREFC] / 2.0}] 0.45]
+
+# one row: units, tracks, gate straps and dummies; returns the straps' y
+proc mirror_row {row names yc kind dummy_size} {
+    set strap [strap $names $dummy_size]
     set first ""
     set last ""
     for {set k 0} {$k < [llength $names]} {incr k} {
@@ -106,17 +126,23 @@ proc mirror_row {row names yc kind dummy_size} {
         }
         if {$first eq ""} { set first $x }
         set last $x
+        lassign [dict get $::NETS $name] source drain
         foreach sign {1 -1} {
-            # pads up to the strap where this unit is narrower than the row
+            # pads up to the strap where this unit is narrower than the row.
+            # On the diode they are one piece across the drain tie, which
+            # would otherwise leave a 0.05 um metal1 notch.
             set pad [expr {$top + 0.205}]
-            if {$pad < $strap} {
-                foreach side {1 -1} {
-                    rect metal1 [expr {$x + $side * 0.165}] [expr {$yc + $sign * $pad}] \
-                        [expr {$x + $side * (0.125 + $l)}] [expr {$yc + $sign * ($strap + 0.1)}]
-                }
+            if {$pad >= $strap} { continue }
+            set y0 [expr {$yc + $sign * $pad}]
+            set y1 [expr {$yc + $sign * ($strap + 0.1)}]
+            if {$drain eq "cascode"} {
+                rect metal1 [expr {$x - 0.125 - $l}] $y0 [expr {$x + 0.125 + $l}] $y1
+                continue
+            }
+            foreach side {1 -1} {
+                rect metal1 [expr {$x + $side * 0.165}] $y0 [expr {$x + $side * (0.125 + $l)}] $y1
             }
         }
-        lassign [dict get $::NETS $name] source drain
         set ys [expr {$yc + [dict get $::TRACKS($row) $source]}]
         foreach side {1 -1} {
             set xs [expr {$x + $side * $s}]
@@ -147,20 +173,23 @@ proc mirror_row {row names yc kind dummy_size} {
 set STRAPS(bottom) [mirror_row bottom $bottom_row $YB sky130_fd_pr__pfet_01v8 MREF]
 set STRAPS(cascode) [mirror_row cascode $cascode_row $YC sky130_fd_pr__pfet_01v8_lvt MREFC]
 
+lassign $STRAPS(bottom) Y_GATE_LOW Y_GATE_HIGH
+lassign $STRAPS(cascode) Y_CASCODE_LOW Y_CASCODE_HIGH
+
 # n-well and VDD tap ring around both rows
 set XR [expr {$PITCH * $COUNT / 2.0 + 0.9}]
-set RING_LOW [expr {$YB - 3.4}]
-set RING_HIGH [expr {$YC + 3.8}]
+set RING_LOW [expr {$Y_GATE_LOW - 1.035}]
+set RING_HIGH [expr {$Y_CASCODE_HIGH + 1.035}]
 tapring nsc [expr {-$XR - 0.34}] [expr {$RING_LOW - 0.34}] [expr {$XR + 0.34}] [expr {$RING_HIGH + 0.34}] 0.34
 rect nwell [expr {-$XR - 0.9}] [expr {$RING_LOW - 0.9}] [expr {$XR + 0.9}] [expr {$RING_HIGH + 0.9}]
 
 # dummies at the row ends joined to the ring
-set edge [expr {[column_x [expr {$EDGE - 1}]] + [length MREF] + 0.405}]
-rect metal1 [expr {-$XR}] [expr {$YB - 2.0}] $edge [expr {$YB + 2.0}]
-rect metal1 [expr {-$edge}] [expr {$YB - 2.0}] $XR [expr {$YB + 2.0}]
-set edge [expr {[column_x 0] + [length MREFC] + 0.405}]
-rect metal1 [expr {-$XR}] [expr {$YC - 2.4}] $edge [expr {$YC + 2.4}]
-rect metal1 [expr {-$edge}] [expr {$YC - 2.4}] $XR [expr {$YC + 2.4}]
+foreach yc [list $YB $YC] device {MREF MREFC} last [list [expr {$EDGE - 1}] 0] {
+    set edge [expr {[column_x $last] + [length $device] + 0.405}]
+    set half [expr {[finger $device] / 2.0}]
+    rect metal1 [expr {-$XR}] [expr {$yc - $half}] $edge [expr {$yc + $half}]
+    rect metal1 [expr {-$edge}] [expr {$yc - $half}] $XR [expr {$yc + $half}]
+}
 
 # floorplan: the decoupling below the rows in four columns, the kick
 # capacitors in the place of one unit, the control devices right of the
@@ -185,20 +214,27 @@ set X_GATE [expr {$XE + 1.5}]
 set X_RTOP [expr {$XE + 3.5}]
 set X_RSINK1 [expr {$X_RTOP + 2.0}]
 set X_RSINK2 [expr {$X_RTOP + 4.0}]
-set Y_RES 3.5
 set X_P [expr {$XE + 13.0}]
-set Y_P -1.0
 set X_N [expr {$XE + 13.0}]
-set Y_N 8.0
 
 # ENB comes down onto C10's bottom plate, right of its top plate
 set X_ENB [expr {$x10 + $C10 / 2.0 - 0.08}]
 set X_EN [expr {$XE + 21.5}]
 set X_VSS [expr {$X_ENB + 3.5}]
 set X_VDD [expr {$X_VSS + 4.0}]
-set Y_TOP 13.5
-set Y_GATE_LINE -4.0
-set Y_CASCODE_LINE -5.0
+
+# control block heights, from the rows' tracks and straps
+set Y_VDD [expr {$YB + [dict get $TRACKS(bottom) VDD]}]
+set Y_REPLICA [expr {$YC + [dict get $TRACKS(cascode) replica]}]
+set Y_GATE_TOP [expr {$Y_CASCODE_LOW + 0.75}]
+# MPG's drain lands on the lower gate strap and every PMOS source on Y_VDD
+set Y_P [expr {$Y_GATE_LOW + 1.365}]
+set Y_RES [expr {$Y_REPLICA - 3.1}]
+set Y_N [expr {$Y_GATE_TOP + 3.415}]
+set Y_TOP [expr {$RING_HIGH + 3.1}]
+# kick lines between the ring and the decoupling
+set Y_CASCODE_LINE [expr {$Y_DECAP + 1.5}]
+set Y_GATE_LINE [expr {$Y_CASCODE_LINE + 1.0}]
 
 proc track {y x0 x1 {width 0.32}} {
     rect metal2 $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
@@ -237,14 +273,10 @@ foreach net {gate ITAIL IBUF} {
     left_via $net $y
 }
 foreach net {ITAIL IBUF} { dict lappend LEFT_Y $net $Y_TOP }
-set Y_REPLICA [expr {$YC + [dict get $TRACKS(cascode) replica]}]
 track $Y_REPLICA [expr {-$XR + 1.0}] [expr {$X_RTOP + 0.16}]
-set Y_VDD [expr {$YB + [dict get $TRACKS(bottom) VDD]}]
 track $Y_VDD [expr {-$XR - 0.34}] [expr {$X_VDD + 0.5}] 0.36
 
 # gate straps on metal2; the lower one runs on to MPG's drain
-lassign $STRAPS(bottom) Y_GATE_LOW Y_GATE_HIGH
-lassign $STRAPS(cascode) Y_CASCODE_LOW Y_CASCODE_HIGH
 track $Y_GATE_LOW [expr {$XL - 0.3}] [expr {$X_P + 0.48}]
 track $Y_GATE_HIGH [expr {$XL - 0.3}] [expr {$X_GATE + 0.3}]
 left_via gate $Y_GATE_LOW
@@ -366,7 +398,6 @@ via1_at $X_RSINK2 $y
 rect metal2 [expr {$X_RSINK2 - 0.16}] $Y_N [expr {$X_RSINK2 + 0.16}] $y
 track $Y_N [expr {$X_RSINK2 - 0.16}] [expr {$x_sink - $s_sink + 0.16}]
 # gate: from the rows' right vertical into MSW's drains
-set Y_GATE_TOP [expr {$Y_CASCODE_LOW + 0.75}]
 set x [expr {$X_N - 4.6}]
 track $Y_GATE_TOP [expr {$X_GATE - 0.3}] [expr {$x + 0.16}]
 rect metal2 [expr {$x - 0.16}] $Y_GATE_TOP [expr {$x + 0.16}] $Y_SWITCH_GATE
@@ -377,7 +408,7 @@ via2_at $X_GATE $Y_GATE_TOP
 foreach y [list $Y_GATE_LOW $Y_GATE_HIGH] { via2_at $X_GATE $y }
 vertical $X_GATE $Y_GATE_LINE $Y_GATE_TOP
 foreach y [list $Y_CASCODE_LOW $Y_CASCODE_HIGH] { via2_at $X_CASCODE $y }
-vertical $X_CASCODE $Y_CASCODE_LINE $Y_RSINK
+vertical $X_CASCODE $Y_CASCODE_LINE [expr {max($Y_RSINK, $Y_CASCODE_HIGH)}]
 
 # decoupling: C1 units in rows below the mirror and the control devices,
 # the place under the control devices kept for the kick capacitors
