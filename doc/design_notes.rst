@@ -266,9 +266,10 @@ IBUF cascode short of saturation at 1.62 V
    the low threshold cancels and the resistor corner drops out. The reference
    is a cascoded diode, MREF's gate taken from MREFC's drain. Bottoms are
    80/0.4 um and cascodes 96/0.5 um. The branch draws 22 to 44 uA. On the
-   extraction (``signoff run signoff/lo_bias.toml`` and a scratch
-   configuration of the four crossings) the worst compliance is 0.34%, IBUF
-   at ff_hot_low, and the IREF pin sits at 0.42 V at ss_cold.
+   extraction with the wide fingers of the layout entry below (``signoff run
+   signoff/lo_bias.toml`` and a scratch configuration of the four crossings)
+   the worst compliance is 0.31%, IBUF at ff_hot_low, and the IREF pin sits
+   at 0.41 V at ss_cold.
 
    Two attempts came first. Low-threshold bottom devices gave an ITAIL/IREF
    ratio of 2.13 to 2.26 at ff and 0.3 to 1.9% of compliance, because the
@@ -286,9 +287,22 @@ Bias wake-up slower on the extraction
    the replica branch settled.
 
    Fix: MIN widened to 4 um, C10 to 11 um and the cascode kick capacitor C11
-   to 22 um. The bias bench now gives 0.9 to 4.8 ns over the corners and
-   crossings, with at most 5.1% overshoot on ITAIL. A larger C10 overshoots at
-   ss_hot and ff_hot_rc_high.
+   to 22 um, which gave 0.9 to 4.8 ns over the corners and crossings with at
+   most 5.1% overshoot on ITAIL. A larger C10 overshoots at ss_hot and
+   ff_hot_rc_high.
+
+Kick overshoot after the fingers were widened
+   Symptom: with the wide fingers ITAIL overshoots by 13.4% at
+   ff_hot_rc_high (a plateau of about 1.3 ns) and by 11.7% at ff_cold (a
+   spike at the kick edge), against 1.9% or less elsewhere. The bias wake-up
+   is now 1.3 to 4.1 ns over the corners and crossings.
+
+   Cause: the shorter rows cut the gate net's wiring from 151 to 100 fF, so
+   the same C10 kicks the gate further.
+
+   Fix: none. C10 at 10 or 10.5 um brought ff_hot_rc_high to about 1.1% but
+   raised the ff_cold spike to 21% and 16.5%, so C10 stays at 11 um. No row
+   limits the overshoot, and the start-up rows hold at both crossings.
 
 lo_buffer
 ---------
@@ -346,6 +360,32 @@ Layout slips
 
    Fix: the bar's sign, verticals 1 um apart, padded contacts, and the
    verticals reordered so that ENB lands on C10's bottom plate.
+
+One extracted transistor a finger
+   Symptom: the first clean-clone CI run with all three blocks drawn took
+   2073 s against the 30 minutes that CI aims at, and a whole-circuit wake
+   run at tt, code 7, took 143 s with lo_bias extracted against 89 s with its
+   schematic.
+
+   Cause: Magic extracts one transistor for each finger. The mirror's 4 to
+   4.8 um fingers made 187 PMOS in the extracted lo_bias against 16 devices in
+   its schematic, and every whole-circuit transient paid for them.
+
+   Fix: the mirror devices keep their W and L with 10 and 12 um fingers
+   (nf 8) and the replica diode 9.6 um (nf 4), four units a device in the
+   same common-centroid order. The extraction holds 83 PMOS and the same wake
+   run takes 98.5 s, with start-up, swing and supply current unchanged to
+   within 4%. The rows' vertical floorplan now follows the finger widths.
+
+Metal1 notch at the replica diode
+   Symptom: KLayout's m1.2 and Magic's met1.2 at the two MBIAS units on the
+   first run with the wide fingers.
+
+   Cause: MBIAS's 9.6 um fingers are narrower than the cascodes' 12 um, so
+   gate pads were drawn up to the strap for the first time, 0.05 um from the
+   diode's drain tie.
+
+   Fix: on the diode the pads are one piece across the tie.
 
 Metal4 strip on every MIM bottom plate
    Symptom: a metal4 sheet over the decoupling array would short its plates.
