@@ -466,6 +466,25 @@ Probes lost with the drawn bias and buffer
    mirror margins became the compliance of each output, and the buffer's mean
    current is shown on the buffer bench.
 
+CI over its time with every block drawn
+   Symptom: the first clean-clone CI run with lo_bias and lo_buffer drawn
+   took 2073 s, 1131 s for the whole circuit's rows and 905 s for its faults,
+   against the 30 minutes that CI aims at and 1095 s before.
+
+   Cause: lo_bias's extraction (one transistor a finger, lo_bias layout
+   above), and the planted tail fault, whose slowest codes at the hot corners
+   start in about 250 ns and are rerun for 300 ns in the model bench.
+
+   Fix: besides the wider fingers, the tune and core benches run 85 ns and
+   count 20 cycles from 55 ns (they ran 125 ns from 95 ns), and the model
+   bench's whole-circuit run is 70 ns long (it was 100 ns). In that first
+   run's wake waveforms the frequency over 40 to 70 ns lies within 12 ppm of
+   its final value, and over 55 to 85 ns within 3 ppm, at every corner and at
+   codes 0 and 7. ``make check`` runs the tests and the four configurations
+   side by side. The CI run of commit 4ada63a took 1546 s, 633 s for the
+   whole circuit's rows and 874 s for its faults, which remain the longest
+   part.
+
 Frequency measurement noise floor
    The 10-cycle spans come from linearly interpolated zero crossings of the
    output on ngspice's own grid (10 ps maximum step, default reltol). In wake

@@ -5,11 +5,13 @@ The plan was reviewed before any circuit was designed, against the
 specification and the plan alone. Each finding below was shown by a failing
 case, the plan was changed, and the table names the test or run that covers
 the fix and where it stands. "CI run" means ``signoff run signoff/lo.toml``
-as ``make check`` runs it, with lo_core simulated from its extracted layout
-(capacitance only) and lo_bias and lo_buffer from their schematics; "review
-run" means ``make review``; "crossings run" means ``make crossings``. Every
-figure uses the NPG coil model. Figures taken before lo_core was drawn say
-that they are from the schematic.
+as ``make check`` ran it at commit 424d927, with lo_core simulated from its
+extracted layout (capacitance only) and lo_bias and lo_buffer from their
+schematics. "CI run of commit 4ada63a" means the same run once all three
+blocks were drawn, each simulated from its extraction. "Review run" means
+``make review`` and "crossings run" means ``make crossings``. Every figure
+uses the NPG coil model. Figures taken before lo_core was drawn say that they
+are from the schematic.
 
 Findings of the first review
 ----------------------------
@@ -29,19 +31,19 @@ Findings of the first review
      - high
      - 4.2 pF per side at code 0 and 0.30 pF a step, from Im Y = 0 of the whole coil network.
      - tune at tt (band_centre) and at every corner (band); the model's known-answer test.
-     - CI run, tune at tt on the extracted core: f0 to f7 are 1.080, 1.044, 1.010, 0.980, 0.951, 0.925, 0.900 and 0.878 GHz, code 4 in band. Four codes in band at every corner, three at every crossing. The fixed MIM was cut after extraction (design notes, lo_core layout). tests/test_model.py resonates the NPG coil network with 4.7 pF per side at 1.018 GHz, where a bare 4.81 nH gives 1.059 GHz.
+     - CI run, tune at tt on the extracted core: f0 to f7 are 1.080, 1.044, 1.010, 0.980, 0.951, 0.925, 0.900 and 0.878 GHz, code 4 in band. Four codes in band at every corner, three at every crossing. The fixed MIM was cut after extraction (design notes, lo_core layout). CI run of commit 4ada63a: 1.079, 1.043, 1.009, 0.979, 0.950, 0.924, 0.899 and 0.877 GHz at tt, three codes in band there and four at the other corners. tests/test_model.py resonates the NPG coil network with 4.7 pF per side at 1.018 GHz, where a bare 4.81 nH gives 1.059 GHz.
    * - 2
      - The bank's return wired to VDD leaves sleep current at leakage, so a fault aimed at sleep_current is never caught.
      - high
      - The fault fails band_centre instead.
      - The ``bank_return_vdd`` fault, a patch under tests/faults that moves the return resistors' far ends to VDD.
-     - CI run on the extracted core: caught, code 4 runs at 1.081 GHz (code 0's frequency) against 0.90 to 1.00 GHz; the clean copy gives 0.951 GHz.
+     - CI run on the extracted core: caught, code 4 runs at 1.081 GHz (code 0's frequency) against 0.90 to 1.00 GHz; the clean copy gives 0.951 GHz. CI run of commit 4ada63a: 1.080 GHz against 0.950 GHz clean.
    * - 3
      - A tenfold slip of the pair's length stops the oscillator, so the model bench crashes and nothing is caught.
      - high
      - A slip that moves a model figure past its limit while the oscillator still runs, and a model bench that prints a finite failing value for a dead circuit.
      - The ``tail_copies_long`` fault on phase_noise, and the model bench's dead-code handling.
-     - CI run: caught. With lo_bias's tail copies drawn at L = 0.7 um against the reference's 0.35 um, the tail falls from 5.8 mA to 1.65 to 2.08 mA, every code still oscillates at every corner (loop gain at code 4 of 1.34 or more), and the estimate rises to -110.9 dBc/Hz at ss_hot and -111.1 dBc/Hz at ff_hot. The clean copy meets phase_noise. A dead code prints freq_error_pct = 100 and pn_1mhz_dbc = 0, both failing values, and tests/test_model.py covers that path.
+     - CI run of commit 4ada63a: caught by 3.4 dB. With lo_bias's tail copies drawn at L = 0.83 um against the reference's 0.4 um, in its schematic and layout alike, the tail falls from 5.8 to 6.2 mA to 1.49 to 1.90 mA, every code still oscillates at every corner (loop gain at code 4 of 1.23 or more), and the estimate rises to -108.6 dBc/Hz at ss_hot and -109.2 dBc/Hz at ff_hot. The clean copy meets phase_noise at -120.8 dBc/Hz or better. (The first form of the fault, at 0.7 um against 0.35 um, was caught by only 1.1 dB.) A dead code prints freq_error_pct = 100 and pn_1mhz_dbc = 0, both failing values, and tests/test_model.py covers that path.
    * - 4
      - tt, code 4: an LC-only model reads 2 to 3.4% above the transistors, and each large-signal effect uses most of the 1%.
      - high
@@ -59,19 +61,19 @@ Findings of the first review
      - high
      - The buffer's two devices share a tail mirrored from IBUF.
      - supply_current at tt, codes 0 and 7, with the buffer's mean current.
-     - CI run: 8.55 mA at code 0 with the buffer at 2.02 mA, 8.36 mA at code 7 with the buffer at 1.98 mA.
+     - CI run: 8.55 mA at code 0 with the buffer at 2.02 mA, 8.36 mA at code 7 with the buffer at 1.98 mA. CI run of commit 4ada63a: 8.58 and 8.39 mA. The buffer's own current is now read on lo_buffer's bench, driven at 600 mV and 1.2 V peak differential: 1.94 to 2.01 mA and 2.02 to 2.07 mA over the corners, on its extraction.
    * - 7
      - ff_hot, code 0: the pair's gate-bulk voltage and an open switch's gate-drain voltage reach about 2.4 V.
      - medium
      - The pair's p-well tied to its common source; open switch nodes held near 1 V.
      - wake at ff_hot, code 0, printing the stress voltages; the rows switch_stress and pair_stress.
-     - CI run, ff_hot, code 0: pair gate-bulk 1.24 V, pair gate-drain 1.17 V, open switch gate-drain 1.58 V. Crossings run: the fast, cold, 1.98 V crossing gives 1.15 V and 1.49 V at code 0, and the highest open switch gate-drain voltage of any crossing is 1.53 V (ff_hot_rc_high).
+     - CI run, ff_hot, code 0: pair gate-bulk 1.24 V, pair gate-drain 1.17 V, open switch gate-drain 1.58 V (1.23, 1.17 and 1.58 V in the CI run of commit 4ada63a). Crossings run: the fast, cold, 1.98 V crossing gives 1.15 V and 1.49 V at code 0, and the highest open switch gate-drain voltage of any crossing is 1.53 V (ff_hot_rc_high).
    * - 8
      - ss_cold: slow mirror wake-up and a slow buffer gate bias stretch the start-up.
      - medium
      - IREF of 100 uA, a small mirror with a kick capacitor from ENB, Rb (Cc + Cin) of 3 ns or less.
-     - wake at ss_cold and ss_hot, code 7, with the bias wake-up time; the IREF pin at ss_cold.
-     - CI run, code 7: bias wake-up 2.5 ns and start-up 11.6 ns at ss_cold, 1.0 ns and 12.9 ns at ss_hot. IREF pin 0.40 V at ss_cold. The bias wake-up is now the current of lo_bias's two tail cascodes, which settles before the core's mirror gate has charged (the core's own tail diode gave 4.5 ns at ss_cold before the benches stopped probing core devices). The wake bench has IREF on from t = 0, so its wake-up time is shorter than a start with IREF switched on with EN (3.9 ns at ss_cold in the bias testbench).
+     - wake at ss_cold and ss_hot, code 7; the bias bench's wake-up time and IREF pin at every corner.
+     - CI run of commit 4ada63a: start-up 12.3 ns at ss_cold and 13.5 ns at ss_hot, code 7. The bias bench, which wires the leaves itself, reads the wake-up as the current into lo_core's ITAIL pin: 3.7, 3.7, 1.3 and 3.2 ns at tt, ss_cold, ss_hot and ff_hot, with the IREF pin at 0.41 V at ss_cold. Earlier, CI run, code 7: bias wake-up 2.5 ns and start-up 11.6 ns at ss_cold, 1.0 ns and 12.9 ns at ss_hot. IREF pin 0.40 V at ss_cold. The bias wake-up is now the current of lo_bias's two tail cascodes, which settles before the core's mirror gate has charged (the core's own tail diode gave 4.5 ns at ss_cold before the benches stopped probing core devices). The wake bench has IREF on from t = 0, so its wake-up time is shorter than a start with IREF switched on with EN (3.9 ns at ss_cold in the bias testbench).
    * - 9
      - A code that does not oscillate keeps the previous code's measure and is counted in band.
      - medium
@@ -88,14 +90,14 @@ Findings of the first review
      - A textbook cascode bias left the mirror's bottom devices in triode.
      - low
      - Bottom pfet_01v8 with pfet_01v8_lvt cascodes and a resistor between the gate nets, for Vsd of Vdsat + 0.1 V or more.
-     - bias_op at every corner, printing each mirror device's Vds - Vdsat; the row mirror_margin.
-     - Review run, bottom devices (reference, tail, tail, buffer): 0.218, 0.192, 0.192, 0.176 V at ss_cold and 0.298, 0.317, 0.317, 0.310 V at ff_hot; cascodes in the same order: 0.620, 0.205, 0.205, 0.065 V at ss_cold and 0.171, 0.407, 0.407, 0.316 V at ff_hot (extracted core). CI run: least bottom margin 0.123 V at ss_hot. The buffer's cascode has the least margin of any mirror device, 0.065 V at ss_cold and 0.032 V at ss_hot.
+     - The bias bench at every corner: each output held at its running voltage and moved 0.1 V toward VDD, with the row mirror_compliance (at most 0.5%). Device margins cannot be read from an extraction.
+     - CI run of commit 4ada63a: compliance 0.11, 0.20, 0.29 and 0.09% at tt, ss_cold, ss_hot and ff_hot, IBUF the worse output. The cascode gates now come from a replica branch (design notes, lo_bias), after the buffer's cascode was found in triode at ff_hot_low (crossings below). Before that change, review run, bottom devices (reference, tail, tail, buffer): 0.218, 0.192, 0.192, 0.176 V at ss_cold and 0.298, 0.317, 0.317, 0.310 V at ff_hot; cascodes in the same order: 0.620, 0.205, 0.205, 0.065 V at ss_cold and 0.171, 0.407, 0.407, 0.316 V at ff_hot (extracted core). CI run: least bottom margin 0.123 V at ss_hot. The buffer's cascode has the least margin of any mirror device, 0.065 V at ss_cold and 0.032 V at ss_hot.
    * - 12
      - ff_hot: minimum-length PMOS powered in sleep leak 80 nA per um.
      - low
      - Every PMOS powered or biased in sleep is 0.35 um long.
      - sleep_current at ff_hot, codes 0 and 7.
-     - CI run: 0.0029 uA at both codes.
+     - CI run: 0.0029 uA at both codes. CI run of commit 4ada63a: 0.0034 uA.
 
 The start-up bench's convergence was checked by a review run of wake at tt,
 code 7 with reltol tightened tenfold (1e-4), on the extracted core: start-up
@@ -147,7 +149,7 @@ signoff/lo_core.toml with lo_core extracted from its layout.
      - Every corner, code and seed on the extracted core: wake and bias_op probed the core's tail diode by device name, which an extracted netlist renumbers and splits, so every wake and bias_op row would have been void.
      - high
      - lo_core is probed by its nets only (TP, TN, CS and the bank nodes). The tail current is the sum of lo_bias's two tail cascodes, which stay schematic.
-     - CI run: every wake and bias_op row is measured on the extracted core, at every corner and seed (startup 12.9 ns and swing 714 mV at worst, mirror_margin 0.123 V at ss_hot, itail_ua 199.3 to 202.9 uA).
+     - CI run: every wake and bias_op row is measured on the extracted core, at every corner and seed (startup 12.9 ns and swing 714 mV at worst, mirror_margin 0.123 V at ss_hot, itail_ua 199.3 to 202.9 uA). Since lo_bias and lo_buffer were drawn every block is probed by nets (finding 21).
    * - 14
      - A fault patched into the core's schematic alone no longer reaches a run that simulates the extracted layout, so bank_return_vdd would pass band_centre and the faults check would fail.
      - high
@@ -167,7 +169,7 @@ signoff/lo_core.toml with lo_core extracted from its layout.
      - From .noise at the balanced bias point, the obvious slips (half the tail, a lost mirror column) move the phase-noise estimate by only about 4.5 dB and pass, and no slip inside the blocks moves freq_error_pct.
      - medium
      - The model-figure fault is chosen from the model's own figures, in a simulated view, with the loop gain at code 4 above 1 at every corner.
-     - CI run: the clean estimate is -120.8 to -121.9 dBc/Hz. Cutting the tail to about a third (tail_copies_long) raises it by about 10 dB at ss_hot and is caught at ss_hot and ff_hot, while the loop gain at code 4 stays at 1.34 or more. The margin is small (1.1 dB) because any deeper cut leaves code 7 near the edge of starting.
+     - CI run of commit 4ada63a: the clean estimate is -120.8 to -121.9 dBc/Hz. Cutting the tail to under a third (tail_copies_long) raises it by 12.2 dB at ss_hot and is caught at ss_hot (-108.6 dBc/Hz) and ff_hot (-109.2 dBc/Hz), while the loop gain at code 4 stays at 1.23 or more. The fault lies close to where code 7 stops at the hot corners (section below), as any tail cut deep enough for 3 dB must.
 
 Findings of the review of the extended plan
 -------------------------------------------
@@ -206,34 +208,76 @@ built yet stand in signoff/pending under the names given.
      - Once lo_bias is drawn, a fault that patches its schematic alone is no longer simulated, and the wake bench's probes of lo_bias's and lo_buffer's devices return nothing, so every wake row is void.
      - high
      - A fault in a drawn block patches its schematic and its layout script together and is built with ``make -B netlists layout``. Every probe of lo_bias and lo_buffer is a net. The tail's wake-up is the current into lo_core's ITAIL pin, read by the bias bench, which wires the leaves itself with ammeters.
-     - The faults check and the wake rows with all three leaves extracted. CI_RUN_21
+     - The faults check and the wake rows with all three leaves extracted. CI run of commit 4ada63a: tail_copies_long patches ip/lo_bias_sch.py, ip/lo_bias.sch and layout/lo_bias.tcl, is built with ``make -B netlists layout`` and is caught on lo_bias's extraction. Every wake row is met at every corner and seed on the three extractions.
    * - 22
      - A transistor sweep of all 64 fine codes takes about 190 CPU-minutes for four corners, more than CI's whole budget.
      - high
      - CI runs fine codes on transistors only at F = 0, 1, 31, 32, 62 and 63 at B = 0 and 7, each its own job. Range, step and monotonicity are judged on the model's tables, and the full sweep is a make target.
-     - The CI wall time, recorded in the README at each landing. CI_RUN_22
+     - The CI wall time, recorded in the README at each landing. The fine bank is not built yet (lo_fine). Drawing lo_bias and lo_buffer alone took CI from 1095 s to 2073 s, mostly through lo_bias's extraction (one transistor a finger) and the tail fault's slow codes. With wider fingers in lo_bias, shorter tune and whole-circuit runs and the configurations run side by side, the CI run of commit 4ada63a took 1546 s (design notes, benches).
 
 The model-figure fault
 ----------------------
 
 The fault tail_copies_long draws lo_bias's two tail copies, MT1 and MT2, at
-L = 0.7 um while the reference MREF keeps 0.35 um. Lengthening the output
-devices of a mirror for output resistance, while the reference keeps its
-length, is a common slip when a bias block is tuned by hand. Every copy keeps
-the reference's width and still biases, and nothing on the sheet looks
-asymmetric. The patch changes the generator and the schematic alike
-(tests/faults/tail_copies_long.patch), and the fault's entry in
-signoff/lo.toml rebuilds the netlists and reruns phase_noise at every corner.
+L = 0.83 um while the reference MREF and the buffer copy MB keep 0.4 um.
+Lengthening the output devices of a mirror for output resistance, while the
+reference keeps its length, is a common slip when a bias block is tuned by
+hand. Every copy keeps the reference's width and still biases, and nothing on
+the sheet looks asymmetric. The patch changes the generator, the schematic
+and the layout script's size table alike (tests/faults/tail_copies_long.patch),
+and the fault's entry in signoff/lo.toml rebuilds the netlists and layouts
+and reruns phase_noise at every corner on lo_bias's extraction.
 
-The slip was chosen from the model's own figures. A halved tail or a lost
-mirror column moves the estimate by only about 4.5 dB (finding 17), and
-narrower copies (W of 12, 9.6, 9 and 8 um) or other lengths (0.5 and 1 um),
-tried on netlist copies outside signoff, either left the estimate near
--113 dBc/Hz at ss_hot or stopped code 7 or the whole oscillator (loop gain
-about 0.8). At 0.7 um the tail is 1.65 to 2.08 mA, every code oscillates at
-every corner, the loop gain at code 4 is at least 1.34, and the tank swing
-at code 4 falls to about a quarter, so the estimate crosses -112 dBc/Hz at
-the two hot corners.
+The slip was chosen from the model's own figures. The estimate goes as the
+noise current at the tank over the square of the swing and of the tank's
+susceptance slope, so the tank's loss cancels and only the swing, the noise
+and the capacitance move it. A halved tail or a lost mirror column moves it
+by only about 4.5 dB (finding 17). Loss alone would need about 70 Ω per side
+of real resistance on the tank, which no single plausible slip inside a leaf
+provides, since a resistance reached through a capacitor cannot load a side
+below 2/(ωC). Noise injected without loss (the buffer's tail drain on TP) gave
+about 4 dB. These were tried as model bench runs on copies outside signoff.
+The tail length was then stepped on copies of the wide-finger mirror, each at
+ss_hot and ff_hot (``signoff sim signoff/lo.toml model``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - L (um)
+     - ss_hot (dBc/Hz)
+     - ff_hot (dBc/Hz)
+     - Loop gain, code 7, ss_hot
+     - Code 7 start-up, ss_hot
+   * - 0.82
+     - -109.0
+     - -109.6
+     - 1.10
+     - 201 ns
+   * - 0.83
+     - -108.6
+     - -109.2
+     - 1.08
+     - 246 ns
+   * - 0.84
+     - code 7 stops
+     - -108.8
+     - 1.06
+     - none
+   * - 0.85
+     - code 7 stops
+     - code 7 stops
+     - 1.04
+     - none
+
+At 0.83 um every code oscillates at every corner, the loop gain at code 4 is
+at least 1.23, and the estimate is 3.4 dB past the limit at ss_hot. Any tail
+cut that reaches 3 dB leaves code 7 near the edge of starting at the hot
+corners, because the estimate reaches about -109 dBc/Hz only as the weakest
+code's loop gain falls to about 1.1. Code 7 then starts in about 250 ns,
+which the model bench covers by rerunning a slow code for 300 ns, and that
+rerun is the longest part of CI. A dead code would still fail the row, as a
+finite failing value, but for the wrong reason.
 
 Corner crossings
 ----------------
@@ -242,14 +286,14 @@ The corners that CI runs pair slow devices with high passives and fast devices
 with low ones. The crossings below, which the specification's ranges allow and
 CI leaves out, were run by ``make crossings`` (``signoff run
 build/review/crossings.toml``), first on the schematic after the frequency
-settling fix and again once lo_core was drawn. The figures below are from the
-second run. Its configuration holds the rows band, startup and swing with the
-specification's limits, and the project's own rows switch_stress, pair_stress,
-mirror_margin and freq_settle, and takes its cells and benches from
-signoff/lo.toml, so it runs on the same view. The view is lo_core's extracted
-layout (capacitance only) with lo_bias and lo_buffer as schematics and the NPG
-coil model. Every row was met in both runs (SIGNOFF PASS), so no block needed
-mending.
+settling fix, again once lo_core was drawn, and again at commit 4ada63a with
+all three blocks drawn. The figures below are from the last run. Its
+configuration holds the rows band, startup and swing with the specification's
+limits, and the project's own rows switch_stress, pair_stress,
+mirror_compliance and freq_settle, and takes its cells and benches from
+signoff/lo.toml, so it runs on the same view: lo_core, lo_bias and lo_buffer
+from their extracted layouts (capacitance only) with the NPG coil model. Every
+row was met in the last run (SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +332,7 @@ row holds at tt alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 6 10 10 10 12 10 12 10 10
+   :widths: 16 6 10 10 10 12 10 12 10
 
    * - Crossing
      - Code
@@ -298,88 +342,79 @@ row holds at tt alone.
      - Frequency settling (ns)
      - Pair gate-bulk (V)
      - Open switch gate-drain (V)
-     - Bias wake-up (ns)
      - Supply (mA)
    * - ff_hot_low
      - 0
-     - 9.5
-     - 825
-     - 1.075
-     - 32.0
+     - 10.7
+     - 823
+     - 1.073
+     - 27.6
      - 1.13
      - 1.26
-     - 0.9
-     - 8.46
+     - 8.53
    * - ff_hot_low
      - 7
-     - 12.7
-     - 804
+     - 13.5
+     - 797
      - 0.874
-     - 26.4
+     - 26.7
      - 0.94
      - none open
-     - 0.9
-     - 8.31
+     - 8.38
    * - ff_cold
      - 0
-     - 9.0
+     - 10.9
      - 808
-     - 1.078
-     - 26.7
+     - 1.077
+     - 18.4
      - 1.15
      - 1.49
-     - 2.0
-     - 8.88
+     - 8.93
    * - ff_cold
      - 7
-     - 9.7
+     - 11.4
      - 792
-     - 0.876
-     - 22.2
+     - 0.875
+     - 24.3
      - 0.94
      - none open
-     - 2.0
-     - 8.56
+     - 8.62
    * - ss_cold_rc_low
      - 0
-     - 9.1
-     - 666
-     - 1.140
-     - 26.4
+     - 10.0
+     - 663
+     - 1.139
+     - 26.6
      - 1.17
      - 1.19
-     - 3.1
-     - 8.16
+     - 8.18
    * - ss_cold_rc_low
      - 7
-     - 10.1
-     - 648
-     - 0.934
-     - 23.1
+     - 10.8
+     - 641
+     - 0.933
+     - 23.4
      - 0.99
      - none open
-     - 3.1
-     - 7.99
+     - 8.01
    * - ff_hot_rc_high
      - 0
-     - 9.9
-     - 1013
-     - 1.025
-     - 35.5
+     - 11.8
+     - 999
+     - 1.024
+     - 27.2
      - 1.12
      - 1.53
-     - 0.6
-     - 9.06
+     - 9.09
    * - ff_hot_rc_high
      - 7
-     - 12.7
-     - 983
+     - 14.1
+     - 960
      - 0.826
-     - 27.0
+     - 27.3
      - 0.93
      - none open
-     - 0.6
-     - 8.83
+     - 8.87
 
 The tune bench gave these frequencies, in GHz. Every crossing has three codes
 in the 0.90 to 1.00 GHz band, against the band row's one.
@@ -399,89 +434,92 @@ in the 0.90 to 1.00 GHz band, against the band row's one.
      - 7
      - Codes in band
    * - ff_hot_low
-     - 1.075
-     - 1.039
-     - 1.006
-     - 0.976
-     - 0.947
-     - 0.921
-     - 0.897
+     - 1.074
+     - 1.038
+     - 1.005
+     - 0.975
+     - 0.946
+     - 0.920
+     - 0.896
      - 0.874
      - 3
    * - ff_cold
-     - 1.078
-     - 1.042
-     - 1.008
-     - 0.978
-     - 0.949
+     - 1.077
+     - 1.041
+     - 1.007
+     - 0.977
+     - 0.948
      - 0.923
-     - 0.899
-     - 0.876
+     - 0.898
+     - 0.875
      - 3
    * - ss_cold_rc_low
-     - 1.140
-     - 1.104
-     - 1.070
-     - 1.039
-     - 1.009
-     - 0.983
-     - 0.957
-     - 0.934
+     - 1.139
+     - 1.103
+     - 1.068
+     - 1.038
+     - 1.008
+     - 0.982
+     - 0.956
+     - 0.933
      - 3
    * - ff_hot_rc_high
-     - 1.025
-     - 0.989
-     - 0.956
+     - 1.024
+     - 0.988
+     - 0.955
      - 0.926
-     - 0.898
+     - 0.897
      - 0.872
      - 0.848
      - 0.826
      - 3
 
-The bias operating-point bench gave the mirror's margins (|vds| - |vdsat|)
-and currents below. The cascode margins are those of the reference, tail and
-buffer cascodes.
+The bias bench gave the compliance of each mirror output (the change of its
+current when its node moves 0.1 V toward VDD from its running voltage), the
+currents and the wake-up below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 26 12 12 16
+   :widths: 20 14 14 12 12 12 16
 
    * - Crossing
-     - Least bottom margin (V)
-     - Cascode margins (V)
+     - ITAIL compliance (%)
+     - IBUF compliance (%)
      - ITAIL (uA)
      - IBUF (uA)
      - IREF pin (V)
+     - Bias wake-up (ns)
    * - ff_hot_low
-     - 0.250
-     - 0.169, 0.063, -0.056
-     - 200.7
-     - 99.8
-     - 0.65
+     - 0.14
+     - 0.31
+     - 200.9
+     - 100.3
+     - 0.66
+     - 2.7
    * - ff_cold
-     - 0.354
-     - 0.428, 0.443, 0.317
-     - 201.7
+     - 0.09
+     - 0.09
+     - 201.5
      - 100.6
      - 0.81
+     - 4.2
    * - ss_cold_rc_low
-     - 0.201
-     - 0.623, 0.185, 0.098
-     - 199.3
-     - 99.4
-     - 0.40
+     - 0.13
+     - 0.16
+     - 199.8
+     - 99.8
+     - 0.41
+     - 4.2
    * - ff_hot_rc_high
-     - 0.275
-     - 0.167, 0.429, 0.270
-     - 203.0
-     - 101.2
-     - 1.00
+     - 0.08
+     - 0.09
+     - 202.3
+     - 101.0
+     - 1.01
+     - 1.8
 
-At ff_hot_low the buffer's cascode sits 0.056 V inside triode and the tail
-cascodes keep only 0.063 V of margin. The fast low-threshold cascodes need
-little Vsg, so the bias leaves most of the 1.62 V headroom to the bottom
-devices (0.25 V of margin). No row covers the cascodes. IBUF still reads
-99.8 uA and ITAIL 200.7 uA, and the swing and start-up there are met, so the
-mirror's output resistance is lower but its currents hold. The case is
-recorded here and has not been mended.
+In the run before lo_bias and lo_buffer were drawn, with lo_bias's first
+cascode bias, the buffer's cascode sat 0.056 V inside triode at ff_hot_low
+and no row covered the cascodes. That case led to the replica cascode bias
+and the mirror_compliance row, which ff_hot_low now meets at 0.31%, the worst
+of the crossings.

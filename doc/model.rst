@@ -187,11 +187,11 @@ before it is called dead.
 Phase noise rests on the tail current more than on anything else in the
 blocks, because the swing falls faster than the tail once the pair no longer
 switches fully. The planted fault tail_copies_long (the tail copies of
-lo_bias at twice the reference's length) cuts the tail from 5.8 mA to
-1.85 mA at ss_hot. In the faults check of the CI run of commit 424d927
-the amplitude at code 4 fell from 796 mV to 197 mV and the
-estimate rose by 9.9 dB to -110.9 dBc/Hz, while the loop gain at code 4 was
-still 1.37.
+lo_bias at 0.83 um against the reference's 0.4 um) cuts the tail from
+5.8 mA to 1.65 mA at ss_hot. In the faults check of the CI run of commit
+4ada63a the amplitude at code 4 fell from 795 mV to 153 mV and the estimate
+rose by 12.2 dB to -108.6 dBc/Hz, while the loop gain at code 4 was still
+1.23.
 
 Figures
 -------
@@ -209,11 +209,10 @@ writes model.json in its run folder for the datasheet.
 Agreement with the transistors
 ------------------------------
 
-The figures below are from the model bench in the CI run of commit 424d927
-(``signoff run signoff/lo.toml`` in .ci/run on a clean clone), lo_core
-extracted and lo_bias, lo_buffer from their schematics. Earlier runs of
-``signoff sim signoff/lo.toml model`` at each corner gave the same figures. Frequencies are in GHz, amplitudes in mV peak differential on
-the tank and start-up in ns.
+The figures below are from the model bench in the CI run of commit 4ada63a
+(``signoff run signoff/lo.toml`` in .ci/run on a clean clone), with lo_core,
+lo_bias and lo_buffer from their extractions. Frequencies are in GHz,
+amplitudes in mV peak differential on the tank and start-up in ns.
 
 .. list-table::
    :header-rows: 1
@@ -227,59 +226,61 @@ the tank and start-up in ns.
      - Amplitude at code 4
      - Start-up at code 7
    * - tt
-     - 0.056
+     - 0.137
      - -121.5
-     - 1.0793 / 1.0798
-     - 0.9515 / 0.9510
-     - 0.8781 / 0.8776
-     - 905 / 901
-     - 12.5 / 11.9
+     - 1.0794 / 1.0787
+     - 0.9515 / 0.9502
+     - 0.8780 / 0.8769
+     - 905 / 900
+     - 14.7 / 12.7
    * - ss_cold
-     - 0.069
+     - 0.153
      - -121.9
-     - 1.0365 / 1.0360
-     - 0.9048 / 0.9043
-     - 0.8313 / 0.8308
-     - 802 / 801
-     - 13.8 / 12.7
+     - 1.0363 / 1.0347
+     - 0.9046 / 0.9034
+     - 0.8312 / 0.8301
+     - 804 / 802
+     - 14.7 / 12.8
    * - ss_hot
-     - 0.049
+     - 0.131
      - -120.8
-     - 1.0307 / 1.0306
-     - 0.9025 / 0.9022
-     - 0.8300 / 0.8296
-     - 796 / 794
-     - 13.6 / 13.7
+     - 1.0307 / 1.0296
+     - 0.9025 / 0.9014
+     - 0.8300 / 0.8290
+     - 797 / 795
+     - 14.0 / 13.9
    * - ff_hot
-     - 0.111
+     - 0.123
      - -121.3
-     - 1.1240 / 1.1253
-     - 0.9980 / 0.9979
-     - 0.9255 / 0.9251
-     - 1005 / 996
-     - 11.4 / 12.0
+     - 1.1244 / 1.1243
+     - 0.9982 / 0.9972
+     - 0.9256 / 0.9245
+     - 1003 / 993
+     - 14.9 / 12.9
 
 The worst phase noise is at code 0 at tt, ss_cold and ff_hot, and at
 code 7 at ss_hot, where the eight codes lie within 0.02 dB. The harmonic
-shift is -0.37 to -0.50%, and without it the model would read 0.3 to 0.6%
-high. The describing function puts the frequency 1.0 to 2.8% above the
+shift is -0.37 to -0.50%, and without it the model would read 0.3 to 0.4%
+high. The describing function puts the frequency 0.5 to 2.3% above the
 small-signal zero, because the pair's capacitance averaged over the swing is
 below its value at the bias point.
 
 Where the model and the transistors differ
 ------------------------------------------
 
-The model's amplitude is 0.1 to 1.3% above the transistors' at every corner
-and code, most at ff_hot, code 0, the largest swing. The drive is a pure
-sinusoid, while the real tank voltage carries odd harmonics and a
-common-mode ripple at twice the frequency, and the whole circuit has the
-bond wire's drop in its supply.
+The model's amplitude is 0.3 to 1.5% above the transistors' at every corner
+and code, most at ff_hot, the largest swing. The drive is a pure sinusoid,
+while the real tank voltage carries odd harmonics and a common-mode ripple at
+twice the frequency, and the whole circuit has the bond wire's drop in its
+supply.
 
-The model's start-up lies between 0.9 ns early (ff_hot) and 1.1 ns late
-(ss_cold) against the transistors'. The model switches the pair's negative
-conductance on as a step when ITAIL reaches 90% of its final value, while the
-real tail current ramps up through the wake-up.
+The model's start-up lies between 0.6 ns early (ss_hot) and 2.0 ns late
+(tt and ff_hot) against the transistors'. The model switches the pair's
+negative conductance on as a step when ITAIL reaches 90% of its final value,
+while the real tail current ramps up through the wake-up, and the wide-finger
+mirror's kick overshoots at the fast corners, which the step leaves out.
 
-The worst frequency error, 0.11%, is at code 0 at ff_hot, the highest
-frequency and largest swing, where the harmonic currents are largest and the
-three odd harmonics summed leave the most out.
+The model reads 0.12 to 0.15% above the transistors at every corner, the
+worst at ss_cold, code 1. The three odd harmonics summed leave some of the
+harmonic shift out, and the model solves the tank with the blocks' admittance
+from their extracted netlists driven by a pure sinusoid.

@@ -96,3 +96,31 @@ proc unitrow {cell prefix kind count pitch cx cy args} {
     }
     return $centres
 }
+
+# mirror row of two-finger units 1.28 um apart, sources low and drains high;
+# the end dummies are tied off and the diode's drain is left to the caller
+proc tail_row {tail yt half diode} {
+    set last [expr {[llength $tail] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+        set x [lindex $tail $k]
+        set source [expr {$x - 0.64}]
+        via1 [expr {$source - 0.13}] [expr {$yt - 1.8}] [expr {$source + 0.13}] [expr {$yt - 0.4}]
+        if {$k == 0 || $k == $last} {
+            via1 [expr {$x - 0.13}] [expr {$yt - 1.8}] [expr {$x + 0.13}] [expr {$yt - 0.4}]
+            foreach sign {1 -1} {
+                set y1 [expr {$yt + $sign * $half}]
+                set y2 [expr {$yt + $sign * ($half + 0.16)}]
+                set y3 [expr {$yt + $sign * ($half + 0.39)}]
+                rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+                rect metal1 [expr {$x - 0.475}] $y2 [expr {$x + 0.475}] $y3
+            }
+        } elseif {$k != $diode} {
+            via1 [expr {$x - 0.13}] [expr {$yt + 0.4}] [expr {$x + 0.13}] [expr {$yt + 1.8}]
+        }
+    }
+    set source [expr {[lindex $tail end] + 0.64}]
+    via1 [expr {$source - 0.13}] [expr {$yt - 1.8}] [expr {$source + 0.13}] [expr {$yt - 0.4}]
+    set strap [expr {[lindex $tail 1] - 0.475}]
+    rect metal1 $strap [expr {$yt + $half + 0.16}] [expr {-$strap}] [expr {$yt + $half + 0.39}]
+    rect metal1 $strap [expr {$yt - $half - 0.39}] [expr {-$strap}] [expr {$yt - $half - 0.16}]
+}

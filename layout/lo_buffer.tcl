@@ -138,32 +138,9 @@ rect via2 -13.0 [expr {$yt + 0.4}] 13.0 [expr {$yt + 1.8}]
 # VSS under the sources, split at the centre for the diode's drain
 rect metal2 [expr {-$outer}] [expr {$yt - 1.9}] -0.34 [expr {$yt - 0.3}]
 rect metal2 0.34 [expr {$yt - 1.9}] $outer [expr {$yt - 0.3}]
-for {set k 0} {$k < 23} {incr k} {
-    set x [lindex $tail $k]
-    set source [expr {$x - 0.64}]
-    via1 [expr {$source - 0.13}] [expr {$yt - 1.8}] [expr {$source + 0.13}] [expr {$yt - 0.4}]
-    if {$k == 0 || $k == 22} {
-        # dummy, gate and drain tied to VSS
-        via1 [expr {$x - 0.13}] [expr {$yt - 1.8}] [expr {$x + 0.13}] [expr {$yt - 0.4}]
-        foreach sign {1 -1} {
-            set y1 [expr {$yt + $sign * $half}]
-            set y2 [expr {$yt + $sign * ($half + 0.16)}]
-            set y3 [expr {$yt + $sign * ($half + 0.39)}]
-            rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-            rect metal1 [expr {$x - 0.475}] $y2 [expr {$x + 0.475}] $y3
-        }
-    } elseif {$k == 11} {
-        # diode, drain down to Rdrain
-        via1 -0.13 [expr {$yt - 1.8}] 0.13 [expr {$yt - 0.4}]
-    } else {
-        via1 [expr {$x - 0.13}] [expr {$yt + 0.4}] [expr {$x + 0.13}] [expr {$yt + 1.8}]
-    }
-}
-set source [expr {[lindex $tail end] + 0.64}]
-via1 [expr {$source - 0.13}] [expr {$yt - 1.8}] [expr {$source + 0.13}] [expr {$yt - 0.4}]
-set strap [expr {[lindex $tail 1] - 0.475}]
-rect metal1 $strap [expr {$yt + $half + 0.16}] [expr {-$strap}] [expr {$yt + $half + 0.39}]
-rect metal1 $strap [expr {$yt - $half - 0.39}] [expr {-$strap}] [expr {$yt - $half - 0.16}]
+tail_row $tail $yt $half 11
+# diode, drain down to Rdrain
+via1 -0.13 [expr {$yt - 1.8}] 0.13 [expr {$yt - 0.4}]
 tapring psc [expr {-$outer}] [expr {$yt - $half - 0.94}] $outer [expr {$yt + $half + 0.94}] 0.34
 foreach side {-1 1} {
     set x1 [expr {$side * $outer}]

@@ -173,33 +173,11 @@ rect metal2 -21.0 [expr {$yt + 0.3}] 21.0 [expr {$yt + 1.9}]
 rect metal3 -21.0 [expr {$yt + 0.3}] 21.0 [expr {$yt + 1.9}]
 rect via2 -20.9 [expr {$yt + 0.4}] 20.9 [expr {$yt + 1.8}]
 rect via2 -20.9 [expr {$yt - 1.8}] 20.9 [expr {$yt - 0.4}]
-for {set k 0} {$k < 33} {incr k} {
-    set x [lindex $tail $k]
-    set source [expr {$x - 0.64}]
-    via1 [expr {$source - 0.13}] [expr {$yt - 1.8}] [expr {$source + 0.13}] [expr {$yt - 0.4}]
-    if {$k == 0 || $k == 32} {
-        # dummy, gate and drain tied to VSS
-        via1 [expr {$x - 0.13}] [expr {$yt - 1.8}] [expr {$x + 0.13}] [expr {$yt - 0.4}]
-        foreach sign {1 -1} {
-            set y1 [expr {$yt + $sign * $half}]
-            set y2 [expr {$yt + $sign * ($half + 0.16)}]
-            set y3 [expr {$yt + $sign * ($half + 0.39)}]
-            rect metal1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
-            rect metal1 [expr {$x - 0.475}] [expr {min($y2, $y3)}] [expr {$x + 0.475}] [expr {max($y2, $y3)}]
-        }
-    } elseif {$k == 16} {
-        # diode, drain tied to both gate straps
-        rect metal1 [expr {$x - 0.115}] [expr {$yt + $half}] [expr {$x + 0.115}] [expr {$yt + $half + 0.16}]
-        rect metal1 [expr {$x - 0.115}] [expr {$yt - $half - 0.16}] [expr {$x + 0.115}] [expr {$yt - $half}]
-    } else {
-        via1 [expr {$x - 0.13}] [expr {$yt + 0.4}] [expr {$x + 0.13}] [expr {$yt + 1.8}]
-    }
-}
-set source [expr {[lindex $tail end] + 0.64}]
-via1 [expr {$source - 0.13}] [expr {$yt - 1.8}] [expr {$source + 0.13}] [expr {$yt - 0.4}]
-set strap [expr {[lindex $tail 1] - 0.475}]
-rect metal1 $strap [expr {$yt + $half + 0.16}] [expr {-$strap}] [expr {$yt + $half + 0.39}]
-rect metal1 $strap [expr {$yt - $half - 0.39}] [expr {-$strap}] [expr {$yt - $half - 0.16}]
+tail_row $tail $yt $half 16
+# diode, drain tied to both gate straps
+set x [lindex $tail 16]
+rect metal1 [expr {$x - 0.115}] [expr {$yt + $half}] [expr {$x + 0.115}] [expr {$yt + $half + 0.16}]
+rect metal1 [expr {$x - 0.115}] [expr {$yt - $half - 0.16}] [expr {$x + 0.115}] [expr {$yt - $half}]
 tapring psc -22.205 [expr {$yt - $half - 0.94}] 22.205 [expr {$yt + $half + 0.94}] 0.34
 via1 -22.205 [expr {$yt - 1.8}] -21.865 [expr {$yt - 0.4}]
 via1 21.865 [expr {$yt - 1.8}] 22.205 [expr {$yt - 0.4}]
