@@ -529,6 +529,22 @@ Slow codes read as dead under the tail fault
    (100 ns then, 70 ns now) is run again for 300 ns, the wake testbench's
    length, before it is called dead. No clean corner needs the rerun.
 
+Tail fault caught by too little, then for the wrong reason
+   Symptom: with lo_bias drawn, tail_copies_long at 0.7 um against 0.35 um
+   was caught by only 1.1 dB (-110.9 dBc/Hz at ss_hot), and at 0.7 um against
+   the new 0.4 um it was not caught (-113.6 dBc/Hz). On the wide-finger
+   mirror, 0.84 and 0.85 um stopped code 7 at ss_hot, so the row failed on a
+   dead code and not on the estimate.
+
+   Cause: the estimate reaches -109 dBc/Hz only as the weakest code's loop
+   gain falls to about 1.1, so the usable lengths lie in a narrow band, and
+   the wide fingers moved that band.
+
+   Fix: 0.83 um, stepped from 0.82 to 0.85 um at ss_hot and ff_hot
+   (``signoff sim signoff/lo.toml model`` on patched copies). It is caught by
+   3.4 dB at ss_hot with every code oscillating (design review, the
+   model-figure fault).
+
 Bare ngspice runs disagree with signoff
    Symptom: the same block deck gave 0.892 mA of DC per tank side at ss_hot
    when run by hand and 0.927 mA under ``signoff sim``.
