@@ -91,7 +91,7 @@ make check    # the tests and signoff run on lo.toml, lo_core.toml, lo_bias.toml
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list in `signoff/pending`. All four configurations end SIGNOFF PASS. The pending list, which CI prints, holds one extraction caveat as a tool row and the parts of the quadrature divider, fine bank and frequency lock that are not built yet.
 
-`.ci/run` on a clean clone took 1546 s of wall time on 8 cores at commit 4ada63a, against a budget of 30 minutes: the set-up, netlists and layouts, the tests and the four sign-off runs. The whole circuit's run is the longest, 633 s for its rows and 874 s for its two faults, because the tail fault's slowest codes start in about 250 ns at the hot corners and are simulated for 300 ns. Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
+`.ci/run` on a clean clone took 1546 s of wall time on 8 cores at commit 4ada63a, and 1423 s at commit 2063c99 with the same figures, against a budget of 30 minutes: the set-up, netlists and layouts, the tests and the four sign-off runs. The whole circuit's run is the longest, 633 s for its rows and 874 s for its two faults, because the tail fault's slowest codes start in about 250 ns at the hot corners and are simulated for 300 ns. Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
 
 ## Ports
 
