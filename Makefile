@@ -17,13 +17,21 @@ build/netlist/%.spice: ip/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/joined/%.spice)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { tail build/layout/$*.log >&2; exit 1; }
+
+# the netlist that sign-off simulates: Magic's flat extraction with each transistor's fingers joined
+build/joined/%.spice: build/layout/%.gds build/netlist/%.spice layout/extract.tcl layout/join.py
+	@mkdir -p build/joined
+	@rm -f build/layout/$*.magic.spice $@
+	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/extract.tcl </dev/null >$*.extract.log 2>&1
+	@test -s build/layout/$*.magic.spice || { tail build/layout/$*.extract.log >&2; exit 1; }
+	python3 layout/join.py $* build/layout/$*.magic.spice build/netlist/$*.spice $@
 
 plot: $(LAYOUTS:%=doc/%_layout.png)
 

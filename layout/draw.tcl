@@ -124,3 +124,9 @@ proc tail_row {tail yt half diode} {
     rect metal1 $strap [expr {$yt + $half + 0.16}] [expr {-$strap}] [expr {$yt + $half + 0.39}]
     rect metal1 $strap [expr {$yt - $half - 0.39}] [expr {-$strap}] [expr {$yt - $half - 0.16}]
 }
+
+# inner net named where the benches probe it; a label, not a port
+proc netlabel {net layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $net c $layer
+}

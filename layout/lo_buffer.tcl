@@ -106,6 +106,7 @@ via1 [expr {$source - 0.13}] [expr {$yp - 1.35}] [expr {$source + 0.13}] [expr {
 rect metal2 -5.45 [expr {$yp - 1.45}] 5.45 [expr {$yp - 0.1}]
 rect metal3 -5.45 [expr {$yp - 1.45}] 5.45 [expr {$yp - 0.8}]
 rect via2 -5.35 [expr {$yp - 1.4}] 5.35 [expr {$yp - 0.85}]
+netlabel tail metal3 0 [expr {$yp - 1.1}]
 
 # drains: LOP high on the left and low on the right, LON the other way
 set xg [expr {$x_gate + 0.4}]

@@ -161,6 +161,7 @@ rect via2 -72 [expr {$ym + $half + 1.0}] -71.5 [expr {$ym + $half + 1.6}]
 
 # CS from the pair down to the switch
 rect metal3 -7 [expr {$ym + 0.3}] 7 [expr {$yp - 1.2}]
+netlabel CS metal3 0 [expr {($ym + $yp) / 2.0}]
 
 # tail mirror, diode at the centre
 set yt 26.0
@@ -184,6 +185,7 @@ via1 21.865 [expr {$yt - 1.8}] 22.205 [expr {$yt - 0.4}]
 
 # TAIL from the mirror up to the switch
 rect metal3 -7 [expr {$yt + 0.3}] 7 [expr {$ym - 0.3}]
+netlabel TAIL metal3 0 [expr {($yt + $ym) / 2.0}]
 
 # VSS bus from the mirror to both VSS tracks
 rect metal3 -79 [expr {$yt - 1.9}] 79 [expr {$yt - 0.3}]
@@ -372,6 +374,8 @@ proc bank_bit {bit yb} {
         via via1 $x $y_res
         hwire m1 $x [expr {$side * 3.0}] $y_res 0.25
     }
+    netlabel a_$bit metal3 -3.25 $y_exit
+    netlabel b_$bit metal3 3.25 $y_exit
 
     # switch gate to B, this via1 its sole connection
     via via1 0 [expr {$y_sw - $join_y}]
