@@ -433,6 +433,53 @@ Unequal gate nets
    Fix: each gate bridges once and the far bands moved 0.3 um out, giving
    16.95 and 16.89 fF with 2.88 fF between them.
 
+Extraction
+----------
+
+One transistor a finger in every extracted transient
+   Symptom: a whole-circuit wake run at tt, code 7, took 85.3 s from Magic's
+   flat extraction of the three drawn blocks, where 458 transistors stand for
+   the 91 devices of the schematics, and CI spent most of its time in such
+   runs.
+
+   Cause: Magic writes one transistor for each drawn finger.
+
+   Fix: ``make layout`` extracts each block with the same settings as
+   sign-off (layout/extract.tcl) and layout/join.py joins the fingers that
+   share model, W, L and all four nets into one instance with ``mult=N m=N``,
+   their junction areas and perimeters averaged. Every configuration names
+   the joined netlist as its cells' extraction. lo_core goes from 244
+   transistors to 35 instances, lo_bias from 89 to 15 and lo_buffer from 70
+   to 8. The same wake run, ``signoff sim signoff/lo.toml wake --corner tt
+   --at code=7 --samples 0`` at commit 03232c1, from each netlist:
+
+   ======================  ===============  ==============
+   figure                  Magic's netlist  joined netlist
+   ======================  ===============  ==============
+   wall time               85.3 s           16.6 s
+   start-up                11.778 ns        11.777 ns
+   output swing            778.98 mV        779.07 mV
+   frequency               0.87689 GHz      0.87689 GHz
+   frequency settling      24.881 ns        24.881 ns
+   supply current          8.3914 mA        8.3920 mA
+   supply ripple           4.0817 mV        4.0805 mV
+   IREF pin                0.71918 V        0.71918 V
+   pair gate-bulk peak     0.95003 V        0.95003 V
+   pair gate-drain peak    0.79841 V        0.79839 V
+   ======================  ===============  ==============
+
+Inner nets named by position
+   Symptom: with the blocks' own extraction in place of sign-off's, the wake
+   and tails benches could not find lo_core's CS and bank nodes or
+   lo_buffer's tail.
+
+   Cause: sign-off's extraction names inner nets after the schematic, while
+   Magic's own netlist names an unlabelled net by its position (such as
+   ``a_n657_3312#``).
+
+   Fix: the layout scripts label the probed nets (CS, TAIL, a_0 to a_2 and
+   b_0 to b_2 in lo_core, tail in lo_buffer) on metal3.
+
 Benches
 -------
 
@@ -484,6 +531,16 @@ CI over its time with every block drawn
    side by side. The CI run of commit 4ada63a took 1546 s, 633 s for the
    whole circuit's rows and 874 s for its faults, which remain the longest
    part.
+
+Compliance row against a misplaced cascode bias
+   To show that the mirror compliance row sees a cascode out of place, a
+   scratch copy of lo_bias's schematic netlist held the gate of MBC, IBUF's
+   cascode, 0.2 V above the cascode bus (toward its rail, VDD), and ``signoff
+   sim signoff/lo.toml bias --schematic`` ran at commit 03232c1, with the
+   buffer of that commit. The row read 1.29% at ss_cold and 0.59% at ss_hot
+   against its 0.5% limit (0.15% at tt, 0.09% at ff_hot), where the same
+   run without the shift gives 0.20% and 0.29%. The copy was not kept, and no
+   fault was made of it.
 
 Frequency measurement noise floor
    The 10-cycle spans come from linearly interpolated zero crossings of the
