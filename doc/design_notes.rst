@@ -433,6 +433,47 @@ Unequal gate nets
    Fix: each gate bridges once and the far bands moved 0.3 um out, giving
    16.95 and 16.89 fF with 2.88 fF between them.
 
+Cascode tail_drain in two halves
+   Symptom: on the first draw of the cascoded tail, ``signoff run
+   signoff/lo_buffer.toml --only drc,lvs`` found one nfet_01v8 and one
+   nfet_01v8_lvt too many and an extra net, with Mtail and Mcout each split
+   between two source or drain nets.
+
+   Cause: the metal2 straps of both rows are split at the axis to let
+   diode_drain and mirror through, and the metal3 between the rows was drawn
+   as two plates, so nothing joined the left and right halves of tail_drain.
+
+   Fix: one metal3 plate runs across the axis over the diode_drain and mirror
+   lines, with its via2 kept off the centre.
+
+Tail compliance over 1% with 5 um pair fingers
+   Symptom: with the pair drawn as 16 units of 2 x 5 um a device (nf 32),
+   buffer_tail_compliance_pct was 1.03% at ff_hot on the extraction and
+   1.05% on the schematic (benches/tails.sp through ``signoff sim`` on a
+   scratch configuration that adds it to signoff/lo.toml), against the 1%
+   allowed.
+
+   Cause: the kit bins the low-threshold model by finger width. In an
+   operating-point run of the schematic's deck at ff_hot the pair's threshold
+   was 0.47 V with 5 um fingers against 0.35 V with 10 um fingers, so the tail
+   sat at 0.43 V with Mcout only 0.07 V above Vdsat, and the 0.1 V step put
+   Mcout in triode.
+
+   Fix: 10 um fingers, 8 units a device (nf 16) in the same ABBA BAAB order.
+   The tail runs at 0.48 V at ff_hot and the compliance is 0.50 to 0.84% on
+   the extraction. The buffer swing at ff_hot fell from 565 to 535 mV on the
+   schematic.
+
+Wide tail strap too close to the gate bars
+   Symptom: Magic's met2.3b and KLayout's m2.3ab at both gate bars (``signoff
+   run signoff/lo_buffer.toml --only drc,lvs``).
+
+   Cause: the tail strap over the 10 um sources is wider than 3 um, so it
+   needs 0.28 um to other metal2, and the via stack under the capacitor's
+   landing reaches 0.1 um inside each gate bar.
+
+   Fix: the gate bars moved 0.15 um outward.
+
 Benches
 -------
 

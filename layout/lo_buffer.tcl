@@ -9,32 +9,39 @@ box 0 0 0 0
 source [file join [file dirname [info script]] draw.tcl]
 
 # sizes as in the schematic, w per finger and nf per placed unit
-set pair_w 3.0   ;# Mpair_p and Mpair_n 4 units each (W 24, nf 8)
+set pair_w 10.0     ;# Mpair_p and Mpair_n 8 units each (W 160, nf 16)
 set pair_l 0.15
 set pair_nf 2
-set tail_w 4.0   ;# Mdiode one unit and Mtail 20 (W 160, nf 40)
+set cascode_w 10.0  ;# Mcin one unit and Mcout 20 (W 400, nf 40)
+set cascode_l 0.15
+set cascode_nf 2
+set tail_w 8.0      ;# Mdiode one unit and Mtail 20 (W 320, nf 40)
 set tail_l 0.35
 set tail_nf 2
 set pull_w 1.0
 set pull_l 0.15
 set pull_nf 1
-set cap_w 7.0
-set bias_r {0.35 8}
+set cap_w 9.0
+set bias_r {0.35 6}
 set load_r {5.73 5.6}
-set shift_r {1.41 7}
-set drain_r {0.69 9.5}
+set r1_r {1.41 4.5}
+set r2_r {1.41 5}
 
 # floorplan
-set yt 11.0      ;# tail row
-set yp 18.5      ;# pair row
-set yl 29.0      ;# load row
-set yr [expr {$yp - 1.5}]   ;# bias resistors
-set x_cap 13.2   ;# keeps the top plates' metal3 landings 1.34 um from the MIMs (capm.11)
-set x_bias 18.5
-set x_gate 7.0   ;# gate bars
+set yt 7.0       ;# tail row
+set yc 17.54     ;# cascode row, its bottom tap bar shared with the tail row
+set yp 36.3      ;# pair row
+set yl 53.5      ;# load row
+set yr $yp       ;# bias resistors
+set yb $yc       ;# R1 and R2
+set x_cap 20.0   ;# clear of the pocket's n-well ring
+set x_bias 26.3
+set x_gate 9.8   ;# gate bars
 set x_out 4.6    ;# output risers
-set edge 21.0
-set top 35.6
+set x_r1 -20.5   ;# R1 and R2 side by side, left of the rows
+set x_r2 -18.0
+set edge 28.8
+set top 60.1
 
 # two tracks that trade bands at the axis. The first stays on its layer and
 # jogs, the second bridges the jog on the layer above. Each track's ends are
@@ -56,20 +63,29 @@ proc swap {layer bridge via first second a b} {
     rect $via 0.6 [expr {$a1 + 0.05}] 1.0 [expr {$a2 - 0.05}]
 }
 
+# dummy unit with both gates tied to its middle column
+proc tie_dummy {x y half} {
+    rect metal1 [expr {$x - 0.115}] [expr {$y + $half}] [expr {$x + 0.115}] [expr {$y + $half + 0.16}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y + $half + 0.16}] [expr {$x + 0.385}] [expr {$y + $half + 0.39}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y - $half - 0.16}] [expr {$x + 0.115}] [expr {$y - $half}]
+    rect metal1 [expr {$x - 0.385}] [expr {$y - $half - 0.39}] [expr {$x + 0.115}] [expr {$y - $half - 0.16}]
+}
+
 # pair
-# ABBA BAAB about the axis, so each device is common centroid and the two
-# are mirror images. A is Mpair_p (gate_p, LON), B is Mpair_n (gate_n, LOP)
-# and D a dummy on the tail.
-set order {D A B B A D B A A B D}
-set pair [unitrow pair_unit pair_ sky130_fd_pr__nfet_01v8_lvt 11 0.96 0 $yp \
+# ABBA BAAB about the axis, two groups a side, so each device is common
+# centroid and the two are mirror images. A is Mpair_p (gate_p, LON), B is
+# Mpair_n (gate_n, LOP) and D a dummy on the tail.
+set order [concat D [lrepeat 2 A B B A] D [lrepeat 2 B A A B] D]
+set pair [unitrow pair_unit pair_ sky130_fd_pr__nfet_01v8_lvt [llength $order] 0.96 0 $yp \
     w $pair_w l $pair_l nf $pair_nf guard 0]
 set half [expr {$pair_w / 2.0}]
-set low [list [expr {$yp + 0.1}] [expr {$yp + 0.6}]]
-set high [list [expr {$yp + 0.95}] [expr {$yp + 1.45}]]
-set top_near [list [expr {$yp + 2.2}] [expr {$yp + 2.65}]]
-set top_far [list [expr {$yp + 3.25}] [expr {$yp + 3.7}]]
-set bottom_near [list [expr {$yp - 2.65}] [expr {$yp - 2.2}]]
-set bottom_far [list [expr {$yp - 3.7}] [expr {$yp - 3.25}]]
+set reach 8.1    ;# the outermost gate stubs
+set low [list [expr {$yp + 0.4}] [expr {$yp + 2.2}]]
+set high [list [expr {$yp + 2.7}] [expr {$yp + 4.5}]]
+set top_near [list [expr {$yp + $half + 0.7}] [expr {$yp + $half + 1.15}]]
+set top_far [list [expr {$yp + $half + 1.75}] [expr {$yp + $half + 2.2}]]
+set bottom_near [list [expr {$yp - $half - 1.15}] [expr {$yp - $half - 0.7}]]
+set bottom_far [list [expr {$yp - $half - 2.2}] [expr {$yp - $half - 1.75}]]
 
 # bands by net and side: drain, top gate, bottom gate
 set bands [dict create \
@@ -80,19 +96,15 @@ set bands [dict create \
 
 foreach x $pair device $order {
     set source [expr {$x - 0.48}]
-    via1 [expr {$source - 0.13}] [expr {$yp - 1.35}] [expr {$source + 0.13}] [expr {$yp - 0.2}]
+    via1 [expr {$source - 0.13}] [expr {$yp - 4.6}] [expr {$source + 0.13}] [expr {$yp - 0.4}]
     if {$device eq "D"} {
-        # dummy, gate and drain tied to the tail
-        via1 [expr {$x - 0.13}] [expr {$yp - 1.35}] [expr {$x + 0.13}] [expr {$yp - 0.2}]
-        rect metal1 [expr {$x - 0.115}] [expr {$yp + $half}] [expr {$x + 0.115}] [expr {$yp + $half + 0.16}]
-        rect metal1 [expr {$x - 0.115}] [expr {$yp + $half + 0.16}] [expr {$x + 0.385}] [expr {$yp + $half + 0.39}]
-        rect metal1 [expr {$x - 0.115}] [expr {$yp - $half - 0.16}] [expr {$x + 0.115}] [expr {$yp - $half}]
-        rect metal1 [expr {$x - 0.385}] [expr {$yp - $half - 0.39}] [expr {$x + 0.115}] [expr {$yp - $half - 0.16}]
+        via1 [expr {$x - 0.13}] [expr {$yp - 4.6}] [expr {$x + 0.13}] [expr {$yp - 0.4}]
+        tie_dummy $x $yp $half
         continue
     }
     lassign [dict get $bands $device,[expr {$x < 0 ? "left" : "right"}]] drain gate_top gate_bottom
-    rect metal2 [expr {$x - 0.2}] [expr {$yp + 0.1}] [expr {$x + 0.2}] [expr {$yp + 1.45}]
-    via1 [expr {$x - 0.13}] [expr {$yp + 0.2}] [expr {$x + 0.13}] [expr {$yp + 1.35}]
+    rect metal2 [expr {$x - 0.2}] [expr {$yp + 0.3}] [expr {$x + 0.2}] [expr {$yp + 4.7}]
+    via1 [expr {$x - 0.13}] [expr {$yp + 0.4}] [expr {$x + 0.13}] [expr {$yp + 4.6}]
     rect via2 [expr {$x - 0.2}] [expr {[lindex $drain 0] + 0.05}] [expr {$x + 0.2}] [expr {[lindex $drain 1] - 0.05}]
     rect metal1 [expr {$x + 0.095}] [expr {$yp + $half + 0.16}] [expr {$x + 0.385}] [lindex $gate_top 1]
     via1 [expr {$x + 0.095}] [lindex $gate_top 0] [expr {$x + 0.385}] [lindex $gate_top 1]
@@ -100,48 +112,109 @@ foreach x $pair device $order {
     via1 [expr {$x - 0.385}] [lindex $gate_bottom 0] [expr {$x - 0.095}] [lindex $gate_bottom 1]
 }
 set source [expr {[lindex $pair end] + 0.48}]
-via1 [expr {$source - 0.13}] [expr {$yp - 1.35}] [expr {$source + 0.13}] [expr {$yp - 0.2}]
+via1 [expr {$source - 0.13}] [expr {$yp - 4.6}] [expr {$source + 0.13}] [expr {$yp - 0.4}]
 
 # tail strap over the sources
-rect metal2 -5.45 [expr {$yp - 1.45}] 5.45 [expr {$yp - 0.1}]
-rect metal3 -5.45 [expr {$yp - 1.45}] 5.45 [expr {$yp - 0.8}]
-rect via2 -5.35 [expr {$yp - 1.4}] 5.35 [expr {$yp - 0.85}]
-netlabel tail metal3 0 [expr {$yp - 1.1}]
+rect metal2 -9.35 [expr {$yp - 4.7}] 9.35 [expr {$yp - 0.3}]
+rect metal3 -9.0 [expr {$yp - 4.7}] 9.0 [expr {$yp - 0.4}]
+rect via2 -8.9 [expr {$yp - 4.6}] 8.9 [expr {$yp - 0.5}]
+netlabel tail metal3 0 [expr {$yp - 2.5}]
 
 # drains: LOP high on the left and low on the right, LON the other way
 set xg [expr {$x_gate + 0.4}]
-swap metal3 metal4 via3 [list [expr {-$x_out - 0.6}] 4.2] [list -4.2 [expr {$x_out + 0.6}]] $high $low
+swap metal3 metal4 via3 [list -7.88 7.88] [list -7.88 7.88] $high $low
 # gates: gate_p leaves to the left and gate_n to the right, and each bridges once
-swap metal2 metal3 via2 [list [expr {-$xg}] 4.4] [list -4.4 $xg] $top_near $top_far
-swap metal2 metal3 via2 [list -4.4 $xg] [list [expr {-$xg}] 4.4] $bottom_near $bottom_far
+swap metal2 metal3 via2 [list [expr {-$xg}] $reach] [list [expr {-$reach}] $xg] $top_near $top_far
+swap metal2 metal3 via2 [list [expr {-$reach}] $xg] [list [expr {-$xg}] $reach] $bottom_near $bottom_far
 
-# substrate taps at the row ends, tied down to the tail row's ring
+# pair pocket, tapped to the tail, with its deep n-well ring at VDD
+# The ring is 3 um wide so that the rebuilt p-well cannot bridge it.
+tap psc -10.3 [expr {$yp + $half + 0.6}] 10.3 [expr {$yp + $half + 0.94}] 0
+tap psc -10.3 [expr {$yp - $half - 0.94}] 10.3 [expr {$yp - $half - 0.6}] 0
+tapring psc -10.9 [expr {$yp - 8.3}] 10.9 [expr {$yp + 8.3}] 0.6
+ring nwell -14.4 [expr {$yp - 11.8}] 14.4 [expr {$yp + 11.8}] 3.0
+rect dnwell -13.9 [expr {$yp - 11.3}] 13.9 [expr {$yp + 11.3}]
+tap nsc -1.5 [expr {$yp + 9.8}] 1.5 [expr {$yp + 10.8}]
+rect metal1 -1.0 [expr {$yp + 9.8}] 1.0 [expr {$yl - 4.82}]
+
+# tail from the cascode row up to the pair, tying the pocket's ring on the way
+rect metal3 -12.2 [expr {$yc + 0.3}] 12.2 [expr {$yc + 4.7}]
 foreach side {-1 1} {
-    set x1 [expr {$side * 6.0}]
-    set x2 [expr {$side * 6.34}]
-    tap psc [expr {min($x1, $x2)}] [expr {$yp - $half}] [expr {max($x1, $x2)}] [expr {$yp + $half}]
-    rect metal1 $x1 [expr {$yt + 2.6}] $x2 [expr {$yp - $half}]
+    set x1 [expr {$side * 2.0}]
+    set x2 [expr {$side * 6.0}]
+    rect metal3 $x1 [expr {$yc + 4.7}] $x2 [expr {$yp - 4.7}]
+    set x1 [expr {$side * 2.2}]
+    set x2 [expr {$side * 5.8}]
+    vias {via1 via2} $x1 [expr {$yp - 8.25}] $x2 [expr {$yp - 7.75}]
+    rect metal2 $x1 [expr {$yp - 8.3}] $x2 [expr {$yp - 7.7}]
 }
 
-# tail from the mirror up to the pair
+# cascode row
+# Mcin's source and drain nets differ from Mcout's, so it sits alone at the
+# centre and each half of Mcout has its own diffusion, a dummy at the outer end.
+set half [expr {$cascode_w / 2.0}]
+set cascode {}
+place cascode_unit sky130_fd_pr__nfet_01v8_lvt cascode_0 0 $yc {} \
+    w $cascode_w l $cascode_l nf $cascode_nf guard 0
 foreach side {-1 1} {
-    rect metal3 [expr {$side * 2.0}] [expr {$yt + 0.3}] [expr {$side * 3.5}] [expr {$yp - 0.8}]
+    for {set k 0} {$k < 11} {incr k} {
+        set x [expr {$side * (1.92 + $k * 0.96)}]
+        place cascode_unit sky130_fd_pr__nfet_01v8_lvt cascode_[expr {$side < 0 ? "left" : "right"}]_$k \
+            $x $yc {} w $cascode_w l $cascode_l nf $cascode_nf guard 0
+        lappend cascode $x
+    }
+}
+# tail_drain under the sources, tail over the drains
+rect metal2 -12.2 [expr {$yc - 4.7}] -1.0 [expr {$yc - 0.3}]
+rect metal2 1.0 [expr {$yc - 4.7}] 12.2 [expr {$yc - 0.3}]
+rect metal2 -12.2 [expr {$yc + 0.3}] 12.2 [expr {$yc + 4.7}]
+rect via2 -12.1 [expr {$yc + 0.4}] 12.1 [expr {$yc + 4.6}]
+foreach x $cascode {
+    foreach column [list [expr {$x - 0.48}] [expr {$x + 0.48}]] {
+        via1 [expr {$column - 0.13}] [expr {$yc - 4.6}] [expr {$column + 0.13}] [expr {$yc - 0.4}]
+    }
+    if {abs($x) > 11.0} {
+        via1 [expr {$x - 0.13}] [expr {$yc - 4.6}] [expr {$x + 0.13}] [expr {$yc - 0.4}]
+        tie_dummy $x $yc $half
+    } else {
+        via1 [expr {$x - 0.13}] [expr {$yc + 0.4}] [expr {$x + 0.13}] [expr {$yc + 4.6}]
+    }
+}
+# Mcin, sources to diode_drain and drain to mirror, all taken down
+foreach column {-0.48 0 0.48} {
+    via1 [expr {$column - 0.13}] [expr {$yc - 4.6}] [expr {$column + 0.13}] [expr {$yc - 0.4}]
+}
+tapring psc -13.085 [expr {$yc - $half - 0.94}] 13.085 [expr {$yc + $half + 0.94}] 0.34
+
+# cascode gate straps and bands
+set strap_top [list [expr {$yc + $half + 0.16}] [expr {$yc + $half + 0.39}]]
+set strap_bottom [list [expr {$yc - $half - 0.39}] [expr {$yc - $half - 0.16}]]
+rect metal1 -10.465 [lindex $strap_top 0] 10.945 [lindex $strap_top 1]
+rect metal1 -10.945 [lindex $strap_bottom 0] 10.465 [lindex $strap_bottom 1]
+rect metal2 -13.4 [expr {$yc + $half + 0.16}] 13.4 [expr {$yc + $half + 0.45}]
+rect metal2 -13.4 [expr {$yc - $half - 0.45}] -1.0 [expr {$yc - $half - 0.16}]
+rect metal2 1.0 [expr {$yc - $half - 0.45}] 13.4 [expr {$yc - $half - 0.16}]
+foreach x {-9.6 -5.76 -1.92 1.92 5.76 9.6} {
+    via1 [expr {$x - 0.2}] [expr {$yc + $half + 0.16}] [expr {$x + 0.2}] [expr {$yc + $half + 0.45}] x
+    via1 [expr {$x - 0.2}] [expr {$yc - $half - 0.45}] [expr {$x + 0.2}] [expr {$yc - $half - 0.16}] x
+}
+foreach side {-1 1} {
+    set x1 [expr {$side * 12.9}]
+    set x2 [expr {$side * 13.4}]
+    rect metal2 $x1 [expr {$yc - $half - 0.45}] $x2 [expr {$yc + $half + 0.45}]
 }
 
 # tail mirror, diode at the centre
+set half [expr {$tail_w / 2.0}]
 set tail [unitrow tail_unit tail_ sky130_fd_pr__nfet_01v8 23 1.28 0 $yt \
     w $tail_w l $tail_l nf $tail_nf guard 0]
-set half [expr {$tail_w / 2.0}]
 set outer [expr {[lindex $tail end] + 1.725}]
-rect metal2 -13.1 [expr {$yt + 0.3}] 13.1 [expr {$yt + 1.9}]
-rect metal3 -13.1 [expr {$yt + 0.3}] 13.1 [expr {$yt + 1.9}]
-rect via2 -13.0 [expr {$yt + 0.4}] 13.0 [expr {$yt + 1.8}]
-# VSS under the sources, split at the centre for the diode's drain
-rect metal2 [expr {-$outer}] [expr {$yt - 1.9}] -0.34 [expr {$yt - 0.3}]
-rect metal2 0.34 [expr {$yt - 1.9}] $outer [expr {$yt - 0.3}]
+# VSS under the sources, tail_drain over the drains, split at the centre for
+# the diode's drain
+rect metal2 [expr {-$outer}] [expr {$yt - 1.9}] $outer [expr {$yt - 0.3}]
+rect metal2 -13.1 [expr {$yt + 0.3}] -1.0 [expr {$yt + 1.9}]
+rect metal2 1.0 [expr {$yt + 0.3}] 13.1 [expr {$yt + 1.9}]
 tail_row $tail $yt $half 11
-# diode, drain down to Rdrain
-via1 -0.13 [expr {$yt - 1.8}] 0.13 [expr {$yt - 0.4}]
 tapring psc [expr {-$outer}] [expr {$yt - $half - 0.94}] $outer [expr {$yt + $half + 0.94}] 0.34
 foreach side {-1 1} {
     set x1 [expr {$side * $outer}]
@@ -151,54 +224,75 @@ foreach side {-1 1} {
     rect metal1 $x1 [expr {$yt - $half - 0.9}] [expr {$side * ($edge - 0.6)}] [expr {$yt - $half - 0.3}]
 }
 
-# bias row: Rshift and Rdrain on the axis, pull-downs beside them
-set yd 6.0
-set ys 3.0
-place rdrain sky130_fd_pr__res_high_po_0p69 Rdrain 0 $yd {{clockwise 90}} \
-    w [lindex $drain_r 0] l [lindex $drain_r 1] guard 0
-place rshift sky130_fd_pr__res_high_po_1p41 Rshift 0 $ys {{clockwise 90}} \
-    w [lindex $shift_r 0] l [lindex $shift_r 1] guard 0
-foreach side {-1 1} name {Mpull_bias Mpull_mirror} {
-    place pull sky130_fd_pr__nfet_01v8 $name [expr {$side * 8.0}] $ys {} \
-        w $pull_w l $pull_l nf $pull_nf guard 0 botc 0
+# tail_drain from the tail row up to the cascode row, over the centre
+rect metal3 -12.2 [expr {$yt + 0.3}] 12.2 [expr {$yc - 0.3}]
+foreach side {-1 1} {
+    set x1 [expr {$side * 1.1}]
+    set x2 [expr {$side * 12.1}]
+    rect via2 $x1 [expr {$yt + 0.4}] $x2 [expr {$yt + 1.8}]
+    rect via2 $x1 [expr {$yc - 4.6}] $x2 [expr {$yc - 0.4}]
 }
 
-# diode_drain from the diode to Rdrain's left end
-rect metal2 -0.2 [expr {$yd - 0.2}] 0.2 [expr {$yt - 0.3}]
-rect metal2 -6.1 [expr {$yd - 0.2}] 0.2 [expr {$yd + 0.2}]
-via1 -6.1 [expr {$yd - 0.2}] -5.5 [expr {$yd + 0.2}] x
+# diode_drain from Mcin's sources down to the diode's drain
+via1 -0.13 [expr {$yt + 0.4}] 0.13 [expr {$yt + 1.8}]
+rect metal2 -0.61 [expr {$yt + 0.3}] 0.61 [expr {$yt + 1.9}]
+foreach side {-1 1} {
+    set x1 [expr {$side * 0.35}]
+    set x2 [expr {$side * 0.61}]
+    rect metal2 $x1 [expr {$yt + 0.3}] $x2 [expr {$yc - 0.37}]
+}
 
-# mirror: Rshift, Rdrain, the tail gates and Mpull_mirror
-rect metal1 5.0 $ys 5.4 $yd
-via1 5.0 [expr {$yd - 0.2}] 5.4 [expr {$yd + 0.2}] x
-rect metal2 5.0 [expr {$yd - 0.2}] 5.4 [expr {$yt - $half - 0.16}]
-via1 5.0 [expr {$yt - $half - 0.45}] 5.4 [expr {$yt - $half - 0.16}] x
-rect metal1 5.0 [expr {$ys - 0.25}] 7.895 [expr {$ys + 0.1}]
+# mirror from Mcin's drain down to the tail gate strap
+rect metal2 -0.2 [expr {$yt + $half + 0.16}] 0.2 [expr {$yc - 0.37}]
+via1 -0.145 [expr {$yt + $half + 0.16}] 0.145 [expr {$yt + $half + 0.45}] x
 
-# IBUF: Rshift and Mpull_bias, down to its port and the bus to the bias resistors
-rect metal1 -7.895 [expr {$ys - 0.25}] -5.0 [expr {$ys + 0.1}]
-via1 -5.2 [expr {$ys - 0.55}] -4.6 [expr {$ys}] x
-rect via2 -5.2 [expr {$ys - 0.55}] -4.6 [expr {$ys}]
-rect metal3 -5.2 0 -4.6 $ys
+# R1 and R2, joined at the top by the cascode
+place r1 sky130_fd_pr__res_high_po_1p41 R1 $x_r1 $yb {} \
+    w [lindex $r1_r 0] l [lindex $r1_r 1] guard 0
+place r2 sky130_fd_pr__res_high_po_1p41 R2 $x_r2 $yb {} \
+    w [lindex $r2_r 0] l [lindex $r2_r 1] guard 0
+foreach x [list $x_r1 $x_r2] {
+    via1 [expr {$x - 0.13}] [expr {$yb + 2.7}] [expr {$x + 0.13}] [expr {$yb + 4.0}]
+}
+rect metal2 [expr {$x_r1 - 0.2}] [expr {$yb + 3.1}] -12.9 [expr {$yb + 3.6}]
+
+# sleep pull-downs below them
+set ys 6.0
+place pull sky130_fd_pr__nfet_01v8 Mpull_bias [expr {$x_r1 - 0.22}] $ys {} \
+    w $pull_w l $pull_l nf $pull_nf guard 0 botc 0
+place pull sky130_fd_pr__nfet_01v8 Mpull_mirror [expr {$x_r2 - 0.22}] $ys {} \
+    w $pull_w l $pull_l nf $pull_nf guard 0 botc 0
+foreach x [list $x_r1 $x_r2] {
+    set column [expr {$x - 0.44}]
+    rect metal1 [expr {$column - 0.115}] [expr {$yt - $half - 0.9}] [expr {$column + 0.115}] [expr {$ys - 0.6}]
+    via1 [expr {$x - 0.13}] [expr {$ys - 0.6}] [expr {$x + 0.13}] [expr {$ys + 0.3}]
+}
+
+# mirror from R2 and Mpull_mirror to the tail gates
+via1 [expr {$x_r2 - 0.13}] [expr {$yb - 4.0}] [expr {$x_r2 + 0.13}] [expr {$yb - 2.7}]
+rect metal2 [expr {$x_r2 - 0.2}] [expr {$ys - 0.63}] [expr {$x_r2 + 0.2}] [expr {$yb - 2.7}]
+rect metal2 [expr {$x_r2 - 0.2}] [expr {$yt + $half + 0.16}] -12.9 [expr {$yt + $half + 0.45}]
+via1 -13.2 [expr {$yt + $half + 0.16}] -12.9 [expr {$yt + $half + 0.45}] x
+
+# IBUF: R1's far end and Mpull_bias down to the bus under the tail row, and
+# the bus out to the bias resistors
+via1 [expr {$x_r1 - 0.13}] [expr {$yb - 4.0}] [expr {$x_r1 + 0.13}] [expr {$yb - 2.7}]
+rect metal2 [expr {$x_r1 - 0.2}] 1.2 [expr {$x_r1 + 0.2}] [expr {$yb - 2.7}]
+rect via2 [expr {$x_r1 - 0.2}] 1.25 [expr {$x_r1 + 0.2}] 1.65
 rect metal3 [expr {-$x_bias - 0.2}] 1.2 [expr {$x_bias + 0.2}] 1.7
+rect metal3 -5.2 0 -4.6 1.7
 foreach side {-1 1} {
     set x1 [expr {$side * ($x_bias - 0.2)}]
     set x2 [expr {$side * ($x_bias + 0.2)}]
     rect via2 [expr {min($x1, $x2)}] 1.25 [expr {max($x1, $x2)}] 1.65
-    rect metal2 [expr {min($x1, $x2)}] 1.2 [expr {max($x1, $x2)}] [expr {$yr - 4.5}]
+    rect metal2 [expr {min($x1, $x2)}] 1.2 [expr {max($x1, $x2)}] [expr {$yr - 3.6}]
 }
 
-# pull-down sources to VSS and gates to ENB
-foreach side {-1 1} {
-    set x1 [expr {$side * 8.105}]
-    set x2 [expr {$side * 8.335}]
-    rect metal1 [expr {min($x1, $x2)}] 0.6 [expr {max($x1, $x2)}] [expr {$ys - 0.6}]
-    set x [expr {$side * 8.0}]
-    rect metal1 [expr {$x - 0.145}] [expr {$ys + 0.5}] [expr {$x + 0.145}] [expr {$ys + 1.5}]
-    via1 [expr {$x - 0.145}] [expr {$ys + 1.1}] [expr {$x + 0.145}] [expr {$ys + 1.5}]
-}
-rect metal2 -8.2 [expr {$ys + 1.1}] 8.2 [expr {$ys + 1.5}]
-rect metal2 -0.2 0 0.2 [expr {$ys + 1.5}]
+# ENB to both pull-down gates
+set x_enb [expr {($x_r1 + $x_r2) / 2.0 - 0.22}]
+rect metal1 [expr {$x_r1 - 0.365}] [expr {$ys + 0.505}] [expr {$x_r2 - 0.075}] [expr {$ys + 0.735}]
+via1 [expr {$x_enb - 0.15}] [expr {$ys + 0.505}] [expr {$x_enb + 0.15}] [expr {$ys + 0.795}] x
+rect metal2 [expr {$x_enb - 0.2}] 0 [expr {$x_enb + 0.2}] [expr {$ys + 0.795}]
 
 # stub for EN, which nothing in the buffer uses
 rect metal2 2.0 0 2.4 1.0
@@ -213,7 +307,7 @@ foreach side {-1 1} plate {p n} {
         w [lindex $bias_r 0] l [lindex $bias_r 1] guard 0
 
     # top plate to the gate bar
-    set x_tab [expr {$xc - $side * 3.93}]
+    set x_tab [expr {$xc - $side * ($cap_w / 2.0 + 0.43)}]
     set x_via [expr {$side * ($x_gate + 0.45)}]
     set x_end [expr {$side * ($x_gate - 0.15)}]
     rect metal4 $x_tab [expr {$yp - 0.5}] $x_end [expr {$yp + 0.5}]
@@ -224,15 +318,15 @@ foreach side {-1 1} plate {p n} {
     # gate bar and the wire under the capacitor to the bias resistor
     set x1 [expr {$side * $x_gate}]
     set x2 [expr {$side * ($x_gate + 0.4)}]
-    rect metal2 $x1 [lindex $bottom_far 0] $x2 [expr {$yp + 4.3}]
+    rect metal2 $x1 [lindex $bottom_far 0] $x2 [lindex $top_near 1]
     rect metal2 [expr {$side * ($x_bias + 0.2)}] [expr {$yp + 3.9}] $x1 [expr {$yp + 4.3}]
     set x1 [expr {$side * ($x_bias - 0.13)}]
     set x2 [expr {$side * ($x_bias + 0.13)}]
     via1 [expr {min($x1, $x2)}] [expr {$yp + 3.9}] [expr {max($x1, $x2)}] [expr {$yp + 4.3}]
-    via1 [expr {min($x1, $x2)}] [expr {$yr - 5.5}] [expr {max($x1, $x2)}] [expr {$yr - 4.5}]
+    via1 [expr {min($x1, $x2)}] [expr {$yr - 4.4}] [expr {max($x1, $x2)}] [expr {$yr - 3.6}]
 
     # bottom plate out to the port
-    set x1 [expr {$side * ($x_cap + 4.43)}]
+    set x1 [expr {$side * ($x_cap + $cap_w / 2.0 + 0.93)}]
     rect metal3 $x1 [expr {$yp - 1.0}] [expr {$side * $edge}] [expr {$yp + 1.0}]
 }
 
@@ -272,7 +366,7 @@ foreach {net layer x1 y1 x2 y2} [list \
         TN metal3 [expr {$edge - 0.6}] [expr {$yp - 1.0}] $edge [expr {$yp + 1.0}] \
         IBUF metal3 -5.2 0 -4.6 0.6 \
         EN metal2 2.0 0 2.4 0.6 \
-        ENB metal2 -0.2 0 0.2 0.6 \
+        ENB metal2 [expr {$x_enb - 0.2}] 0 [expr {$x_enb + 0.2}] 0.6 \
         LOP metal4 [expr {-$x_out - 0.6}] [expr {$top - 0.6}] [expr {-$x_out}] $top \
         LON metal4 $x_out [expr {$top - 0.6}] [expr {$x_out + 0.6}] $top] {
     box [um $x1] [um $y1] [um $x2] [um $y2]
