@@ -343,6 +343,34 @@ IBUF above the bias mirror's compliance
    operating-point bench shows IBUF at 99.2 uA with its cascode 0.065 V above
    Vdsat.
 
+Tail current moved with its node
+   Symptom: the tail compliance row read 13.3% at tt and 24.6% at ss_hot
+   (``signoff sim signoff/lo.toml tails`` on the three extractions at commit
+   dd43541): a 0.1 V step down from the tail's running 0.20 to 0.30 V cut the
+   buffer's current by that much, against 1% allowed.
+
+   Cause: the tail mirror ran in triode. The pair's gates sit at the IBUF
+   pin, which lo_bias's cascoded output holds only up to about 1.1 V at
+   1.62 V, and the pair's Vgs was 0.87 V at ss_cold with the body on VSS, so
+   the tail had about 0.2 V against its mirror's 0.25 V of overdrive.
+
+   Fix: three sizings were tried first, each at the four corners on
+   operating-point decks of the tail alone (the kit's devices, ideal chain
+   resistors). Wider mirror units and a wider pair on a plain mirror gave 2.8
+   to 4.3%, and 0.7 or 1.5 um mirror lengths gave at most 4.0 and 5.3%,
+   because channel-length modulation alone costs that much for 0.1 V. A
+   cascode under the same IBUF gave 9.9% at ss_hot, with no room above the
+   mirror. What made room was the pair in its own p-well with the body on
+   the tail, 160 um wide, with low-threshold cascodes on both sides of the
+   mirror and the level shift split in two around the cascode gates. IBUF
+   then sits at 1.11 V at ss_cold, where lo_bias's mirror compliance is still
+   0.24% (0.35% at ss_hot). The larger pair divides the tank's drive more, so
+   the coupling capacitors grew from 7 to 9 um and the bias resistors
+   shortened to keep Rb (Cc + Cin) under 3 ns. On the block's extraction
+   the row reads 0.50 to 0.84%. The price is start-up: the 100 uA from IBUF
+   now charges about twice the gate and coupling capacitance at each
+   wake-up, and code 7 at ss_cold starts in 25.5 ns against 12.3 ns before.
+
 lo_bias layout
 --------------
 
@@ -432,6 +460,47 @@ Unequal gate nets
 
    Fix: each gate bridges once and the far bands moved 0.3 um out, giving
    16.95 and 16.89 fF with 2.88 fF between them.
+
+Cascode tail_drain in two halves
+   Symptom: on the first draw of the cascoded tail, ``signoff run
+   signoff/lo_buffer.toml --only drc,lvs`` found one nfet_01v8 and one
+   nfet_01v8_lvt too many and an extra net, with Mtail and Mcout each split
+   between two source or drain nets.
+
+   Cause: the metal2 straps of both rows are split at the axis to let
+   diode_drain and mirror through, and the metal3 between the rows was drawn
+   as two plates, so nothing joined the left and right halves of tail_drain.
+
+   Fix: one metal3 plate runs across the axis over the diode_drain and mirror
+   lines, with its via2 kept off the centre.
+
+Tail compliance over 1% with 5 um pair fingers
+   Symptom: with the pair drawn as 16 units of 2 x 5 um a device (nf 32),
+   buffer_tail_compliance_pct was 1.03% at ff_hot on the extraction and
+   1.05% on the schematic (benches/tails.sp through ``signoff sim`` on a
+   scratch configuration that adds it to signoff/lo.toml), against the 1%
+   allowed.
+
+   Cause: the kit bins the low-threshold model by finger width. In an
+   operating-point run of the schematic's deck at ff_hot the pair's threshold
+   was 0.47 V with 5 um fingers against 0.35 V with 10 um fingers, so the tail
+   sat at 0.43 V with Mcout only 0.07 V above Vdsat, and the 0.1 V step put
+   Mcout in triode.
+
+   Fix: 10 um fingers, 8 units a device (nf 16) in the same ABBA BAAB order.
+   The tail runs at 0.48 V at ff_hot and the compliance is 0.50 to 0.84% on
+   the extraction. The buffer swing at ff_hot fell from 565 to 535 mV on the
+   schematic.
+
+Wide tail strap too close to the gate bars
+   Symptom: Magic's met2.3b and KLayout's m2.3ab at both gate bars (``signoff
+   run signoff/lo_buffer.toml --only drc,lvs``).
+
+   Cause: the tail strap over the 10 um sources is wider than 3 um, so it
+   needs 0.28 um to other metal2, and the via stack under the capacitor's
+   landing reaches 0.1 um inside each gate bar.
+
+   Fix: the gate bars moved 0.15 um outward.
 
 Extraction
 ----------
