@@ -44,8 +44,8 @@ Block diagram
        wake-up kicks and 20 pF of supply decoupling
    * - lo_buffer
      - xschem leaf, drawn in Magic Tcl, simulated from its extraction
-     - AC-coupled differential common-source pair with poly-resistor loads and
-       a tail mirrored from IBUF
+     - AC-coupled differential common-source pair in its own p-well with
+       poly-resistor loads, and a cascoded tail mirrored from IBUF
    * - lo_coil
      - hand-written SPICE
      - one lumped coil, far port at VDD
@@ -67,8 +67,10 @@ kick both down at the enable edge, so the tail conducts within a few
 nanoseconds. The cross-coupled pair then grows the tank's
 seed into a current-limited oscillation, whose amplitude is set by the tail
 current and the loaded tank. The buffer's gates are AC coupled from TP and TN
-and biased from IBUF through poly resistors, and its tail mirrors IBUF, so its
-mean current is fixed whatever the tank swing.
+and biased from IBUF through poly resistors, and its cascoded tail mirrors
+IBUF, so its mean current is fixed whatever the tank swing and holds when the
+tail node moves. The pair's body is its own tail, which lowers its Vgs enough
+to leave room for the cascode under the IBUF pin.
 
 B2, B1 and B0 switch the binary bank, B2 the most significant. A higher code
 adds capacitance and lowers the frequency. An open bit's switch nodes return
@@ -167,10 +169,12 @@ extractions are what the transistor rows simulate.
 .. figure:: lo_buffer_layout.png
    :alt: lo_buffer layout
 
-   lo_buffer. The pair's units are interdigitated about the axis, with the
-   coupling capacitors and bias resistors mirrored at the sides, the load
-   resistors and their dummy strips above and the tail row with its diode at
-   the centre below.
+   lo_buffer. The pair's units are interdigitated about the axis in a p-well
+   pocket inside a deep n-well, with the coupling capacitors and bias
+   resistors mirrored at the sides and the load resistors and their dummy
+   strips above. Below the pair, the cascode row with the input-side cascode
+   at its centre sits over the tail row with the diode at its centre, and the
+   two level-shift resistors stand at the left.
 
 Schematics
 ----------
@@ -199,6 +203,7 @@ Each schematic is written by the script beside it in ip/ and rendered by
 .. figure:: lo_buffer_schematic.png
    :alt: lo_buffer schematic
 
-   lo_buffer. The pair's loads are above it and its tail below, mirrored from
-   IBUF through a diode with a level-shifting resistor. The coupling
-   capacitors and gate-bias resistors sit at the inputs on each side.
+   lo_buffer. The pair's loads are above it and its cascoded tail below. IBUF
+   enters through two level-shift resistors, the cascode gates taken between
+   them, to the diode and its own cascode. The coupling capacitors and
+   gate-bias resistors sit at the inputs on each side.

@@ -369,7 +369,9 @@ Tail current moved with its node
    shortened to keep Rb (Cc + Cin) under 3 ns. On the block's extraction
    the row reads 0.50 to 0.84%. The price is start-up: the 100 uA from IBUF
    now charges about twice the gate and coupling capacitance at each
-   wake-up, and code 7 at ss_cold starts in 25.5 ns against 12.3 ns before.
+   wake-up, and code 7 at ss_cold starts in 25.5 ns (``signoff sim
+   signoff/lo.toml wake --corner ss_cold --at code=7``), where the CI run of
+   commit 4ada63a gave at most 12.3 ns at ss_cold.
 
 lo_bias layout
 --------------
