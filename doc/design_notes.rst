@@ -673,6 +673,24 @@ Tail fault caught by too little, then for the wrong reason
    3.4 dB at ss_hot with every code oscillating (design review, the
    model-figure fault).
 
+Tail fault dead at code 7 after the buffer's cascode
+   Symptom: in the clean-clone CI run of commit 6c4d7d6, tail_copies_long at
+   0.83 um was caught with pn_1mhz_dbc = 0 at ss_hot and ff_hot, the failing
+   value of a dead code, because code 7 had not started by the end of the
+   300 ns rerun.
+
+   Cause: the cascoded buffer's wider pair, behind larger coupling
+   capacitors, loads the tank more, so the weakened tail no longer starts the
+   weakest code in time.
+
+   Fix: 0.82 um, stepped on patched copies at ss_hot and ff_hot (``signoff
+   sim signoff/lo.toml model``). The figures are the estimate at ss_hot and
+   ff_hot and code 7's loop gain and start-up at ss_hot: 0.78 um, -110.4 and
+   -111.1 dBc/Hz, 1.16, 123 ns. 0.80 um, -109.6 and -110.3 dBc/Hz, 1.12,
+   160 ns. 0.81 um, -109.2 and -109.9 dBc/Hz, 1.10, 189 ns. 0.82 um, -108.8
+   and -109.5 dBc/Hz, 1.08, 230 ns (211 ns at ff_hot). At 0.82 um ITAIL is
+   55 to 56 uA at tt and ss_hot (bias bench), under a third of its 200 uA.
+
 Bare ngspice runs disagree with signoff
    Symptom: the same block deck gave 0.892 mA of DC per tank side at ss_hot
    when run by hand and 0.927 mA under ``signoff sim``.
