@@ -373,6 +373,19 @@ Tail current moved with its node
    signoff/lo.toml wake --corner ss_cold --at code=7``), where the CI run of
    commit 4ada63a gave at most 12.3 ns at ss_cold.
 
+Tail compliance over 1% at a crossing
+   Symptom: ``make crossings`` at commit a38ae45 found tail_compliance at
+   1.003% at ss_cold_rc_low (slow devices at 1.62 V and -40 C with low
+   passives), the buffer's part, while the CI corners read at most 0.84%.
+
+   Cause: low poly resistance shrinks the level shift's drop, so IBUF sat at
+   1.04 V and the tail at 0.34 V there, and Mcout had too little room for
+   the 0.1 V step.
+
+   Fix: R1 from 4.5 to 5 um, the same strip as R2. On a schematic copy the
+   crossing then read 0.89% with IBUF's compliance at most 0.39% (ss_hot),
+   and the next ``make crossings`` met every row.
+
 lo_bias layout
 --------------
 

@@ -125,12 +125,12 @@ N 1100 -440 1100 50 {}
 C {devices/lab_wire.sym} 1100 -360 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/res_high_po.sym} 820 -160 0 0 {name=R1
 W=1.41
-L=4.5
+L=5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 800 -160 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {about 1.3 kohm, ibuf near
+T {about 1.45 kohm, ibuf near
 1.12 V at ss_cold} 530 -175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 820 -40 0 0 {name=R2
 W=1.41

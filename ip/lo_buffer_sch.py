@@ -85,8 +85,8 @@ sheet.wire((CENTRE, TAIL), (CENTRE, STACK - 30))
 sheet.name(CENTRE, TAIL + 80, "tail", right=True)
 
 # input chain, IBUF to the mirror gate
-sheet.resistor(CHAIN, CASCODE - 60, "R1", 1.41, 4.5, None, None,
-               "about 1.3 kohm, ibuf near\n1.12 V at ss_cold", note_at=(-290, -15))
+sheet.resistor(CHAIN, CASCODE - 60, "R1", 1.41, 5, None, None,
+               "about 1.45 kohm, ibuf near\n1.12 V at ss_cold", note_at=(-290, -15))
 sheet.resistor(CHAIN, CASCODE + 60, "R2", 1.41, 5, None, None,
                "about 1.45 kohm, cascode gates\n0.14 V above the mirror gate", note_at=(-290, -15))
 fet(CHAIN - 20, STACK, "Mcin", LVT, 20, 0.15, 2, None, None, None, "VSS",

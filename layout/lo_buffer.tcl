@@ -24,7 +24,7 @@ set pull_nf 1
 set cap_w 9.0
 set bias_r {0.35 6}
 set load_r {5.73 5.6}
-set r1_r {1.41 4.5}
+set r1_r {1.41 5}
 set r2_r {1.41 5}
 
 # floorplan
