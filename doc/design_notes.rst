@@ -362,16 +362,16 @@ Tail current moved with its node
    cascode under the same IBUF gave 9.9% at ss_hot, with no room above the
    mirror. What made room was the pair in its own p-well with the body on
    the tail, 160 um wide, with low-threshold cascodes on both sides of the
-   mirror and the level shift split in two around the cascode gates. IBUF
-   then sits at 1.11 V at ss_cold, where lo_bias's mirror compliance is still
-   0.24% (0.35% at ss_hot). The larger pair divides the tank's drive more, so
-   the coupling capacitors grew from 7 to 9 um and the bias resistors
-   shortened to keep Rb (Cc + Cin) under 3 ns. On the block's extraction
-   the row reads 0.50 to 0.84%. The price is start-up: the 100 uA from IBUF
-   now charges about twice the gate and coupling capacitance at each
-   wake-up, and code 7 at ss_cold starts in 25.5 ns (``signoff sim
-   signoff/lo.toml wake --corner ss_cold --at code=7``), where the CI run of
-   commit 4ada63a gave at most 12.3 ns at ss_cold.
+   mirror and the level shift split in two around the cascode gates. The
+   larger pair divides the tank's drive more, so the coupling capacitors grew
+   from 7 to 9 um and the bias resistors shortened to keep Rb (Cc + Cin)
+   under 3 ns. In the CI run of commit 9136061, with the longer first strip
+   of the crossing fix below, IBUF sits at 1.12 V at ss_cold, lo_bias's
+   mirror compliance is at most 0.40% (ss_hot), and the buffer's tail reads
+   0.45 to 0.72% over the corners. The price is start-up: the 100 uA from
+   IBUF now charges about twice the gate and coupling capacitance at each
+   wake-up, and code 7 at ss_cold starts in 25.7 ns in that run, where the
+   CI run of commit 4ada63a gave at most 12.3 ns at ss_cold.
 
 Tail compliance over 1% at a crossing
    Symptom: ``make crossings`` at commit a38ae45 found tail_compliance at
@@ -625,6 +625,50 @@ Compliance row against a misplaced cascode bias
    against its 0.5% limit (0.15% at tt, 0.09% at ff_hot), where the same
    run without the shift gives 0.20% and 0.29%. The copy was not kept, and no
    fault was made of it.
+
+Rows that moved with the drawn bias and buffer
+   Between the CI run of commit 424d927 (lo_core extracted, lo_bias and
+   lo_buffer schematics) and the CI run of commit 9136061 (all three
+   extracted, the buffer's tail cascoded), these rows moved by more than 5%.
+   The CI run of commit 4ada63a, with the first drawn buffer, separates the
+   two steps. Supply current, phase noise and the stress rows moved by 1% or
+   less.
+
+   Band. Codes in band fell from 4 to 3 at tt, ss_cold and ss_hot. Every
+   code runs about 0.8% lower (code 4 at tt from 0.951 to 0.944 GHz), so
+   code 6 at tt (0.894 GHz) and code 4 at the slow corners (0.895 and
+   0.897 GHz) left the band's bottom, while code 2 at tt (1.002 GHz) and
+   code 0 at the slow corners stay just above its top. The drawn blocks'
+   wiring lowered code 4 by 0.1%, and the cascoded buffer's wider pair,
+   reached through larger coupling capacitors, by the rest.
+
+   Start-up. 10.5 to 12.9 ns became 20.2 to 25.7 ns. The drawn blocks added
+   4 to 11%, and the cascoded buffer doubled it, because IBUF's 100 uA
+   charges about twice the gate and coupling capacitance at each wake-up
+   (lo_buffer, above). Frequency settling follows the start-up at tt,
+   ss_cold and ff_hot (30.2, 36.1 and 25.8 ns became 37.6, 41.1 and
+   35.1 ns), since the frequency settles a nearly fixed time after the
+   amplitude.
+
+   Swing. 714 to 873 mV became 625 to 765 mV, and 763 to 655 mV over the
+   seeds. The first drawn buffer cost at most 2.2%. The rest is the cascoded
+   buffer's: driven alone at a fixed 600 mV its swing at ff_hot fell from 620
+   to 511 mV, because the wider pair takes a smaller part of the tank's
+   swing through the coupling capacitors and adds its drain capacitance to
+   the 200 fF loads.
+
+   Sleep. 0.0029 uA became 0.0042 uA at ff_hot. In operating-point runs with
+   a supply for each block (a scratch deck, ``signoff sim`` at ff_hot, at
+   commits 03232c1 and 6c4d7d6), lo_bias draws 0.48 nA drawn against
+   0.40 nA from its schematic, the first buffer 0.67 nA against 0.53 nA, and
+   the cascoded buffer 1.46 nA from its extraction. Which of its larger
+   devices leaks most was not separated.
+
+   Model against transistors. 0.06 to 0.11% became 0.12 to 0.14%, still a
+   seventh of the 1% allowed. The step came with the first drawn blocks
+   (0.12 to 0.15% in the CI run of commit 4ada63a), not with the cascode, and
+   no run has separated its cause further. The model manual lists where the
+   model and the transistors differ.
 
 Frequency measurement noise floor
    The 10-cycle spans come from linearly interpolated zero crossings of the

@@ -8,7 +8,9 @@ the fix and where it stands. "CI run" means ``signoff run signoff/lo.toml``
 as ``make check`` ran it at commit 424d927, with lo_core simulated from its
 extracted layout (capacitance only) and lo_bias and lo_buffer from their
 schematics. "CI run of commit 4ada63a" means the same run once all three
-blocks were drawn, each simulated from its extraction. "Review run" means
+blocks were drawn, each simulated from its extraction, and "CI run of commit
+9136061" the same with each drawn device's fingers joined and the buffer's
+tail cascoded. "Review run" means
 ``make review`` and "crossings run" means ``make crossings``. Every figure
 uses the NPG coil model. Figures taken before lo_core was drawn say that they
 are from the schematic.
@@ -43,7 +45,7 @@ Findings of the first review
      - high
      - A slip that moves a model figure past its limit while the oscillator still runs, and a model bench that prints a finite failing value for a dead circuit.
      - The ``tail_copies_long`` fault on phase_noise, and the model bench's dead-code handling.
-     - CI run of commit 4ada63a: caught by 3.4 dB. With lo_bias's tail copies drawn at L = 0.83 um against the reference's 0.4 um, in its schematic and layout alike, the tail falls from 5.8 to 6.2 mA to 1.49 to 1.90 mA, every code still oscillates at every corner (loop gain at code 4 of 1.23 or more), and the estimate rises to -108.6 dBc/Hz at ss_hot and -109.2 dBc/Hz at ff_hot. The clean copy meets phase_noise at -120.8 dBc/Hz or better. (The first form of the fault, at 0.7 um against 0.35 um, was caught by only 1.1 dB.) A dead code prints freq_error_pct = 100 and pn_1mhz_dbc = 0, both failing values, and tests/test_model.py covers that path.
+     - CI run of commit 9136061: caught by 3.2 dB. With lo_bias's tail copies drawn at L = 0.82 um against the reference's 0.4 um, in its schematic and layout alike, ITAIL falls to 55 to 56 uA at tt and ss_hot (bias bench on a patched copy), every code still oscillates at every corner (loop gain at code 4 of 1.23 or more), and the estimate rises to -108.8 dBc/Hz at ss_hot and -109.5 dBc/Hz at ff_hot. The clean copy meets phase_noise at -120.8 dBc/Hz or better. (The first form of the fault, at 0.7 um against 0.35 um, was caught by only 1.1 dB, and 0.83 um, caught by 3.4 dB in the CI run of commit 4ada63a, stopped code 7 at the hot corners once the buffer's tail was cascoded.) A dead code prints freq_error_pct = 100 and pn_1mhz_dbc = 0, both failing values, and tests/test_model.py covers that path.
    * - 4
      - tt, code 4: an LC-only model reads 2 to 3.4% above the transistors, and each large-signal effect uses most of the 1%.
      - high
@@ -208,18 +210,18 @@ built yet stand in signoff/pending under the names given.
      - Once lo_bias is drawn, a fault that patches its schematic alone is no longer simulated, and the wake bench's probes of lo_bias's and lo_buffer's devices return nothing, so every wake row is void.
      - high
      - A fault in a drawn block patches its schematic and its layout script together and is built with ``make -B netlists layout``. Every probe of lo_bias and lo_buffer is a net. The tail's wake-up is the current into lo_core's ITAIL pin, read by the bias bench, which wires the leaves itself with ammeters.
-     - The faults check and the wake rows with all three leaves extracted. CI run of commit 4ada63a: tail_copies_long patches ip/lo_bias_sch.py, ip/lo_bias.sch and layout/lo_bias.tcl, is built with ``make -B netlists layout`` and is caught on lo_bias's extraction. Every wake row is met at every corner and seed on the three extractions.
+     - The faults check and the wake rows with all three leaves extracted. CI run of commit 9136061: tail_copies_long patches ip/lo_bias_sch.py, ip/lo_bias.sch and layout/lo_bias.tcl, is built with ``make -B netlists layout``, which also rebuilds the joined extraction that the run simulates, and is caught on lo_bias's extraction. Every wake row is met at every corner and seed on the three extractions, and every probe of lo_bias and lo_buffer is a net (the buffer's tail by its label).
    * - 22
      - A transistor sweep of all 64 fine codes takes about 190 CPU-minutes for four corners, more than CI's whole budget.
      - high
      - CI runs fine codes on transistors only at F = 0, 1, 31, 32, 62 and 63 at B = 0 and 7, each its own job. Range, step and monotonicity are judged on the model's tables, and the full sweep is a make target.
-     - The CI wall time, recorded in the README at each landing. The fine bank is not built yet (lo_fine). Drawing lo_bias and lo_buffer alone took CI from 1095 s to 2073 s, mostly through lo_bias's extraction (one transistor a finger) and the tail fault's slow codes. With wider fingers in lo_bias, shorter tune and whole-circuit runs and the configurations run side by side, the CI run of commit 4ada63a took 1546 s (design notes, benches).
+     - The CI wall time, recorded in the README at each landing. The fine bank is not built yet (lo_fine). Drawing lo_bias and lo_buffer alone took CI from 1095 s to 2073 s, mostly through the extractions (one transistor a finger) and the tail fault's slow codes, and wider fingers in lo_bias, shorter runs and the configurations run side by side brought it to 1546 s at commit 4ada63a. With each drawn device's fingers joined into one instance, a whole-circuit wake run takes 16.6 s against 85.3 s from Magic's netlist with every figure unchanged (design notes, extraction), and the CI run of commit 9136061 took 245 s.
 
 The model-figure fault
 ----------------------
 
 The fault tail_copies_long draws lo_bias's two tail copies, MT1 and MT2, at
-L = 0.83 um while the reference MREF and the buffer copy MB keep 0.4 um.
+L = 0.82 um while the reference MREF and the buffer copy MB keep 0.4 um.
 Lengthening the output devices of a mirror for output resistance, while the
 reference keeps its length, is a common slip when a bias block is tuned by
 hand. Every copy keeps the reference's width and still biases, and nothing on
@@ -270,14 +272,49 @@ ss_hot and ff_hot (``signoff sim signoff/lo.toml model``):
      - 1.04
      - none
 
-At 0.83 um every code oscillates at every corner, the loop gain at code 4 is
-at least 1.23, and the estimate is 3.4 dB past the limit at ss_hot. Any tail
+The table above is from the first drawn buffer, where 0.83 um was chosen.
+Once the buffer's tail was cascoded, its wider pair loads the tank more, and
+at 0.83 um code 7 no longer started at ss_hot and ff_hot within the model
+bench's 300 ns rerun. The length was stepped again on the cascoded buffer:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - L (um)
+     - ss_hot (dBc/Hz)
+     - ff_hot (dBc/Hz)
+     - Loop gain, code 7, ss_hot
+     - Code 7 start-up, ss_hot
+   * - 0.78
+     - -110.4
+     - -111.1
+     - 1.16
+     - 123 ns
+   * - 0.80
+     - -109.6
+     - -110.3
+     - 1.12
+     - 160 ns
+   * - 0.81
+     - -109.2
+     - -109.9
+     - 1.10
+     - 189 ns
+   * - 0.82
+     - -108.8
+     - -109.5
+     - 1.08
+     - 230 ns
+
+At 0.82 um every code oscillates at every corner, the loop gain at code 4 is
+at least 1.23, and the estimate is 3.2 dB past the limit at ss_hot. Any tail
 cut that reaches 3 dB leaves code 7 near the edge of starting at the hot
 corners, because the estimate reaches about -109 dBc/Hz only as the weakest
-code's loop gain falls to about 1.1. Code 7 then starts in about 250 ns,
-which the model bench covers by rerunning a slow code for 300 ns, and that
-rerun is the longest part of CI. A dead code would still fail the row, as a
-finite failing value, but for the wrong reason.
+code's loop gain falls to about 1.1. Code 7 then starts in about 230 ns,
+which the model bench covers by rerunning a slow code for 300 ns. A dead
+code would still fail the row, as a finite failing value, but for the wrong
+reason.
 
 Corner crossings
 ----------------
@@ -286,14 +323,16 @@ The corners that CI runs pair slow devices with high passives and fast devices
 with low ones. The crossings below, which the specification's ranges allow and
 CI leaves out, were run by ``make crossings`` (``signoff run
 build/review/crossings.toml``), first on the schematic after the frequency
-settling fix, again once lo_core was drawn, and again at commit 4ada63a with
-all three blocks drawn. The figures below are from the last run. Its
+settling fix, again once lo_core was drawn, again at commit 4ada63a with
+all three blocks drawn, and last on the circuit of commit 9136061, with the
+buffer's tail cascoded and each drawn block simulated from its extraction
+with its fingers joined. The figures below are from the last run. Its
 configuration holds the rows band, startup and swing with the specification's
 limits, and the project's own rows switch_stress, pair_stress,
-mirror_compliance and freq_settle, and takes its cells and benches from
-signoff/lo.toml, so it runs on the same view: lo_core, lo_bias and lo_buffer
-from their extracted layouts (capacitance only) with the NPG coil model. Every
-row was met in the last run (SIGNOFF PASS).
+mirror_compliance, tail_compliance and freq_settle, and takes its cells and
+benches from signoff/lo.toml, so it runs on the same view: lo_core, lo_bias
+and lo_buffer from their extracted layouts (capacitance only) with the NPG
+coil model. Every row was met in the last run (SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -345,79 +384,79 @@ row holds at tt alone.
      - Supply (mA)
    * - ff_hot_low
      - 0
-     - 10.7
-     - 823
-     - 1.073
-     - 27.6
-     - 1.13
-     - 1.26
-     - 8.53
+     - 21.6
+     - 698
+     - 1.065
+     - 34.4
+     - 1.12
+     - 1.25
+     - 8.43
    * - ff_hot_low
      - 7
-     - 13.5
-     - 797
-     - 0.874
-     - 26.7
-     - 0.94
-     - none open
-     - 8.38
-   * - ff_cold
-     - 0
-     - 10.9
-     - 808
-     - 1.077
-     - 18.4
-     - 1.15
-     - 1.49
-     - 8.93
-   * - ff_cold
-     - 7
-     - 11.4
-     - 792
-     - 0.875
-     - 24.3
-     - 0.94
-     - none open
-     - 8.62
-   * - ss_cold_rc_low
-     - 0
-     - 10.0
-     - 663
-     - 1.139
-     - 26.6
-     - 1.17
-     - 1.19
-     - 8.18
-   * - ss_cold_rc_low
-     - 7
-     - 10.8
-     - 641
-     - 0.933
-     - 23.4
-     - 0.99
-     - none open
-     - 8.01
-   * - ff_hot_rc_high
-     - 0
-     - 11.8
-     - 999
-     - 1.024
-     - 27.2
-     - 1.12
-     - 1.53
-     - 9.09
-   * - ff_hot_rc_high
-     - 7
-     - 14.1
-     - 960
-     - 0.826
-     - 27.3
+     - 21.4
+     - 665
+     - 0.868
+     - 38.3
      - 0.93
      - none open
-     - 8.87
+     - 8.31
+   * - ff_cold
+     - 0
+     - 24.2
+     - 711
+     - 1.068
+     - 37.2
+     - 1.14
+     - 1.49
+     - 8.86
+   * - ff_cold
+     - 7
+     - 24.6
+     - 707
+     - 0.870
+     - 39.4
+     - 0.94
+     - none open
+     - 8.58
+   * - ss_cold_rc_low
+     - 0
+     - 22.9
+     - 651
+     - 1.129
+     - 33.9
+     - 1.16
+     - 1.19
+     - 8.25
+   * - ss_cold_rc_low
+     - 7
+     - 23.1
+     - 631
+     - 0.927
+     - 35.3
+     - 0.99
+     - none open
+     - 8.12
+   * - ff_hot_rc_high
+     - 0
+     - 22.4
+     - 780
+     - 1.015
+     - 36.3
+     - 1.11
+     - 1.52
+     - 8.81
+   * - ff_hot_rc_high
+     - 7
+     - 22.1
+     - 747
+     - 0.821
+     - 39.7
+     - 0.93
+     - none open
+     - 8.63
 
-The tune bench gave these frequencies, in GHz. Every crossing has three codes
-in the 0.90 to 1.00 GHz band, against the band row's one.
+The tune bench gave these frequencies, in GHz. Every crossing has at least
+three codes in the 0.90 to 1.00 GHz band, against the band row's one.
 
 .. list-table::
    :header-rows: 1
@@ -434,85 +473,96 @@ in the 0.90 to 1.00 GHz band, against the band row's one.
      - 7
      - Codes in band
    * - ff_hot_low
-     - 1.074
-     - 1.038
-     - 1.005
-     - 0.975
-     - 0.946
-     - 0.920
-     - 0.896
-     - 0.874
-     - 3
+     - 1.065
+     - 1.030
+     - 0.997
+     - 0.968
+     - 0.940
+     - 0.914
+     - 0.890
+     - 0.868
+     - 4
    * - ff_cold
-     - 1.077
-     - 1.041
-     - 1.007
-     - 0.977
-     - 0.948
-     - 0.923
-     - 0.898
-     - 0.875
-     - 3
-   * - ss_cold_rc_low
-     - 1.139
-     - 1.103
      - 1.068
-     - 1.038
-     - 1.008
-     - 0.982
-     - 0.956
-     - 0.933
+     - 1.033
+     - 1.000
+     - 0.970
+     - 0.942
+     - 0.916
+     - 0.892
+     - 0.870
+     - 4
+   * - ss_cold_rc_low
+     - 1.129
+     - 1.094
+     - 1.060
+     - 1.030
+     - 1.001
+     - 0.975
+     - 0.950
+     - 0.927
      - 3
    * - ff_hot_rc_high
-     - 1.024
-     - 0.988
-     - 0.955
-     - 0.926
-     - 0.897
-     - 0.872
-     - 0.848
-     - 0.826
+     - 1.015
+     - 0.981
+     - 0.948
+     - 0.919
+     - 0.891
+     - 0.866
+     - 0.842
+     - 0.821
      - 3
 
-The bias bench gave the compliance of each mirror output (the change of its
+The bias bench gave the compliance of lo_bias's outputs (the change of each
 current when its node moves 0.1 V toward VDD from its running voltage), the
-currents and the wake-up below.
+currents and the wake-up, and the tails bench the compliance of the core's
+and the buffer's tails (the same for 0.1 V toward VSS).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 14 12 12 12 16
+   :widths: 16 10 10 10 10 10 10 10 14
 
    * - Crossing
      - ITAIL compliance (%)
      - IBUF compliance (%)
+     - Core tail compliance (%)
+     - Buffer tail compliance (%)
      - ITAIL (uA)
      - IBUF (uA)
      - IREF pin (V)
      - Bias wake-up (ns)
    * - ff_hot_low
      - 0.14
-     - 0.31
+     - 0.38
+     - 0.58
+     - 0.68
      - 200.9
-     - 100.3
+     - 100.2
      - 0.66
      - 2.7
    * - ff_cold
      - 0.09
-     - 0.09
+     - 0.10
+     - 0.24
+     - 0.49
      - 201.5
      - 100.6
      - 0.81
      - 4.2
    * - ss_cold_rc_low
      - 0.13
-     - 0.16
+     - 0.17
+     - 0.59
+     - 0.88
      - 199.8
-     - 99.8
+     - 99.7
      - 0.41
      - 4.2
    * - ff_hot_rc_high
      - 0.08
-     - 0.09
+     - 0.10
+     - 0.34
+     - 0.49
      - 202.3
      - 101.0
      - 1.01
@@ -521,5 +571,7 @@ currents and the wake-up below.
 In the run before lo_bias and lo_buffer were drawn, with lo_bias's first
 cascode bias, the buffer's cascode sat 0.056 V inside triode at ff_hot_low
 and no row covered the cascodes. That case led to the replica cascode bias
-and the mirror_compliance row, which ff_hot_low now meets at 0.31%, the worst
-of the crossings.
+and the mirror_compliance row, which ff_hot_low now meets at 0.38%, the worst
+of the crossings. The run before this one, at commit a38ae45, found the
+buffer's tail at 1.003% at ss_cold_rc_low, which led to the longer first
+level-shift strip (design notes, lo_buffer).

@@ -187,11 +187,11 @@ before it is called dead.
 Phase noise rests on the tail current more than on anything else in the
 blocks, because the swing falls faster than the tail once the pair no longer
 switches fully. The planted fault tail_copies_long (the tail copies of
-lo_bias at 0.83 um against the reference's 0.4 um) cuts the tail from
-5.8 mA to 1.65 mA at ss_hot. In the faults check of the CI run of commit
-4ada63a the amplitude at code 4 fell from 795 mV to 153 mV and the estimate
-rose by 12.2 dB to -108.6 dBc/Hz, while the loop gain at code 4 was still
-1.23.
+lo_bias at 0.82 um against the reference's 0.4 um) cuts ITAIL from 200 uA
+to 56 uA at ss_hot, and the core's 1:30 tail with it to about 1.7 mA. In the
+faults check of the CI run of commit 9136061 the amplitude at code 4 fell
+from 785 mV to 155 mV and the estimate rose by 12.0 dB to -108.8 dBc/Hz,
+while the loop gain at code 4 was still 1.24.
 
 Figures
 -------

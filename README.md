@@ -18,46 +18,47 @@ IREF, EN --> lo_bias ---- IBUF ---> lo_buffer ---> LOP, LON
 
 ## Results
 
-Every figure below comes from the CI run of commit 4ada63a (`.ci/run` on a clean clone, `signoff run signoff/lo.toml`, SIGNOFF PASS) with lo_core, lo_bias and lo_buffer simulated from their extracted layouts (Magic, capacitance only), wire-load estimates on the routes between them, and the NPG coil model. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The View column says whether a figure comes from the transistors (the whole circuit on that view), the Python model or the coil model. The rows of each drawn block alone come from `signoff run` on its own configuration in the same run (each SIGNOFF PASS). The datasheet, doc/datasheet.rst, gives every row by corner.
+Every figure below comes from the CI run of commit 9136061 (`.ci/run` on a clean clone, `signoff run signoff/lo.toml`, SIGNOFF PASS) with lo_core, lo_bias and lo_buffer simulated from their extracted layouts (Magic, capacitance only, each device's fingers joined), wire-load estimates on the routes between them, and the NPG coil model. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The View column says whether a figure comes from the transistors (the whole circuit on that view), the Python model or the coil model. The rows of each drawn block alone come from `signoff run` on its own configuration in the same run (each SIGNOFF PASS). The datasheet, doc/datasheet.rst, gives every row by corner.
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
-| Codes in the 0.90 to 1.00 GHz band | at least 1 | 3 | tt (4 at the other corners) | transistors |
-| Frequency at code 4 | 0.90 to 1.00 GHz | 0.950 GHz | tt | transistors |
-| Start-up, enable to 90% of final output | 100 ns | 13.5 ns | ss_hot, code 7 | transistors |
-| Start-up over 8 mismatch seeds | 100 ns | 12.0 ns | tt, code 7 | transistors |
-| Start-up, stretch | 40 ns | 13.5 ns (met) | ss_hot, code 7 | transistors |
-| Output, peak differential | at least 400 mV | 709 mV | ff_hot, code 7 | transistors |
-| Output over 8 mismatch seeds | at least 400 mV | 757 mV | tt, code 7 | transistors |
-| Supply current while running | 10.5 mA | 8.58 mA | tt, code 0 | transistors |
-| Sleep current, reference off | 2 uA | 0.0034 uA | ff_hot, code 0 | transistors |
+| Codes in the 0.90 to 1.00 GHz band | at least 1 | 3 | tt, ss_cold, ss_hot (4 at ff_hot) | transistors |
+| Frequency at code 4 | 0.90 to 1.00 GHz | 0.944 GHz | tt | transistors |
+| Start-up, enable to 90% of final output | 100 ns | 25.7 ns | ss_cold, code 7 | transistors |
+| Start-up over 8 mismatch seeds | 100 ns | 23.0 ns | tt, code 7 | transistors |
+| Start-up, stretch | 40 ns | 25.7 ns (met) | ss_cold, code 7 | transistors |
+| Output, peak differential | at least 400 mV | 625 mV | ff_hot, code 7 | transistors |
+| Output over 8 mismatch seeds | at least 400 mV | 655 mV | tt, code 7 | transistors |
+| Supply current while running | 10.5 mA | 8.55 mA | tt, code 0 | transistors |
+| Sleep current, reference off | 2 uA | 0.0042 uA | ff_hot, code 0 | transistors |
 | Phase noise at 1 MHz, an estimate from .noise | -112 dBc/Hz | -120.8 dBc/Hz | ss_hot, code 7 | model |
 | Phase noise at 1 MHz, stretch, an estimate from .noise | -120 dBc/Hz | -120.8 dBc/Hz (met) | ss_hot, code 7 | model |
-| Model against transistors, frequency, worst of 8 codes | 1% | 0.153% | ss_cold, code 1 | model and transistors |
+| Model against transistors, frequency, worst of 8 codes | 1% | 0.145% | ss_cold, code 0 | model and transistors |
 | Coil Q, reduced form against S11, 0.5 to 2 GHz | 2% | 3e-13% (printed as 0) | no corners | coil model |
 
 The project adds rows of its own, also met:
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
-| Frequency settling, enable to the last 10-cycle span 100 ppm or more off the final frequency | 100 ns | 39.4 ns | ss_hot, code 0 | transistors |
-| Peak gate-drain voltage of the open bank switches | 1.98 V | 1.58 V | ff_hot, code 0 | transistors |
-| Peak gate-bulk voltage of the pair | 1.98 V | 1.23 V | ff_hot, code 0 | transistors |
-| Mirror compliance, the larger change of ITAIL and IBUF for 0.1 V toward VDD | 0.5% | 0.29% | ss_hot | transistors |
-| Codes in band, lo_core alone with its coils (signoff/lo_core.toml) | at least 1 | 3 | ss_cold | transistors |
+| Frequency settling, enable to the last 10-cycle span 100 ppm or more off the final frequency | 100 ns | 41.1 ns | ss_cold, code 7 | transistors |
+| Peak gate-drain voltage of the open bank switches | 1.98 V | 1.57 V | ff_hot, code 0 | transistors |
+| Peak gate-bulk voltage of the pair | 1.98 V | 1.22 V | ff_hot, code 0 | transistors |
+| Mirror compliance, the larger change of ITAIL and IBUF for 0.1 V toward VDD | 0.5% | 0.40% | ss_hot | transistors |
+| Tail compliance, the larger change of the core's tail at CS and the buffer's tail for 0.1 V toward VSS | 1% | 0.73% | ss_hot | transistors |
+| Codes in band, lo_core alone with its coils (signoff/lo_core.toml) | at least 1 | 3 | tt, ss_cold, ss_hot (4 at ff_hot) | transistors |
 | ITAIL over IREF, outputs held at their running voltages (signoff/lo_bias.toml) | 1.94 to 2.06 | 1.989 to 2.003 | ss_cold, ff_hot | transistors |
-| IBUF over IREF, the same (signoff/lo_bias.toml) | 0.97 to 1.03 | 0.993 to 1.001 | ss_cold, ff_hot | transistors |
-| lo_buffer alone, swing into 200 fF a side from 600 mV at 1.0 GHz (signoff/lo_buffer.toml) | at least 400 mV | 620 mV | ff_hot | transistors |
+| IBUF over IREF, the same (signoff/lo_bias.toml) | 0.97 to 1.03 | 0.992 to 1.001 | ss_cold, ff_hot | transistors |
+| lo_buffer alone, swing into 200 fF a side from 600 mV at 1.0 GHz (signoff/lo_buffer.toml) | at least 400 mV | 511 mV | ff_hot | transistors |
 
-Every planted fault was caught in the same run: bank_return_vdd (code 4 at 1.080 GHz, no code in band), tail_copies_long (phase-noise estimate -108.6 dBc/Hz at ss_hot and -109.2 dBc/Hz at ff_hot, every code still oscillating, the loop gain at code 4 at least 1.23) and itail_via_missing (LVS).
+Every planted fault was caught in the same run: bank_return_vdd (code 4 at 1.071 GHz, no code in band), tail_copies_long (phase-noise estimate -108.8 dBc/Hz at ss_hot and -109.5 dBc/Hz at ff_hot, every code still oscillating, the loop gain at code 4 at least 1.23) and itail_via_missing (LVS).
 
 | Block | Size | Area | Devices drawn |
 |---|---|---|---|
 | lo_core | 177.25 um by 193.75 um | 34,342 um² | pair, tail, power-down switch and bank in a deep n-well with a 3 um p+ guard ring |
 | lo_bias | 146.3 um by 130.7 um | 19,120 um² | mirror rows, replica bias, control devices, 20 pF of decoupling |
-| lo_buffer | 42.0 um by 35.6 um | 1,515 um² | pair, tail row, coupling capacitors and resistors |
+| lo_buffer | 57.85 um by 60.35 um | 3,491 um² | pair in a p-well pocket of a deep n-well, cascode and tail rows, coupling capacitors and resistors |
 
-The areas are the figures CELL.area_um2 of the same run. Each block passes DRC (the kit's KLayout deck and Magic's full rules) and LVS. lo_core's extraction adds about 0.4 pF to each tank node. Part of that, and about 4 fF on each of lo_buffer's inputs, is metal4 over metal3 under the MIM top plates, which Magic counts beside the MIM model's own capacitance (see signoff/pending). The band is tuned to the extraction as signed off.
+The areas are the figures CELL.area_um2 of the same run. Each block passes DRC (the kit's KLayout deck and Magic's full rules) and LVS. lo_core's extraction adds about 0.4 pF to each tank node. Part of that, and about 7 fF on each of lo_buffer's inputs, is metal4 over metal3 under the MIM top plates, which Magic counts beside the MIM model's own capacitance (see signoff/pending). The band is tuned to the extraction as signed off.
 
 ![lo_core layout](doc/lo_core_layout.png)
 
@@ -91,7 +92,7 @@ make check    # the tests and signoff run on lo.toml, lo_core.toml, lo_bias.toml
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list in `signoff/pending`. All four configurations end SIGNOFF PASS. The pending list, which CI prints, holds one extraction caveat as a tool row and the parts of the quadrature divider, fine bank and frequency lock that are not built yet.
 
-`.ci/run` on a clean clone took 1546 s of wall time on 8 cores at commit 4ada63a, and 1423 s at commit 2063c99 with the same figures, against a budget of 30 minutes: the set-up, netlists and layouts, the tests and the four sign-off runs. The whole circuit's run is the longest, 633 s for its rows and 874 s for its two faults, because the tail fault's slowest codes start in about 250 ns at the hot corners and are simulated for 300 ns. Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
+`.ci/run` on a clean clone took 245 s of wall time on 8 cores at commit 9136061, against a budget of 15 minutes: the set-up, netlists, layouts and their joined extractions, the tests and the four sign-off runs side by side. The whole circuit's run is the longest, 94 s for its rows and 123 s for its two faults. Each drawn block is simulated from its extraction with each device's fingers joined into one instance, which runs a whole-circuit transient about five times faster than Magic's netlist of one transistor a finger (design notes, extraction). Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
 
 ## Ports
 
@@ -110,10 +111,11 @@ Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN w
 | ip/lo_core.sch, lo_bias.sch, lo_buffer.sch | xschem leaves, each written by the script beside it (`make schematics`) |
 | ip/lo_coil.spice, ip/lo_top.spice | hand-written coil model and top level |
 | layout/lo_core.tcl, lo_bias.tcl, lo_buffer.tcl | each block's layout, drawn by Magic from the kit's device generators with the steps in layout/draw.tcl (`make layout`) |
+| layout/extract.tcl, layout/join.py | each block's extraction, with each device's fingers joined into one instance, which every configuration simulates (`make layout`) |
 | layout/plot_layout.py | writes doc/CELL_layout.png from a layout (`make plot`) |
-| benches/ | ngspice decks (wake, tune, sleep, bias, core, buffer), the start-up measurement, and the model and coil command benches (model_bench.py, coil.py) |
+| benches/ | ngspice decks (wake, tune, sleep, bias, tails, core, buffer), the start-up measurement, and the model and coil command benches (model_bench.py, coil.py) |
 | model/ | the Python model: tank and frequency, describing function and amplitude, start-up envelope, Leeson phase noise, the coil's Q |
 | signoff/ | the configurations, the locked limits, the drawn blocks' own limits and the pending list |
 | review/crossings.toml | the corners and rows of `make crossings` |
-| tests/ | tests of the measurements, the model, the coil's Q and the datasheet script, the dead-tail tune case, their inputs (tests/cases) and the planted faults |
+| tests/ | tests of the measurements, the model, the coil's Q, the finger-joining script and the datasheet script, the dead-tail tune case, their inputs (tests/cases) and the planted faults |
 | doc/ | datasheet (datasheet.rst, written with its plots by `make datasheet` from a run), model and coil manuals, design review, design notes, schematic and layout plots |
