@@ -355,8 +355,8 @@ Tail current moved with its node
    the tail had about 0.2 V against its mirror's 0.25 V of overdrive.
 
    Fix: three sizings were tried first, each at the four corners on
-   operating-point decks of the tail alone (the kit's devices, ideal chain
-   resistors). Wider mirror units and a wider pair on a plain mirror gave 2.8
+   schematic-level operating-point decks of the tail alone (the kit's
+   devices, ideal chain resistors). Wider mirror units and a wider pair on a plain mirror gave 2.8
    to 4.3%, and 0.7 or 1.5 um mirror lengths gave at most 4.0 and 5.3%,
    because channel-length modulation alone costs that much for 0.1 V. A
    cascode under the same IBUF gave 9.9% at ss_hot, with no room above the
@@ -741,7 +741,7 @@ Tail fault dead at code 7 after the buffer's cascode
    weakest code in time.
 
    Fix: 0.82 um, stepped on patched copies at ss_hot and ff_hot (``signoff
-   sim signoff/lo.toml model``). The figures are the estimate at ss_hot and
+   sim signoff/lo.toml model``, on the three extractions). The figures are the estimate at ss_hot and
    ff_hot and code 7's loop gain and start-up at ss_hot: 0.78 um, -110.4 and
    -111.1 dBc/Hz, 1.16, 123 ns. 0.80 um, -109.6 and -110.3 dBc/Hz, 1.12,
    160 ns. 0.81 um, -109.2 and -109.9 dBc/Hz, 1.10, 189 ns. 0.82 um, -108.8

@@ -275,7 +275,9 @@ ss_hot and ff_hot (``signoff sim signoff/lo.toml model``):
 The table above is from the first drawn buffer, where 0.83 um was chosen.
 Once the buffer's tail was cascoded, its wider pair loads the tank more, and
 at 0.83 um code 7 no longer started at ss_hot and ff_hot within the model
-bench's 300 ns rerun. The length was stepped again on the cascoded buffer:
+bench's 300 ns rerun. The length was stepped again on the cascoded buffer,
+on the three extractions (``signoff sim signoff/lo.toml model`` on patched
+copies):
 
 .. list-table::
    :header-rows: 1

@@ -94,7 +94,9 @@ def parse_transistor(number, line, name):
 
 def join(text, name, cell, ports):
     """The joined netlist of cell, ports in the given order."""
-    _, found, body = read_subcircuit(text, name)
+    extracted, found, body = read_subcircuit(text, name)
+    if extracted not in (cell, f"{cell}_flat"):
+        raise NetlistError(f"{name}: the extraction's subcircuit is {extracted}, not {cell}")
     if sorted(found) != sorted(ports):
         raise NetlistError(f"{name}: ports {' '.join(found)} differ from the schematic's {' '.join(ports)}")
 

@@ -92,6 +92,11 @@ def test_garbled_netlists_fail(name, message):
         joined(name)
 
 
+def test_another_cells_extraction_fails():
+    with pytest.raises(join.NetlistError, match="subcircuit is cell_flat, not other"):
+        join.join(case("join_fingers.spice"), "join_fingers.spice", "other", PORTS)
+
+
 def run(*arguments):
     return subprocess.run([sys.executable, os.path.join(ROOT, "layout", "join.py"), *arguments],
                           capture_output=True, text=True)
