@@ -14,7 +14,7 @@ rb0 b0_drv b0 500
 * reference sink with its Norton resistance
 rnorton iref 0 1meg
 
-xdut vdd 0 en b2 b1 b0 iref lop lon lo_top
+xdut vdd 0 en b2 b1 b0 iref lop lon idiv lo_top
 
 * mixer lo input
 cloadp lop 0 200f

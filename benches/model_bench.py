@@ -124,7 +124,7 @@ vb0 b0_drv 0 {{vdd*(code-2*floor(code/2))}}
 rb0 b0_drv b0 500
 xcore vdd 0 tp tn itail_core en enb b2 b1 b0 lo_core
 vitail itail itail_core 0
-xbias vdd 0 iref en enb itail ibuf lo_bias
+xbias vdd 0 iref en enb itail ibuf idiv lo_bias
 xbuf vdd 0 tp tn ibuf en enb lop lon lo_buffer
 cloadp lop 0 200f
 cloadn lon 0 200f

@@ -12,7 +12,7 @@ REPLICA = ("pfet_01v8_lvt", 38.4, 0.5, 4)
 N, P = "nfet_01v8", "pfet_01v8"
 
 # mirror columns, rows and buses
-COLUMNS = [0, 320, 640, 960]
+COLUMNS = [0, 320, 640, 960, 1280]
 RAIL = -660
 GATE_BUS = -620
 BOTTOM_ROW = -560
@@ -22,9 +22,9 @@ CASCODE_ROW = -400
 GATE_LOOP = COLUMNS[0] - 140
 CASCODE_LOOP = COLUMNS[0] - 80
 PULL_GATE, PULL_CASCODE = -320, -520
-BIAS = 1280
-INVERTER = 1640
-DECOUPLING = 2000
+BIAS = 1600
+INVERTER = 1960
+DECOUPLING = 2320
 
 sheet = Sheet("lo_bias_sch.py")
 fet = functools.partial(sheet.fet, three_terminal=True)
@@ -37,13 +37,15 @@ sheet.port("ipin", INVERTER - 140, -500, "EN")
 sheet.port("opin", INVERTER + 380, -500, "ENB")
 sheet.port("opin", COLUMNS[2] + 20, -240, "ITAIL")
 sheet.port("opin", COLUMNS[3] + 20, -240, "IBUF")
+sheet.port("opin", COLUMNS[4] + 20, -240, "IDIV")
 
 # mirror units, 100 uA each
 sheet.text(COLUMNS[0] - 40, RAIL - 110, "mirror units, 100 uA each", 0.3)
 columns = [("MREF", "ref_mid", "MREFC", "gate"),
            ("MT1", "tail_mid", "MTC1", "ITAIL"),
            ("MT2", "tail_mid", "MTC2", "ITAIL"),
-           ("MB", "buffer_mid", "MBC", "IBUF")]
+           ("MB", "buffer_mid", "MBC", "IBUF"),
+           ("MDIV", "divider_mid", "MDIVC", "IDIV")]
 for x, (bottom, middle, cascode, output) in zip(COLUMNS, columns):
     model, w, l, nf = BOTTOM
     fet(x, BOTTOM_ROW, bottom, model, w, l, nf, None, None, None, "VDD",
@@ -67,6 +69,7 @@ sheet.name(GATE_LOOP, -420, "gate")
 sheet.name(CASCODE_LOOP, -400, "cascode")
 sheet.name(COLUMNS[0] + 20, -500, "ref_mid")
 sheet.name(COLUMNS[3] + 20, -500, "buffer_mid")
+sheet.name(COLUMNS[4] + 20, -500, "divider_mid")
 
 # copies
 sheet.wire((COLUMNS[1] + 20, MIDDLE), (COLUMNS[2] + 20, MIDDLE))
@@ -74,6 +77,7 @@ sheet.name((COLUMNS[1] + COLUMNS[2]) // 2 + 20, MIDDLE, "tail_mid")
 sheet.wire((COLUMNS[1] + 20, CASCODE_ROW + 30), (COLUMNS[1] + 20, -320), (COLUMNS[2] + 20, -320))
 sheet.wire((COLUMNS[2] + 20, CASCODE_ROW + 30), (COLUMNS[2] + 20, -320), (COLUMNS[2] + 20, -240))
 sheet.wire((COLUMNS[3] + 20, CASCODE_ROW + 30), (COLUMNS[3] + 20, -240))
+sheet.wire((COLUMNS[4] + 20, CASCODE_ROW + 30), (COLUMNS[4] + 20, -240))
 
 # cascode bias
 sheet.text(BIAS - 60, RAIL - 110, "cascode bias", 0.3)

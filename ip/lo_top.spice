@@ -3,10 +3,10 @@
 
 .include lo_coil.spice
 
-.subckt lo_top VDD VSS EN B2 B1 B0 IREF LOP LON
+.subckt lo_top VDD VSS EN B2 B1 B0 IREF LOP LON IDIV
 
 xcore VDD VSS TP TN ITAIL EN ENB B2 B1 B0 lo_core
-xbias VDD VSS IREF EN ENB ITAIL IBUF lo_bias
+xbias VDD VSS IREF EN ENB ITAIL IBUF IDIV lo_bias
 xbuf VDD VSS TP TN IBUF EN ENB LOP LON lo_buffer
 
 * tank coils, far ports at the supply
@@ -18,6 +18,7 @@ cwire_tp TP VSS 10f
 cwire_tn TN VSS 10f
 cwire_itail ITAIL VSS 30f
 cwire_ibuf IBUF VSS 30f
+cwire_idiv IDIV VSS 30f
 cwire_enb ENB VSS 10f
 cwire_iref IREF VSS 20f
 cwire_lop LOP VSS 10f

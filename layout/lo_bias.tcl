@@ -10,8 +10,8 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # sizes, as in the schematic: total width, length, fingers
 set SIZE [dict create \
-    MREF {80 0.4 8} MT1 {80 0.4 8} MT2 {80 0.4 8} MB {80 0.4 8} \
-    MREFC {96 0.5 8} MTC1 {96 0.5 8} MTC2 {96 0.5 8} MBC {96 0.5 8} \
+    MREF {80 0.4 8} MT1 {80 0.4 8} MT2 {80 0.4 8} MB {80 0.4 8} MDIV {80 0.4 8} \
+    MREFC {96 0.5 8} MTC1 {96 0.5 8} MTC2 {96 0.5 8} MBC {96 0.5 8} MDIVC {96 0.5 8} \
     MBIAS {38.4 0.5 4} \
     MSW {16 0.15 4} MSINK {1 0.5 1} MIN {4 0.15 1} \
     MPG {4 0.35 1} MPC {4 0.35 1} MIP {4 0.35 1}]
@@ -33,12 +33,16 @@ proc length {device} { return [lindex [size $device] 1] }
 # mirror rows
 # Each device is split into two-finger units (source, drain, source), placed
 # in common-centroid order with the cascode row in step above the bottoms.
-set BOTTOMS {MREF MT1 MT2 MB}
-set CASCODES {MREFC MTC1 MTC2 MBC}
+# The five devices run 0 1 2 3 4 4 3 2 1 0 and then its mirror image, so
+# each has two units in either half and its centroid on the row's centre.
+set BOTTOMS {MREF MT1 MT2 MB MDIV}
+set CASCODES {MREFC MTC1 MTC2 MBC MDIVC}
 set UNITS [expr {[lindex [size MREF] 2] / 2}]
+set forward {}
+for {set column 0} {$column < [llength $BOTTOMS]} {incr column} { lappend forward $column }
 set half {}
 for {set group 0} {$group < $UNITS / 2} {incr group} {
-    lappend half {*}[expr {$group % 2 ? {3 2 1 0} : {0 1 2 3}}]
+    lappend half {*}[expr {$group % 2 ? [lreverse $forward] : $forward}]
 }
 set ORDER [concat $half [lreverse $half]]
 set BIAS_UNITS [expr {[lindex [size MBIAS] 2] / 2}]
@@ -96,11 +100,11 @@ set YC [expr {$YB + [strap $bottom_row MREF] + [strap $cascode_row MREFC] + 2 * 
 # keeps VDD 0.865 above the lower gate strap, the spacing of the control
 # block's PMOS sources and MPG's drain.
 set NETS [dict create \
-    MREF {VDD ref_mid} MT1 {VDD tail_mid} MT2 {VDD tail_mid} MB {VDD buffer_mid} \
+    MREF {VDD ref_mid} MT1 {VDD tail_mid} MT2 {VDD tail_mid} MB {VDD buffer_mid} MDIV {VDD divider_mid} \
     MREFC {ref_mid gate} MTC1 {tail_mid ITAIL} MTC2 {tail_mid ITAIL} MBC {buffer_mid IBUF} \
-    MBIAS {replica cascode}]
-set TRACKS(bottom) [spread {VDD ref_mid tail_mid buffer_mid} [expr {[finger MREF] / 2.0}] 0.5]
-set TRACKS(cascode) [spread {ref_mid tail_mid buffer_mid replica gate ITAIL IBUF} \
+    MDIVC {divider_mid IDIV} MBIAS {replica cascode}]
+set TRACKS(bottom) [spread {VDD ref_mid tail_mid buffer_mid divider_mid} [expr {[finger MREF] / 2.0}] 0.5]
+set TRACKS(cascode) [spread {ref_mid tail_mid buffer_mid divider_mid replica gate ITAIL IBUF IDIV} \
     [expr {[finger MREFC] / 2.0}] 0.45]
 
 # one row: units, tracks, gate straps and dummies; returns the straps' y
@@ -251,28 +255,29 @@ proc vertical {x y0 y1} {
     rect metal3 [expr {$x - 0.3}] [expr {min($y0, $y1) - 0.3}] [expr {$x + 0.3}] [expr {max($y0, $y1) + 0.3}]
 }
 
-# row tracks on metal2: the mids meet at the left, ITAIL and IBUF leave
+# row tracks on metal2: the mids meet at the left, the outputs leave
 # there for the top edge, the rest leave at the right
 set LEFT [dict create gate $XL ref_mid [expr {$XL - 1.0}] tail_mid [expr {$XL - 2.0}] \
-    buffer_mid [expr {$XL - 3.0}] ITAIL [expr {$XL - 4.0}] IBUF [expr {$XL - 5.0}]]
+    buffer_mid [expr {$XL - 3.0}] divider_mid [expr {$XL - 4.0}] ITAIL [expr {$XL - 5.0}] \
+    IBUF [expr {$XL - 6.0}] IDIV [expr {$XL - 7.0}]]
 set LEFT_Y [dict create]
 proc left_via {net y} {
     via2_at [dict get $::LEFT $net] $y
     dict lappend ::LEFT_Y $net $y
 }
-foreach net {ref_mid tail_mid buffer_mid} {
+foreach net {ref_mid tail_mid buffer_mid divider_mid} {
     foreach row {bottom cascode} yc [list $YB $YC] {
         set y [expr {$yc + [dict get $TRACKS($row) $net]}]
         track $y [expr {[dict get $LEFT $net] - 0.3}] [expr {$XR - 1.0}] [expr {$row eq "bottom" ? 0.36 : 0.32}]
         left_via $net $y
     }
 }
-foreach net {gate ITAIL IBUF} {
+foreach net {gate ITAIL IBUF IDIV} {
     set y [expr {$YC + [dict get $TRACKS(cascode) $net]}]
     track $y [expr {[dict get $LEFT $net] - 0.3}] [expr {$XR - 1.0}]
     left_via $net $y
 }
-foreach net {ITAIL IBUF} { dict lappend LEFT_Y $net $Y_TOP }
+foreach net {ITAIL IBUF IDIV} { dict lappend LEFT_Y $net $Y_TOP }
 track $Y_REPLICA [expr {-$XR + 1.0}] [expr {$X_RTOP + 0.16}]
 track $Y_VDD [expr {-$XR - 0.34}] [expr {$X_VDD + 0.5}] 0.36
 
@@ -461,7 +466,7 @@ rect via4 [expr {$X_VDD - 0.8}] [expr {$Y_VDD - 0.8}] [expr {$X_VDD + 0.8}] [exp
 set index 0
 foreach {net layer x half} [list VDD metal5 $X_VDD 1.5 VSS metal3 $X_VSS 1.5 IREF metal2 $x_switch 0.16 \
         EN metal3 $X_EN 0.3 ENB metal3 $X_ENB 0.3 ITAIL metal3 [dict get $LEFT ITAIL] 0.3 \
-        IBUF metal3 [dict get $LEFT IBUF] 0.3] {
+        IBUF metal3 [dict get $LEFT IBUF] 0.3 IDIV metal3 [dict get $LEFT IDIV] 0.3] {
     box [um [expr {$x - $half}]] [um [expr {$Y_TOP - 1.0}]] [um [expr {$x + $half}]] [um $Y_TOP]
     label $net c $layer
     port make [incr index]
