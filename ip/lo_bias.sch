@@ -426,10 +426,10 @@ T {wake-up kick} -600 -90 0 0 0.3 0.3 {}
 T {ENB falling couples into the gate and saves most of its slew from VDD.} -600 -60 0 0 0.2 0.2 {}
 T {a larger C10 overshoots the outputs at ss_hot. C11 may pull the cascode} -600 -40 0 0 0.2 0.2 {}
 T {gate below its final value, which only adds bottom vsd.} -600 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -165 0 0 {name=C10 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -165 0 0 {name=C10 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -240 -135 0 1 {name=l21 sig_type=std_logic lab=ENB}
-T {3.6 ns wake at ss_cold,
-under 14% overshoot} -230 -120 0 0 0.2 0.2 {}
+T {4.4 ns wake at ss_cold,
+under 3% overshoot} -230 -120 0 0 0.2 0.2 {}
 N -240 -225 -240 -195 {}
 T {supply decoupling} 2260 -740 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 -600 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=11 spiceprefix=X}

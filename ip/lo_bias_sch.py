@@ -143,7 +143,7 @@ sheet.text(-600, -90, "wake-up kick", 0.3)
 sheet.text(-600, -60, "ENB falling couples into the gate and saves most of its slew from VDD.")
 sheet.text(-600, -40, "a larger C10 overshoots the outputs at ss_hot. C11 may pull the cascode")
 sheet.text(-600, -20, "gate below its final value, which only adds bottom vsd.")
-sheet.mim(-240, -165, "C10", 11, 11, None, "ENB", "3.6 ns wake at ss_cold,\nunder 14% overshoot",
+sheet.mim(-240, -165, "C10", 12, 12, None, "ENB", "4.4 ns wake at ss_cold,\nunder 3% overshoot",
           note_at=(10, 45))
 sheet.wire((-240, -225), (-240, -195))
 

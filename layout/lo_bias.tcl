@@ -18,7 +18,7 @@ set SIZE [dict create \
 # poly lengths, and MIM sides
 set RTOP 12
 set RSINK 10.5
-set C10 11
+set C10 12
 set C11 22
 set C1 30
 set C1_UNITS 11
