@@ -440,6 +440,58 @@ Metal4 strip on every MIM bottom plate
    3 um gaps to a metal5 VDD sheet, and the bottom plates by a metal3 VSS
    sheet.
 
+IDIV starved by its stand-in load
+   Symptom: on the first bias run with the fifth unit (``signoff sim
+   signoff/lo_bias.toml bias`` at the four corners, extracted lo_bias, before
+   commit 20964a1) IDIV read 0.24 and 0.62 of IREF at ss_cold and ss_hot, with
+   its pin at 1.60 and 1.54 V.
+
+   Cause: the bench's stand-in for the divider's input had its nfet switch
+   above the diode. The switch's source then sat a diode drop above VSS and
+   its threshold rose with body effect, so at ss_cold it passed 24 uA. In a
+   scratch run of the load alone from an ideal 100 uA source, a 16 um switch
+   in the same place could not pass it at ss_cold either.
+
+   Fix: the switch sits between the diode's source and VSS, where it has the
+   whole supply as gate drive and drops 19 mV. The IDIV pin is then 0.74 to
+   0.83 V over the four corners. The fault was in the bench, not in lo_bias,
+   but the divider will need the same order or a much wider switch.
+
+Bias wake-up slower with five units
+   Symptom: with C10 at 11 um the bias wake-up was 4.87, 4.84, 3.86 and
+   4.40 ns at tt, ss_cold, ss_hot and ff_hot, against 3.65, 3.64, 1.29 and
+   3.18 ns with four units (``signoff sim signoff/lo_bias.toml bias``,
+   commit 20964a1 against 17ffdbb, extracted lo_bias). Start-up at tt, code 7,
+   moved from 22.6 to 23.6 ns.
+
+   Cause: the fifth unit adds a quarter to the gate and cascode nets'
+   capacitance, so the same kick leaves the gate further from its final value
+   and the reference current slews the rest.
+
+   Fix: C10 widened to 12 um. C11 stays at 22 um, because 24.6 um moved the
+   wake-up by less than 0.1 ns. Over the four corners and the four crossings
+   (a scratch copy of the bias bench with a peak measure of ITAIL, on a copy
+   of signoff/lo_bias.toml with the crossings' corners) the wake-up is 1.05 to
+   5.01 ns and ITAIL overshoots by 2.0% at most, against 13.4% at
+   ff_hot_rc_high with four units. C10 at 12.3, 12.7 and 13 um, with C11 at
+   24.6 to 25.4 um, overshot ITAIL at ff_hot_rc_high by 15, 33 and 45%.
+   Start-up at code 7 is now 23.2 ns at tt and 26.3 ns at ss_cold, against
+   22.6 and 25.7 ns with four units (``signoff sim signoff/lo.toml wake
+   --samples 0``, commit ebeab06 against 17ffdbb, the three extractions), with
+   swing and supply current unchanged.
+
+IDIV output
+   With the outputs held at their running voltages, IDIV is 0.9997, 0.9960,
+   0.9987 and 1.0023 times IREF at tt, ss_cold, ss_hot and ff_hot, and it
+   changes by 0.084, 0.118, 0.100 and 0.072% when its pin moves 0.1 V toward
+   VDD. The figures come from ``signoff run signoff/lo_bias.toml -j 2`` at
+   commit 496277b (extracted lo_bias, lo_core and lo_buffer from their
+   schematics), which passed. The mirror_compliance row over all three
+   outputs is 0.40% at most, IBUF at ss_hot (``signoff sim signoff/lo.toml
+   bias tails``, commit ebeab06, the three extractions). The five units fit
+   over the decoupling as before, and the block grew from 19120 to
+   19251 um² by C10's extra micron.
+
 lo_buffer layout
 ----------------
 
