@@ -36,9 +36,9 @@ cloadp lop 0 200f
 cloadn lon 0 200f
 
 * stand-in for the divider's input until that block exists: a diode sized as
-* the buffer's, over the switch that DIVEN or CALEN closes. The switch sits at
-* VSS because above the diode an nfet 16 um wide still could not pass 100 uA
-* at ss_cold, with its source a diode drop up.
+* the buffer's, over a 4 um switch (19 mV) that DIVEN or CALEN closes. The
+* switch sits at VSS because above the diode an nfet 16 um wide still could
+* not pass 100 uA at ss_cold, with its source a diode drop up.
 xdiv_diode idiv_load idiv_load div_switch 0 sky130_fd_pr__nfet_01v8 W=16 L=0.35 nf=2
 + ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1 m=1
 xdiv_switch div_switch vdd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
