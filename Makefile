@@ -1,5 +1,5 @@
 PYTHON := .venv/bin/python
-CELLS := lo_core lo_bias lo_buffer
+CELLS := lo_core lo_bias lo_buffer lo_fine
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/lo_*.tcl))
 CONFIGS := lo lo_core lo_bias lo_buffer
