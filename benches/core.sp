@@ -1,6 +1,7 @@
 * core: oscillation frequency of lo_core alone at every bank code
 .include ../ip/lo_coil.spice
 .include ../build/netlist/lo_buffer.spice
+.include ../build/netlist/lo_fine.spice
 
 vsup vdd 0 {vdd}
 
@@ -18,6 +19,21 @@ rb1 b1_drv b1 500
 vb0 b0_drv 0 {vdd*(code-2*floor(code/2))}
 rb0 b0_drv b0 500
 
+* fine code at its centre, as the specification's benches hold it
+.param fine=32
+vf5 f5_drv 0 {vdd*(floor(fine/32)-2*floor(fine/64))}
+rf5 f5_drv f5 500
+vf4 f4_drv 0 {vdd*(floor(fine/16)-2*floor(fine/32))}
+rf4 f4_drv f4 500
+vf3 f3_drv 0 {vdd*(floor(fine/8)-2*floor(fine/16))}
+rf3 f3_drv f3 500
+vf2 f2_drv 0 {vdd*(floor(fine/4)-2*floor(fine/8))}
+rf2 f2_drv f2 500
+vf1 f1_drv 0 {vdd*(floor(fine/2)-2*floor(fine/4))}
+rf1 f1_drv f1 500
+vf0 f0_drv 0 {vdd*(fine-2*floor(fine/2))}
+rf0 f0_drv f0 500
+
 * tail and buffer references with a mirror output's Norton resistance
 itail vdd itail 200u
 rtail vdd itail 1meg
@@ -27,6 +43,9 @@ rbuf vdd ibuf 1meg
 xdut vdd 0 tp tn itail en enb b2 b1 b0 lo_core
 xcoilp tp vdd 0 lo_coil
 xcoiln tn vdd 0 lo_coil
+
+* part of the tank's fixed capacitance lives in the fine bank
+xfine vdd 0 tp tn en enb f5 f4 f3 f2 f1 f0 lo_fine
 
 * the buffer is the core's real load
 xbuf vdd 0 tp tn ibuf en enb lop lon lo_buffer

@@ -245,6 +245,7 @@ def whole_deck(bench, name, codes, duration):
 .include {os.path.join(ROOT, 'ip', 'lo_top.spice')}
 .include {os.path.join(ROOT, 'benches', 'fixture.spice')}
 .param code=0
+.param fine=32
 ven en_drv 0 pwl(0 0 1n {{vdd}})
 ren en_drv en 500
 iref iref 0 100u

@@ -2,6 +2,9 @@
 .include ../ip/lo_top.spice
 .include fixture.spice
 
+* the specification's benches hold the fine code at its centre
+.param fine=32
+
 ven en_drv 0 0
 ren en_drv en 500
 iref iref 0 0

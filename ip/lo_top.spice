@@ -3,9 +3,10 @@
 
 .include lo_coil.spice
 
-.subckt lo_top VDD VSS EN B2 B1 B0 IREF LOP LON
+.subckt lo_top VDD VSS EN B2 B1 B0 F5 F4 F3 F2 F1 F0 IREF LOP LON
 
 xcore VDD VSS TP TN ITAIL EN ENB B2 B1 B0 lo_core
+xfine VDD VSS TP TN EN ENB F5 F4 F3 F2 F1 F0 lo_fine
 xbias VDD VSS IREF EN ENB ITAIL IBUF lo_bias
 xbuf VDD VSS TP TN IBUF EN ENB LOP LON lo_buffer
 
