@@ -11,7 +11,7 @@ PAIR_W, PAIR_NF = 160, 32
 UNIT_W, UNIT_L, UNIT_NF = 8, 0.35, 2
 TAIL_UNITS = 30
 POWER_W, POWER_NF = 192, 32
-FIXED_W, FIXED_L, FIXED_COUNT = 20.25, 20.25, 4
+FIXED_W, FIXED_L, FIXED_COUNT = 19.61, 19.61, 4
 BANK_W = 12.55
 SWITCH_W = {0: 30, 1: 60, 2: 120}
 SWITCH_NF = {0: 8, 1: 15, 2: 30}
@@ -129,10 +129,10 @@ sheet.text(BANK - 20, TP_RAIL - 60, "fixed tank capacitance", 0.35)
 fixed = [BANK + 200 * index for index in range(FIXED_COUNT)]
 for index, x in enumerate(fixed):
     pins = sheet.mim(x, TP_RAIL + 60, f"Cfixed_p{index + 1}", FIXED_W, FIXED_L, None, None,
-                     "puts code 4 at\n0.95 GHz, extracted", note_at=(10, 60))
+                     "code 4 at 0.95 GHz\nwith lo_fine at F = 0", note_at=(10, 60))
     supply(pins["c1"], "VSS")
     pins = sheet.mim(x, TN_RAIL + 60, f"Cfixed_n{index + 1}", FIXED_W, FIXED_L, None, None,
-                     "puts code 4 at\n0.95 GHz, extracted", note_at=(10, 60))
+                     "code 4 at 0.95 GHz\nwith lo_fine at F = 0", note_at=(10, 60))
     supply(pins["c1"], "VSS")
     sheet.wire((x, TP_RAIL), (x, TP_RAIL + 30))
     sheet.wire((x, TN_RAIL), (x, TN_RAIL + 30))
