@@ -7,13 +7,13 @@ import sys
 from schematic import Sheet
 
 # one unit a side: a MIM, two switch fingers, two pass fingers and two ground fingers
-UNIT_W = 2.05
+UNIT_W = 2.08
 SWITCH_FINGER = 1.0
 PASS_FINGER = 0.42
 GROUND_L = 0.5
 BITS = 6
 REPLICA_UNITS = 8
-FEED_L = 20
+FEED_L = 5
 
 # wire-load estimates, in fF
 UNIT_WIRE = 1
@@ -46,6 +46,18 @@ def width(finger, units):
     return f"{finger * 2 * units:.4g}"
 
 
+def unit_switch(x, y, name, units, d, s, note, **placing):
+    """One switch finger a unit, repeated by mult as an array of unit cells.
+
+    Each unit keeps its own drain and source strips, so the junctions scale
+    exactly with the bit.
+    """
+    pins = fet(x, y, name, N, SWITCH_FINGER, 0.15, 1, d, None, s, "VSS", note, **placing)
+    index = max(i for i, line in enumerate(sheet.lines) if line.startswith("C {") and f"name={name}\n" in line)
+    sheet.lines[index] = sheet.lines[index].replace("\nmult=1\n", f"\nmult={units}\n")
+    return pins
+
+
 # ports, in subcircuit order
 ports = [("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "TP"), ("iopin", "TN"), ("ipin", "EN"), ("ipin", "ENB")]
 ports += [("ipin", f"F{bit}") for bit in reversed(range(BITS))]
@@ -71,7 +83,7 @@ fet(RETURN, A_LINE + 560, "Mclear", N, 0.42, 0.5, 1, "RET", "ENB", "VSS", "VSS",
     "RET to VSS\nin sleep", note_at=(60, 45))
 for net, y in (("RETP", A_LINE + 720), ("RETN", A_LINE + 920)):
     sheet.resistor(RETURN, y, f"Rfeed_{net[-1].lower()}", 0.35, FEED_L, "RET", net,
-                   "about 20 kohm, rails\nsettle in 10 ns", note_at=(60, 45))
+                   "about 5.5 kohm, rails\nsettle in 5 ns", note_at=(60, 45))
 
 # replica, an open bit that is never switched
 sheet.text(REPLICA - 60, TP_ROW - 100, "replica", 0.35)
@@ -79,8 +91,10 @@ sheet.mim(REPLICA, TP_ROW, "Creplica_p", UNIT_W, UNIT_W, "TP", "RETP",
           f"{REPLICA_UNITS} units, RETP swings\nwith the open nodes", mf=REPLICA_UNITS, note_at=(10, 45))
 sheet.mim(REPLICA, TN_ROW, "Creplica_n", UNIT_W, UNIT_W, "TN", "RETN",
           f"{REPLICA_UNITS} units, RETN swings\nwith the open nodes", mf=REPLICA_UNITS, note_at=(10, 45))
-fet(REPLICA, SWITCH, "Mreplica", N, width(SWITCH_FINGER, REPLICA_UNITS), 0.15, 2 * REPLICA_UNITS,
-    "RETP", "VSS", "RETN", "VSS", "off copy of\nthe units' switch", note_at=(60, 45))
+for half, (d, s), y in (("a", ("RETP", "RETN"), SWITCH), ("b", ("RETN", "RETP"), SWITCH + 160)):
+    pins = unit_switch(REPLICA, y, f"Mreplica_{half}", REPLICA_UNITS, d, s,
+                       "off copy of\nthe units' switch" if half == "a" else "its mirrored half", note_at=(60, 45))
+    sheet.label(*pins["G"], "VSS", right=False)
 for net in ("RETP", "RETN"):
     y = A_LINE if net == "RETP" else B_LINE
     sheet.wire_load(REPLICA + 250, y + 40, f"Cwire_{net.lower()}", f"{REPLICA_UNITS * UNIT_WIRE + RAIL_WIRE}f",
@@ -101,30 +115,37 @@ for bit in range(BITS):
 
     # units and switch, the nodes on two named lines
     top = sheet.mim(x, y + TP_ROW, f"Cfine{bit}_p", UNIT_W, UNIT_W, "TP", None,
-                    "2.05 um unit, about 10 fF", mf=units, note_at=(10, 45))
+                    "2.08 um unit, about 10 fF", mf=units, note_at=(10, 45))
     bottom = sheet.mim(x, y + TN_ROW, f"Cfine{bit}_n", UNIT_W, UNIT_W, "TN", None,
-                       "2.05 um unit, about 10 fF", mf=units, rotation=2, flip=True, note_at=(10, -60))
-    switch = fet(x + 180, switch_y, f"Mswitch{bit}", N, width(SWITCH_FINGER, units), 0.15, 2 * units,
-                 None, f"F{bit}", None, "VSS", "1 um fingers, q\nabove 40 at ss_hot", note_at=(60, 45))
+                       "2.08 um unit, about 10 fF", mf=units, rotation=2, flip=True, note_at=(10, -60))
+    # two mirrored halves, so that a and b carry the same junctions
+    switch = unit_switch(x + 180, switch_y, f"Mswitch{bit}_a", units, None, None,
+                         "1 um a unit, q\nabove 40 at ss_hot", note_at=(-200, 45))
+    mirror = unit_switch(x + 340, switch_y, f"Mswitch{bit}_b", units, None, None, "drain on b",
+                         rotation=2, note_at=(50, -80))
+    sheet.label(*switch["G"], f"F{bit}", right=False)
+    sheet.label(*mirror["G"], f"F{bit}", right=True)
     sheet.wire(top["c1"], (x, a_line), (x + 200, a_line), switch["D"])
     sheet.wire(bottom["c1"], (x, b_line), (x + 200, b_line), switch["S"])
+    sheet.wire(mirror["S"], (x + 320, a_line))
+    sheet.wire(mirror["D"], (x + 320, b_line))
     sheet.name(x + 100, a_line, a)
     sheet.name(x + 100, b_line, b)
 
     # returns: a pass to the rail while open, a ground while closed
-    pass_a = fet(x + 420, a_line - 60, f"Mpass{bit}_a", N, width(PASS_FINGER, units), 0.15, 2 * units,
+    pass_a = fet(x + 480, a_line - 60, f"Mpass{bit}_a", N, width(PASS_FINGER, units), 0.15, 2 * units,
                  None, f"FB{bit}", "RETP", "VSS", "small, its channel\nloads the node",
                  rotation=2, note_at=(50, -80))
-    pass_b = fet(x + 380, b_line + 60, f"Mpass{bit}_b", N, width(PASS_FINGER, units), 0.15, 2 * units,
+    pass_b = fet(x + 440, b_line + 60, f"Mpass{bit}_b", N, width(PASS_FINGER, units), 0.15, 2 * units,
                  None, f"FB{bit}", "RETN", "VSS", "small, its channel\nloads the node", note_at=(60, 45))
     ground_a = fet(x + 620, a_line + 30, f"Mground{bit}_a", N, width(PASS_FINGER, units), GROUND_L, 2 * units,
                    None, f"F{bit}", "VSS", "VSS", "closed bit to VSS,\nL 0.5 for low leakage", note_at=(60, 45))
     ground_b = fet(x + 640, b_line - 30, f"Mground{bit}_b", N, width(PASS_FINGER, units), GROUND_L, 2 * units,
                    None, f"F{bit}", "VSS", "VSS", "closed bit to VSS,\nL 0.5 for low leakage", rotation=2,
                    note_at=(50, -80))
-    sheet.wire((x + 200, a_line), (pass_a["D"][0], a_line), ground_a["D"])
+    sheet.wire((x + 200, a_line), (x + 320, a_line), (pass_a["D"][0], a_line), ground_a["D"])
     sheet.wire((pass_a["D"][0], a_line), pass_a["D"])
-    sheet.wire((x + 200, b_line), (pass_b["D"][0], b_line), ground_b["D"])
+    sheet.wire((x + 200, b_line), (x + 320, b_line), (pass_b["D"][0], b_line), ground_b["D"])
     sheet.wire((pass_b["D"][0], b_line), pass_b["D"])
     sheet.wire_load(x + 820, a_line + 30, f"Cwire_a{bit}", f"{units * UNIT_WIRE}f", a,
                     "wire-load estimate,\nplates and route", note_at=(40, 45))
