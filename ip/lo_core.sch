@@ -798,48 +798,48 @@ N 4820 2140 4820 2170 {}
 N 500 230 500 2140 {}
 C {devices/lab_wire.sym} 500 400 0 1 {name=l34 sig_type=std_logic lab=TAIL}
 T {fixed tank capacitance} 1280 -360 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -240 0 0 {name=Cfixed_p1 model=cap_mim_m3_1 W=19.61 L=19.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -240 0 0 {name=Cfixed_p1 model=cap_mim_m3_1 W=19.59 L=19.59 MF=1 spiceprefix=X}
 T {code 4 at 0.95 GHz
 with lo_fine at F = 0} 1310 -180 0 0 0.2 0.2 {}
 N 1300 -210 1300 -190 {}
 C {devices/lab_pin.sym} 1300 -190 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -80 0 0 {name=Cfixed_n1 model=cap_mim_m3_1 W=19.61 L=19.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -80 0 0 {name=Cfixed_n1 model=cap_mim_m3_1 W=19.59 L=19.59 MF=1 spiceprefix=X}
 T {code 4 at 0.95 GHz
 with lo_fine at F = 0} 1310 -20 0 0 0.2 0.2 {}
 N 1300 -50 1300 -30 {}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l36 sig_type=std_logic lab=VSS}
 N 1300 -300 1300 -270 {}
 N 1300 -140 1300 -110 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -240 0 0 {name=Cfixed_p2 model=cap_mim_m3_1 W=19.61 L=19.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -240 0 0 {name=Cfixed_p2 model=cap_mim_m3_1 W=19.59 L=19.59 MF=1 spiceprefix=X}
 T {code 4 at 0.95 GHz
 with lo_fine at F = 0} 1510 -180 0 0 0.2 0.2 {}
 N 1500 -210 1500 -190 {}
 C {devices/lab_pin.sym} 1500 -190 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -80 0 0 {name=Cfixed_n2 model=cap_mim_m3_1 W=19.61 L=19.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -80 0 0 {name=Cfixed_n2 model=cap_mim_m3_1 W=19.59 L=19.59 MF=1 spiceprefix=X}
 T {code 4 at 0.95 GHz
 with lo_fine at F = 0} 1510 -20 0 0 0.2 0.2 {}
 N 1500 -50 1500 -30 {}
 C {devices/lab_pin.sym} 1500 -30 0 1 {name=l38 sig_type=std_logic lab=VSS}
 N 1500 -300 1500 -270 {}
 N 1500 -140 1500 -110 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -240 0 0 {name=Cfixed_p3 model=cap_mim_m3_1 W=19.61 L=19.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -240 0 0 {name=Cfixed_p3 model=cap_mim_m3_1 W=19.59 L=19.59 MF=1 spiceprefix=X}
 T {code 4 at 0.95 GHz
 with lo_fine at F = 0} 1710 -180 0 0 0.2 0.2 {}
 N 1700 -210 1700 -190 {}
 C {devices/lab_pin.sym} 1700 -190 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -80 0 0 {name=Cfixed_n3 model=cap_mim_m3_1 W=19.61 L=19.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -80 0 0 {name=Cfixed_n3 model=cap_mim_m3_1 W=19.59 L=19.59 MF=1 spiceprefix=X}
 T {code 4 at 0.95 GHz
 with lo_fine at F = 0} 1710 -20 0 0 0.2 0.2 {}
 N 1700 -50 1700 -30 {}
 C {devices/lab_pin.sym} 1700 -30 0 1 {name=l40 sig_type=std_logic lab=VSS}
 N 1700 -300 1700 -270 {}
 N 1700 -140 1700 -110 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -240 0 0 {name=Cfixed_p4 model=cap_mim_m3_1 W=19.61 L=19.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -240 0 0 {name=Cfixed_p4 model=cap_mim_m3_1 W=19.59 L=19.59 MF=1 spiceprefix=X}
 T {code 4 at 0.95 GHz
 with lo_fine at F = 0} 1910 -180 0 0 0.2 0.2 {}
 N 1900 -210 1900 -190 {}
 C {devices/lab_pin.sym} 1900 -190 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -80 0 0 {name=Cfixed_n4 model=cap_mim_m3_1 W=19.61 L=19.61 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 -80 0 0 {name=Cfixed_n4 model=cap_mim_m3_1 W=19.59 L=19.59 MF=1 spiceprefix=X}
 T {code 4 at 0.95 GHz
 with lo_fine at F = 0} 1910 -20 0 0 0.2 0.2 {}
 N 1900 -50 1900 -30 {}

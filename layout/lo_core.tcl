@@ -227,7 +227,7 @@ rect metal2 -0.15 0 0.15 [expr {$yt - $half - 0.16}]
 namespace eval bank {
 
 # sizes, as in the schematic
-variable fixed_unit 19.61   ;# four units a side, less lo_fine's open capacitance
+variable fixed_unit 19.59   ;# four units a side, less lo_fine's open capacitance
 variable bank_unit 12.55
 variable switch_w {3.75 4 4}   ;# per finger
 variable switch_nf {8 15 30}
