@@ -18,9 +18,12 @@ FREQ_CYCLES = 10
 FREQ_TOLERANCE = 100e-6
 FREQ_DRIFT = 20e-6
 BITS = 3
-COLUMNS = ["out", "en", "tp", "tn", "cs"] + [
-    f"{name}{bit}" for bit in range(BITS) for name in ("g", "a", "b")
+FINE_BITS = 6
+# gate and the two nodes of every bank switch, the coarse bank's then lo_fine's
+SWITCHES = [(f"g{bit}", f"a{bit}", f"b{bit}") for bit in range(BITS)] + [
+    (f"fg{bit}", f"fa{bit}", f"fb{bit}") for bit in range(FINE_BITS)
 ]
+COLUMNS = ["out", "en", "tp", "tn", "cs"] + [name for switch in SWITCHES for name in switch]
 
 
 class WaveformError(Exception):
@@ -197,8 +200,8 @@ def worst_peak(time, columns, start):
 
 
 def open_switches(wave, supply):
-    """Bits whose switch gate sits low at the end of the run."""
-    return [bit for bit in range(BITS) if wave[f"g{bit}"][-1] < supply / 2]
+    """Switches whose gate sits low at the end of the run."""
+    return [switch for switch in SWITCHES if wave[switch[0]][-1] < supply / 2]
 
 
 def cycle_mean(time, value, crossings, start, stop):
@@ -223,10 +226,10 @@ def switch_stress(time, wave, supply, enable_time, window=WINDOW):
     stress, drift = {}, 0.0
     crossings = zero_crossings(time, wave["out"])
     end = time[-1]
-    for bit in open_switches(wave, supply):
-        for side in ("a", "b"):
-            node = wave[f"{side}{bit}"]
-            stress[f"{side}{bit}"] = node - wave[f"g{bit}"]
+    for gate, *nodes in open_switches(wave, supply):
+        for name in nodes:
+            node = wave[name]
+            stress[name] = node - wave[gate]
             late = cycle_mean(time, node, crossings, end - window, end)
             earlier = cycle_mean(time, node, crossings, end - 2 * window, end - window)
             drift = max(drift, abs(late - earlier))

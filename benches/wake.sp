@@ -19,6 +19,9 @@ set num_threads=1
 save v(lop) v(lon) v(en) i(vsup) v(vdd) v(iref) v(xdut.tp) v(xdut.tn) v(xdut.xcore.cs)
 + v(b0) v(b1) v(b2) v(xdut.xcore.a_0) v(xdut.xcore.b_0) v(xdut.xcore.a_1) v(xdut.xcore.b_1)
 + v(xdut.xcore.a_2) v(xdut.xcore.b_2)
++ v(f0) v(xdut.xfine.a_0) v(xdut.xfine.b_0) v(f1) v(xdut.xfine.a_1) v(xdut.xfine.b_1)
++ v(f2) v(xdut.xfine.a_2) v(xdut.xfine.b_2) v(f3) v(xdut.xfine.a_3) v(xdut.xfine.b_3)
++ v(f4) v(xdut.xfine.a_4) v(xdut.xfine.b_4) v(f5) v(xdut.xfine.a_5) v(xdut.xfine.b_5)
 tran 10p 300n 0 10p
 
 meas tran idd avg i(vsup) from=280n to=300n
@@ -32,5 +35,8 @@ wrdata wake.dat v(lop)-v(lon) v(en)
 + v(xdut.tp) v(xdut.tn) v(xdut.xcore.cs)
 + v(b0) v(xdut.xcore.a_0) v(xdut.xcore.b_0) v(b1) v(xdut.xcore.a_1) v(xdut.xcore.b_1)
 + v(b2) v(xdut.xcore.a_2) v(xdut.xcore.b_2)
++ v(f0) v(xdut.xfine.a_0) v(xdut.xfine.b_0) v(f1) v(xdut.xfine.a_1) v(xdut.xfine.b_1)
++ v(f2) v(xdut.xfine.a_2) v(xdut.xfine.b_2) v(f3) v(xdut.xfine.a_3) v(xdut.xfine.b_3)
++ v(f4) v(xdut.xfine.a_4) v(xdut.xfine.b_4) v(f5) v(xdut.xfine.a_5) v(xdut.xfine.b_5)
 .endc
 .end
