@@ -517,6 +517,154 @@ Wide tail strap too close to the gate bars
 
    Fix: the gate bars moved 0.15 um outward.
 
+lo_fine
+-------
+
+lo_fine is simulated from its schematic, with wire-load estimates for its
+plates and routes, and the other three blocks from their joined extractions.
+Block figures come from .ac decks of lo_fine alone at its bias point, with TP
+and TN held at VDD and driven differentially at 0.84 GHz as in
+benches/fine_q.sp.
+
+Open units lossy with poly returns
+   Symptom: a first cut on the coarse bank's scheme, each bit's nodes
+   returned through about 47 kΩ of res_high_po a unit to a follower-held
+   net, loaded each tank node with 720 uS at F = 0 at tt (.ac deck), against
+   about 11.8 mS of tank loss. Each bit's Q from the change of admittance
+   read -3.3, because closing a bit lowered the loss.
+
+   Cause: a return resistor carries the open node's swing, about 0.7 of the
+   tank's, and a 10 fF unit's node has too little capacitance for 47 kΩ to
+   stand off the swing at 0.84 GHz. The open loss falls under the closed
+   switch's only with several hundred kΩ a unit, millimetres of poly for the
+   bank.
+
+   Fix: the open nodes return through pass devices to RETP and RETN, two
+   rails that a replica (eight units and an off copy of their switch) couples
+   to the tank, so each return swings with its nodes. Only the two rail feeds
+   from RET carry the swing. The open bank loads each side with 85 uS at tt
+   and each bit's Q is 76 to 87 there.
+
+Steps not binary
+   Symptom: with each bit's switch as one device of many fingers, or as two
+   mirrored ones, the .ac deck at tt gave unit steps growing with the bit
+   (6.79 fF for bit 0 and 7.06 fF for bit 2), steps up to 7.70 fF at the
+   carries against 6.8 fF elsewhere, and a Q of 0 for bits 1 and 3, whose
+   admittance change showed less loss.
+
+   Cause: a device of n fingers has n + 1 diffusion strips, so every bit
+   carried one strip more than its binary share.
+
+   Fix: each bit's switch is two mirrored one-finger unit cells repeated by
+   mult, so each unit has its own strips on both nodes. Every bit's unit step
+   is 7.03 fF at tt. Over all 64 codes the .ac steps run from 7.02 to
+   7.04 fF up to F = 41 and rise to 7.34 fF at F = 63, where few open units
+   are left on the rails. Two codes, 43 and 54, sit 0.3 to 0.4 fF off their
+   neighbours in the .ac deck; the transistor sweep has not been run there.
+
+Fine range short at ff_hot
+   Symptom: with 2 um units, ``signoff sim signoff/lo.toml tune --corner
+   ff_hot,ss_hot --samples 0 --at fine=0,63`` gave a fine range of 1.16
+   coarse steps at ff_hot, code 7, against the 1.2 required, and 1.49 at
+   ss_hot, code 0.
+
+   Cause: a 2 um MIM moves -19% and +22% at the kit's capacitor corners,
+   against -12% and +13% for the coarse bank's 12.55 um units, and a unit's
+   step goes as Cu²/(Cu + Cp), about 1.3 times its capacitance's move.
+
+   Fix: 2.08 um units. The range is 1.28 to 1.65 coarse steps over the
+   corners, and the largest step run, the first at ss_cold, code 0, is 0.096%
+   of f against the 0.1% allowed (the lo_iq run below).
+
+Frequency settling slowed by the rails
+   Symptom: with 20 kΩ rail feeds, ``signoff sim signoff/lo.toml wake
+   --corner ff_hot --at code=0 --at fine=0 --samples 0`` gave a
+   freq_settle_ns of 120, against 35 ns at ff_hot in the CI run of 9136061.
+
+   Cause: after enable the rails charge every open unit from VSS through the
+   feeds, about 1 pF a side at F = 0, and the junction capacitance on the open
+   nodes moves f by about 0.15% over that charge.
+
+   Fix: 5.5 kΩ feeds (5 um of res_high_po). The same run gives 68 ns, and the
+   freq_settle row at F = 32 is 61 ns at worst (ss_hot, code 0).
+
+F = 0 off today's curve after the first cut of the fixed MIM
+   Symptom: with the core's fixed MIM cut by lo_fine's open capacitance from
+   the .ac deck (212.8 fF a side at tt, units from 20.25 to 19.63 um), tune at
+   F = 0 ran 0.06 to 0.08% below the 17ffdbb baseline at tt and ff_hot.
+
+   Cause: the bank's capacitance in the oscillating tank differs from its
+   .ac figure by a few fF.
+
+   Fix: the units were set from tune runs at F = 0, 19.59 um for the final
+   bank, which holds every code within 0.04% of the baseline.
+
+Fine points under the divider's range at the slow corners
+   Symptom: ``signoff run signoff/lo_iq.toml -j 2`` misses fine_points at
+   ss_cold and ss_hot, code 7, F = 62 and 63, at 0.7910 to 0.7922 GHz
+   against 0.80 GHz.
+
+   Cause: code 7 at F = 0 runs at 0.824 GHz there, with a coarse step of
+   2.65%, so any fine range of 1.2 coarse steps, the fine bank's own limit,
+   ends under 0.798 GHz. The fine units' corner spread puts the range at
+   1.56 coarse steps there when ff_hot has 1.28.
+
+   Fix: none in lo_fine. The row stands in signoff/pending until the
+   divider's lower edge or the fine range limit at the slow corners is
+   decided.
+
+Specification rows at F = 32
+   Run at commit 43d0149 with ``signoff sim signoff/lo.toml`` and
+   ``--samples 0 -j 2``: tune at the four corners, wake at the four corners at
+   codes 0 and 7, and sleep at ff_hot, code 0. The view is lo_fine's
+   schematic with lo_core, lo_bias and lo_buffer from their joined
+   extractions. The mismatch rows, the model bench and the bias and tails
+   benches were not run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - F = 32
+        - CI run of 9136061
+      * - codes in band, tt, ss_cold, ss_hot, ff_hot
+        - 3, 4, 4, 4
+        - 3, 3, 3, 4
+      * - code 4 at tt
+        - 0.9241 GHz
+        - 0.9435 GHz
+      * - start-up, worst (ss_cold, code 7)
+        - 25.66 ns
+        - 25.65 ns
+      * - swing, worst (ff_hot, code 7)
+        - 619.0 mV
+        - 624.7 mV
+      * - supply current at tt, worst of codes 0 and 7
+        - 8.564 mA
+        - 8.551 mA
+      * - sleep current at ff_hot, code 0
+        - 0.0043 uA
+        - 0.0042 uA
+      * - open switch gate-drain peak, ff_hot, code 0
+        - 1.553 V
+        - 1.574 V
+      * - pair gate-bulk peak, worst
+        - 1.182 V
+        - 1.223 V
+      * - frequency settling, worst
+        - 61.0 ns (ss_hot, code 0)
+        - 41.1 ns (ss_cold)
+
+   At F = 0 (``signoff sim signoff/lo.toml tune --corner tt,ff_hot --samples
+   0 --at fine=0 -j 2``, where the row's parameter replaces the deck's
+   ``fine = 32``) every code lies within 0.04% of the same command run at
+   17ffdbb: +0.038% to -0.015% at tt and +0.025% to -0.021% at ff_hot, from
+   code 0 to code 7. The fine bank's open switches peak at 1.51 V gate to
+   drain at ff_hot, code 0, F = 0, under the coarse bank's 1.57 V. With lo_fine
+   in lo_top a whole-circuit transient takes about 75% longer: two codes of the
+   tune deck at tt took 11.8 s against 6.8 s with lo_fine emptied, on the
+   first cut of the bank.
+
 Extraction
 ----------
 
