@@ -17,10 +17,12 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 import startup  # noqa: E402
-from model import amplitude, compare, envelope, phase_noise, tank  # noqa: E402
+from model import amplitude, compare, envelope, fine, phase_noise, tank  # noqa: E402
 
 CODES = list(range(8))
+FINE_CODES = list(range(64))
 LOW, HIGH = 0.6e9, 1.4e9
+SWEEP_POINTS = 161
 HARMONICS = (3, 5, 7)
 DRIVE_SPAN = (0.75, 1.25)
 DRIVE_TIME = 12e-9
@@ -30,6 +32,8 @@ WHOLE_TIME = 70e-9
 LONG_TIME = 300e-9
 FREQ_WINDOW = 30e-9
 SEED = 1e-6
+# the tune bench's (B, F) points
+FINE_POINTS = [(code, fine_code) for code in (0, 7) for fine_code in (0, 1, 31, 32, 62, 63)]
 OFFSETS = np.logspace(4, 7, 31)
 PN_OFFSET = 1e6
 WAVE_POINTS = 2500
@@ -108,9 +112,43 @@ def complex_interpolator(freq, value):
     return interpolate
 
 
-# block circuit: core, bias and the buffer's input as the core's load, tank nodes held by sources
+def read_fine_admittance(paths):
+    """The fine bank's admittance at each code, every sweep on one grid spanning the model's."""
+    grid, rows = None, []
+    for path in paths:
+        freq, admittance = read_admittance(path)
+        if grid is None:
+            grid = freq
+        elif not np.array_equal(freq, grid):
+            raise SimulationError(f"{path}: its sweep differs from that of {paths[0]}")
+        rows.append(admittance)
+    if grid is None:
+        raise SimulationError("no fine admittance file")
+    if not (math.isclose(grid[0], LOW) and math.isclose(grid[-1], HIGH)):
+        raise SimulationError(f"{paths[0]}: the sweep runs {grid[0]:.4g} to {grid[-1]:.4g} Hz, "
+                              f"not {LOW:.4g} to {HIGH:.4g} Hz")
+    return grid, np.array(rows)
+
+
+# fine code, driven as the bank code
+FINE_DRIVE = """\
+vf5 f5_drv 0 {{vdd*floor(fine/32)}}
+rf5 f5_drv f5 500
+vf4 f4_drv 0 {{vdd*(floor(fine/16)-2*floor(fine/32))}}
+rf4 f4_drv f4 500
+vf3 f3_drv 0 {{vdd*(floor(fine/8)-2*floor(fine/16))}}
+rf3 f3_drv f3 500
+vf2 f2_drv 0 {{vdd*(floor(fine/4)-2*floor(fine/8))}}
+rf2 f2_drv f2 500
+vf1 f1_drv 0 {{vdd*(floor(fine/2)-2*floor(fine/4))}}
+rf1 f1_drv f1 500
+vf0 f0_drv 0 {{vdd*(fine-2*floor(fine/2))}}
+rf0 f0_drv f0 500
+"""
+
+# block circuit: core, bias, fine bank and the buffer's input as the core's load, tank nodes held by sources
 BLOCKS = """\
-.param code=4 vdc={vdc} amp=0.5 freq=1e9 en_start={vdd}
+.param code=4 fine=32 vdc={vdc} amp=0.5 freq=1e9 en_start={vdd}
 vsup vdd 0 {{vdd}}
 ven en_drv 0 pwl(0 {{en_start}} 1n {{vdd}})
 ren en_drv en 500
@@ -122,10 +160,12 @@ vb1 b1_drv 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
 rb1 b1_drv b1 500
 vb0 b0_drv 0 {{vdd*(code-2*floor(code/2))}}
 rb0 b0_drv b0 500
+""" + FINE_DRIVE + """\
 xcore vdd 0 tp tn itail_core en enb b2 b1 b0 lo_core
 vitail itail itail_core 0
 xbias vdd 0 iref en enb itail ibuf lo_bias
 xbuf vdd 0 tp tn ibuf en enb lop lon lo_buffer
+xfine vdd 0 tp tn en enb f5 f4 f3 f2 f1 f0 lo_fine
 cloadp lop 0 200f
 cloadn lon 0 200f
 vtp tp 0 dc {{vdc}} ac 0.5 sin({{vdc}} {{amp/2}} {{freq}} 0 0 0)
@@ -135,6 +175,18 @@ htp sense_p 0 vtp 1
 htn sense_n 0 vtn 1
 * KLU breaks .noise
 .options sparse
+"""
+
+# the fine bank alone, enabled, its tank nodes held at the tank's DC level
+FINE_BANK = """\
+.param fine=32
+vsup vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+venb enb 0 0
+""" + FINE_DRIVE + """\
+xfine vdd 0 tp tn en enb f5 f4 f3 f2 f1 f0 lo_fine
+vtp tp 0 dc {vdc} ac 0.5
+vtn tn 0 dc {vdc} ac 0.5 180
 """
 
 
@@ -174,7 +226,7 @@ def small_signal_deck(bench, vdc):
             f"noise v(sense_p,sense_n) vtp lin 17 {LOW} {HIGH}",
             "setplot noise1",
             f"wrdata noise{code}.dat onoise_spectrum",
-            f"ac lin 161 {LOW} {HIGH}",
+            f"ac lin {SWEEP_POINTS} {LOW} {HIGH}",
             "let y = i(vtn) - i(vtp)",
             f"wrdata on{code}.dat real(y) imag(y)",
             f"ac dec 100 {LOW} {HIGH * max(HARMONICS)}",
@@ -183,7 +235,7 @@ def small_signal_deck(bench, vdc):
             "destroy all",
             "alterparam en_start = 0",
             "reset",
-            f"ac lin 161 {LOW} {HIGH}",
+            f"ac lin {SWEEP_POINTS} {LOW} {HIGH}",
             "let y = i(vtn) - i(vtp)",
             f"wrdata off{code}.dat real(y) imag(y)",
             "destroy all",
@@ -231,38 +283,61 @@ def drive_deck(bench, name, vdc, drives):
     return results
 
 
-def whole_deck(bench, name, codes, duration):
+def fine_deck(bench, vdc):
+    """The fine bank's admittance at every code, less that at the centre code, as interpolators."""
+    lines = [".control", "set num_threads=1"]
+    for code in FINE_CODES:
+        lines += [
+            f"alterparam fine = {code}",
+            "reset",
+            f"ac lin {SWEEP_POINTS} {LOW} {HIGH}",
+            "let y = i(vtn) - i(vtp)",
+            f"wrdata fine{code}.dat real(y) imag(y)",
+            "destroy all",
+        ]
+    body = FINE_BANK.format(vdc=vdc, vdd=bench.vdd) + "\n".join(lines + [".endc", ".end", ""])
+    bench.run("fine", "admittance of the fine bank at every code", body)
+
+    freq, admittance = read_fine_admittance([bench.path(f"fine{code}.dat") for code in FINE_CODES])
+    return [complex_interpolator(freq, row - admittance[fine.CENTRE]) for row in admittance]
+
+
+def whole_deck(bench, name, points, duration):
+    """The whole circuit from enable at each (code, fine code) point."""
     lines = [".control", "set num_threads=1", "save v(xdut.tp) v(xdut.tn) v(en)"]
-    for code in codes:
+    for code, fine_code in points:
         lines += [
             f"alterparam code = {code}",
+            f"alterparam fine = {fine_code}",
             "reset",
             f"tran {STEP} {duration} 0 {STEP}",
-            f"wrdata {name}{code}.dat v(xdut.tp)-v(xdut.tn) v(en)",
+            f"wrdata {name}_b{code}_f{fine_code}.dat v(xdut.tp)-v(xdut.tn) v(en)",
             "destroy all",
         ]
     body = f"""\
 .include {os.path.join(ROOT, 'ip', 'lo_top.spice')}
 .include {os.path.join(ROOT, 'benches', 'fixture.spice')}
 .param code=0
+.param fine=32
 ven en_drv 0 pwl(0 0 1n {{vdd}})
 ren en_drv en 500
 iref iref 0 100u
 * 1 uV differential seed
 .ic v(xdut.tp)={{vdd+0.5u}} v(xdut.tn)={{vdd-0.5u}}
 """ + "\n".join(lines + [".endc", ".end", ""])
-    bench.run(name, "the whole circuit at each code", body)
+    bench.run(name, "the whole circuit at each code and fine code", body)
 
     results = {}
-    for code in codes:
-        time, columns = read_columns(bench.path(f"{name}{code}.dat"), ["tank", "en"])
+    for code, fine_code in points:
+        path = bench.path(f"{name}_b{code}_f{fine_code}.dat")
+        time, columns = read_columns(path, ["tank", "en"])
         enable = startup.crossing(time, columns["en"], bench.vdd / 2)
         if enable is None:
-            raise SimulationError(f"{name}{code}.dat: the enable edge was not found")
+            raise SimulationError(f"{path}: the enable edge was not found")
         rise, final = startup.startup_time(time, columns["tank"], enable)
         freq = startup.frequency(time, columns["tank"], FREQ_WINDOW) if final else None
         alive = rise is not None and freq is not None
-        results[code] = {
+        results[code, fine_code] = {
             "freq": freq if alive else None,
             "amplitude": final if alive else None,
             "startup": rise if alive else None,
@@ -272,10 +347,10 @@ iref iref 0 100u
     return results
 
 
-def whole_circuit(bench):
-    """Whole-circuit figures at every code; a code not settled in the short run gets the wake run's length."""
-    results = whole_deck(bench, "whole", CODES, WHOLE_TIME)
-    slow = [code for code in CODES if results[code]["freq"] is None]
+def whole_circuit(bench, points):
+    """Whole-circuit figures at every point; a point not settled in the short run gets the wake run's length."""
+    results = whole_deck(bench, "whole", points, WHOLE_TIME)
+    slow = [point for point in points if results[point]["freq"] is None]
     if slow:
         results.update(whole_deck(bench, "whole_long", slow, LONG_TIME))
     return results
@@ -351,6 +426,7 @@ class Oscillator:
         self.shift = tank.harmonic_shift(amp / 2, currents, harmonic_tank, large, steepness)
         self.freq = large * (1 + self.shift)
         self.amplitude = settled
+        self.capacitance = capacitance
 
         # start-up envelope
         small = self.small_freq
@@ -374,8 +450,15 @@ class Oscillator:
         self.pn_1mhz = float(phase_noise.leeson(PN_OFFSET, self.freq, self.quality, self.power,
                                                 self.noise_factor, temperature))
 
+    def fine_frequency(self, change):
+        return fine.frequency(self.coil, self.capacitance, self.shift, change, LOW, HIGH)
 
-def main():
+
+def main(argv):
+    fine_mode = argv == ["--fine"]
+    if argv and not fine_mode:
+        print(f"model: unknown arguments {' '.join(argv)}; the only option is --fine", file=sys.stderr)
+        return 1
     try:
         bench = Bench(os.environ)
         coil_values = tank.coil_parameters(os.path.join(ROOT, "ip", "lo_coil.spice"))
@@ -408,13 +491,25 @@ def main():
         for oscillator, result in zip(running, measured):
             oscillator.final_solution(result, enable_time, awake_time, bench.temperature)
 
-        circuit = whole_circuit(bench)
+        if fine_mode:
+            changes = fine_deck(bench, vdc)
+            circuit = whole_circuit(bench, FINE_POINTS)
+        else:
+            circuit = whole_circuit(bench, [(code, fine.CENTRE) for code in CODES])
     except SimulationError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    report(bench, model, circuit)
+    if fine_mode:
+        fine_report(bench, model, changes, circuit)
+    else:
+        report(bench, model, {code: circuit[code, fine.CENTRE] for code in CODES})
     return 0
+
+
+def figure(name, number, scale=1.0, digits=6):
+    """Print a figure as 'name = value'; a missing one prints 0."""
+    print(f"{name} = {number * scale if number is not None else 0.0:.{digits}g}")
 
 
 def report(bench, model, transistors):
@@ -427,9 +522,6 @@ def report(bench, model, transistors):
     noise = [model[code].pn_1mhz if running(code) else 0.0 for code in CODES]
     pn_code, pn_worst = compare.worst(noise)
     _, worst_error = compare.worst(errors)
-
-    def figure(name, number, scale=1.0, digits=6):
-        print(f"{name} = {number * scale if number is not None else 0.0:.{digits}g}")
 
     for code in CODES:
         oscillator, circuit = model[code], transistors[code]
@@ -485,5 +577,57 @@ def report(bench, model, transistors):
         json.dump(summary, handle)
 
 
+def fine_table(model, changes):
+    """f(B, F) of every coarse code that runs in the model; a dead one has no row."""
+    table = {}
+    for code in CODES:
+        oscillator = model[code]
+        if not oscillator.alive:
+            print(f"model: code {code} does not oscillate in the model, so f({code}, F) has no row")
+            continue
+        table[code] = [oscillator.fine_frequency(change) for change in changes]
+    return table
+
+
+def fine_report(bench, model, changes, transistors):
+    table = fine_table(model, changes)
+
+    errors = []
+    for code, fine_code in FINE_POINTS:
+        predicted = table[code][fine_code] if code in table else None
+        measured = transistors[code, fine_code]["freq"]
+        errors.append(compare.frequency_error_pct(predicted, measured))
+        figure(f"model_b{code}_f{fine_code}_ghz", predicted, 1e-9)
+        figure(f"transistor_b{code}_f{fine_code}_ghz", measured, 1e-9)
+        figure(f"fine_error_b{code}_f{fine_code}_pct", errors[-1], digits=4)
+
+    figure("fine_range_steps", fine.range_in_steps(table, CODES), digits=4)
+    figure("fine_step_max_pct", fine.largest_step_pct(table, CODES, len(FINE_CODES)), digits=4)
+    figure("fine_nonlowering_steps", fine.nonlowering_steps(table, CODES, len(FINE_CODES)))
+    figure("fine_error_pct", compare.worst(errors)[1], digits=4)
+
+    with open(bench.path("fine_table.csv"), "w") as handle:
+        handle.write(f"# f(B, F) of the model, generated by benches/model_bench.py --fine at corner {bench.corner}\n")
+        handle.write("B,F,f_ghz\n")
+        for code, row in table.items():
+            for fine_code, freq in zip(FINE_CODES, row):
+                handle.write(f"{code},{fine_code},{freq * 1e-9:.7f}\n" if freq else f"{code},{fine_code},\n")
+
+    summary = {
+        "corner": bench.corner,
+        "codes": CODES,
+        "fine_codes": FINE_CODES,
+        "fine_table_ghz": {str(code): [freq * 1e-9 if freq else None for freq in row]
+                           for code, row in table.items()},
+        "fine_points": [list(point) for point in FINE_POINTS],
+        "fine_model_ghz": [table[code][fine_code] * 1e-9 if code in table and table[code][fine_code] else None
+                           for code, fine_code in FINE_POINTS],
+        "fine_transistor_ghz": [transistors[point]["freq"] * 1e-9 if transistors[point]["freq"] else None
+                                for point in FINE_POINTS],
+    }
+    with open(bench.path("model.json"), "w") as handle:
+        json.dump(summary, handle)
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -11,7 +11,7 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 sys.path.insert(0, ROOT)
 
-from model import amplitude, compare, envelope, phase_noise, tank  # noqa: E402
+from model import amplitude, compare, envelope, fine, phase_noise, tank  # noqa: E402
 
 sys.path.append(os.path.join(ROOT, "benches"))
 _spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model_bench.py"))
@@ -280,6 +280,95 @@ def test_frequency_error_is_against_the_transistors():
 def test_dead_oscillator_reads_as_a_failing_error():
     assert compare.frequency_error_pct(0.95e9, None) == 100.0
     assert compare.frequency_error_pct(None, 0.95e9) == 100.0
+
+
+# fine bank
+
+def ideal_coil(inductance):
+    return lambda freq: 1 / (2j * math.pi * freq * inductance)
+
+
+def added_capacitance(capacitance):
+    return lambda freq: 2j * math.pi * freq * capacitance
+
+
+def test_fine_code_adds_its_capacitance_to_the_coarse_solution():
+    freq = fine.frequency(ideal_coil(4.81e-9), 5.5e-12, -0.005, added_capacitance(8e-15), 0.6e9, 1.4e9)
+    assert freq == pytest.approx(0.995 / (2 * math.pi * math.sqrt(4.81e-9 * 5.508e-12)), rel=1e-7)
+
+
+def test_centre_fine_code_keeps_the_coarse_frequency():
+    freq = fine.frequency(ideal_coil(4.81e-9), 5.5e-12, -0.005, added_capacitance(0.0), 0.6e9, 1.4e9)
+    assert freq == pytest.approx(0.995 / (2 * math.pi * math.sqrt(4.81e-9 * 5.5e-12)), rel=1e-7)
+
+
+def test_fine_code_beyond_the_sweep_has_no_frequency():
+    assert fine.frequency(ideal_coil(4.81e-9), 5.5e-12, 0.0, added_capacitance(0.0), 1.2e9, 1.4e9) is None
+
+
+def fine_rows(tops, fall=0.012, length=4):
+    return {code: [top * (1 - fall * step) for step in range(length)] for code, top in enumerate(tops)}
+
+
+def test_fine_range_in_coarse_steps_is_the_smallest():
+    table = fine_rows([1.00, 0.97, 0.95])
+    # code 0 spans 0.036 against a 0.03 step, code 1 spans 0.0349 against 0.02
+    assert fine.range_in_steps(table, [0, 1, 2]) == pytest.approx(1.2)
+
+
+def test_coarse_step_that_does_not_lower_f_gives_no_range():
+    assert fine.range_in_steps(fine_rows([1.00, 1.00]), [0, 1]) == 0.0
+
+
+def test_largest_fine_step():
+    table = fine_rows([1.00, 0.97])
+    table[1][2] = table[1][1] * (1 - 0.02)
+    assert fine.largest_step_pct(table, [0, 1], 4) == pytest.approx(2.0)
+
+
+def test_nonlowering_fine_steps_are_counted():
+    table = fine_rows([1.00, 0.97])
+    table[0][2] = table[0][1]
+    table[1][3] = table[1][2] * 1.001
+    assert fine.nonlowering_steps(table, [0, 1], 4) == 2
+    assert fine.nonlowering_steps(fine_rows([1.00, 0.97]), [0, 1], 4) == 0
+
+
+def test_dead_coarse_code_fails_every_fine_figure():
+    table = fine_rows([1.00, 0.97, 0.95])
+    del table[1]
+    assert fine.range_in_steps(table, [0, 1, 2]) == 0.0
+    assert fine.largest_step_pct(table, [0, 1, 2], 4) == fine.DEAD_STEP_PCT
+    assert fine.nonlowering_steps(table, [0, 1, 2], 4) == 3
+
+
+def test_dead_fine_code_counts_as_a_failing_step():
+    table = fine_rows([1.00, 0.97])
+    table[0][3] = None
+    assert fine.largest_step_pct(table, [0, 1], 4) == fine.DEAD_STEP_PCT
+    assert fine.nonlowering_steps(table, [0, 1], 4) == 1
+    assert fine.range_in_steps(table, [0, 1]) == 0.0
+
+
+def test_fine_admittance_files_are_read():
+    path = os.path.join(CASES, "model_fine.dat")
+    freq, admittance = bench.read_fine_admittance([path, path])
+    assert admittance.shape == (2, 3)
+    assert admittance[1, 1] == pytest.approx(2.1e-5 + 1.508e-3j)
+
+
+@pytest.mark.parametrize("name, message", [("model_fine_garbled.dat", "could not convert"),
+                                           ("model_fine_truncated.dat", "3 columns, expected 4"),
+                                           ("model_fine_short.dat", "sweep differs")])
+def test_bad_fine_admittance_fails(name, message):
+    paths = [os.path.join(CASES, "model_fine.dat"), os.path.join(CASES, name)]
+    with pytest.raises(bench.SimulationError, match=f"{name}.*{message}"):
+        bench.read_fine_admittance(paths)
+
+
+def test_fine_sweep_must_span_the_model_grid():
+    with pytest.raises(bench.SimulationError, match="model_fine_short.dat: the sweep runs 6e.08 to 1e.09 Hz"):
+        bench.read_fine_admittance([os.path.join(CASES, "model_fine_short.dat")])
 
 
 # simulator output
