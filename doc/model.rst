@@ -21,10 +21,11 @@ Block runs
 ----------
 
 Every block run contains lo_core as extracted, lo_bias feeding its ITAIL
-through a 0 V sense source, and lo_buffer with its 200 fF loads as the
-core's load. The supply is ideal at the corner's VDD. The bias reference and
-the code pins are driven as in the whole-circuit testbench (100 uA sunk with
-1 MΩ across it, 500 Ω code sources). TP and TN are held by voltage sources
+through a 0 V sense source, lo_fine at fine code 32 on the tank nodes, and
+lo_buffer with its 200 fF loads as the core's load. The supply is ideal at
+the corner's VDD. The bias reference and the code pins (B2 to B0, F5 to F0)
+are driven as in the whole-circuit testbench (100 uA sunk with 1 MΩ across
+it, 500 Ω code sources). TP and TN are held by voltage sources
 at the tank's DC level, VDD less the DC drop of the coil's Rs, so the
 current into each node is measured directly. The coil itself is never
 simulated in the block runs. Its admittance is computed from the .subckt
@@ -58,8 +59,8 @@ terminal at AC ground.
      - Y_DF and the harmonic currents I_3, I_5 and I_7 at that point
    * - whole
      - lo_top with the supply, loads, code sources and enable edge of the
-       wake testbench, 1 uV differential seed, 70 ns at each code and
-       300 ns for a code not settled by then
+       wake testbench, 1 uV differential seed, 70 ns at each code with
+       F = 32 and 300 ns for a code not settled by then
      - the transistors' frequency (rising zero crossings over the last
        30 ns), settled amplitude and start-up of v(TP) - v(TN)
 
