@@ -285,3 +285,116 @@ The model reads 0.12 to 0.15% above the transistors at every corner, the
 worst at ss_cold, code 1. The three odd harmonics summed leave some of the
 harmonic shift out, and the model solves the tank with the blocks' admittance
 from their extracted netlists driven by a pure sinusoid.
+
+Fine bank
+---------
+
+lo_fine adds capacitance to both tank nodes in 63 binary units, and every
+run above holds its code at F = 32. The fine bench (bench fine_model in
+signoff/lo_iq.toml, ``benches/model_bench.py --fine``) solves the same
+eight coarse codes and then runs one more deck, fine: lo_fine alone with EN
+high and ENB low, TP and TN held at the tank's DC level with the same
+differential AC drive, and .ac from 0.6 to 1.4 GHz at each of the 64 codes
+through alterparam and reset. The change of its admittance against the
+centre code, ΔY_F = Y_fine(F) - Y_fine(32), is added to each coarse code's
+large-signal solution,
+
+.. math::
+
+   \mathrm{Im}\,Y_{coil}(f_1) + 2\pi f_1 C_{DF,B} + \mathrm{Im}\,\Delta Y_F(f_1) = 0
+
+and f(B, F) = f_1 (1 + Δω/ω), where C_DF,B and the harmonic shift are those
+of coarse code B at F = 32. At F = 32 this returns the model's own
+frequency.
+
+The corner's table of all 512 codes is written to the run folder as
+fine_table.csv (columns B, F and f_ghz under a line naming the generator and
+the corner) and into model.json as fine_table_ghz. A coarse code that does
+not oscillate in the model has no row, and the bench prints a line naming
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 54 22
+
+   * - Figure
+     - Definition
+     - With a dead code or point
+   * - fine_range_steps
+     - smallest over B = 0 to 6 of (f(B, 0) - f(B, 63)) / (f(B, 0) - f(B + 1, 0))
+     - 0
+   * - fine_step_max_pct
+     - largest over all B and F of (f(B, F) - f(B, F + 1)) / f(B, F), in %
+     - 100
+   * - fine_nonlowering_steps
+     - number of steps with f(B, F + 1) >= f(B, F)
+     - each of its steps counts
+   * - fine_error_pct
+     - worst \|f_model - f_transistor\| / f_transistor over the twelve points, in %
+     - 100
+
+The first three come from the model's table alone. fine_error_pct compares
+the table with the whole circuit, lo_top in the wake testbench's fixture,
+seeded and measured as in the whole deck, at B = 0 and 7 with F = 0, 1, 31,
+32, 62 and 63, the tune bench's points. Each point prints as
+model_bB_fF_ghz, transistor_bB_fF_ghz and fine_error_bB_fF_pct. The
+eight-code whole deck of the model bench is not run.
+
+The figures below are from ``signoff sim signoff/lo_iq.toml fine_model
+--corner tt,ff_hot --samples 0 -j 2`` and the same command at ss_hot and
+ss_cold, at commit 3b6e91d, with lo_core, lo_bias and lo_buffer from their
+joined extractions and lo_fine from its schematic. The first three columns
+come from the model, the last three from the model against the transistors.
+Frequencies are in GHz. The two corners of the first command took 107 s on
+two cores, and each single corner about 105 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fine_range_steps
+     - fine_step_max_pct
+     - fine_nonlowering_steps
+     - fine_error_pct
+     - f(0, 0) model / transistors
+     - f(7, 63) model / transistors
+   * - tt
+     - 1.395
+     - 0.0849
+     - 0
+     - 0.310
+     - 1.0728 / 1.0695
+     - 0.8427 / 0.8416
+   * - ss_cold
+     - 1.506
+     - 0.0980
+     - 0
+     - 0.326
+     - 1.0292 / 1.0258
+     - 0.7939 / 0.7926
+   * - ss_hot
+     - 1.524
+     - 0.0978
+     - 0
+     - 0.383
+     - 1.0245 / 1.0206
+     - 0.7929 / 0.7919
+   * - ff_hot
+     - 1.274
+     - 0.0732
+     - 0
+     - 0.209
+     - 1.1172 / 1.1148
+     - 0.8931 / 0.8922
+
+The smallest range lies at B = 3 or 5 and the largest step at B = 0, where
+the bank is the largest share of the tank, on the carry into bit 3 (bit 4
+at ff_hot). At F = 32 the model reads 0.04 to 0.16% high, as in the model
+bench. Its error grows toward F = 0 at B = 0, because the model's span from
+F = 0 to F = 32 is 6 to 9% wider than the transistors' there. Part of that
+is the core's large-signal capacitance, which the model holds at the
+amplitude of F = 32: at tt, code 0, it rises by 0.20 pF per volt of swing,
+and the transistors' amplitude at F = 0 is 40 mV above that at F = 32, worth
+about 0.1% of f. The rest was not separated by these runs. Note that the
+fine bank's admittance is taken at its bias point while the tank swings
+across it.

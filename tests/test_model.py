@@ -350,6 +350,22 @@ def test_dead_fine_code_counts_as_a_failing_step():
     assert fine.range_in_steps(table, [0, 1]) == 0.0
 
 
+class FakeOscillator:
+    def __init__(self, alive):
+        self.alive = alive
+
+    def fine_frequency(self, change):
+        return 1e9 - change
+
+
+def test_dead_coarse_code_has_no_table_row_and_is_named(capsys):
+    model = {code: FakeOscillator(code != 3) for code in bench.CODES}
+    table = bench.fine_table(model, [0.0, 1e6])
+    assert sorted(table) == [0, 1, 2, 4, 5, 6, 7]
+    assert table[0] == [1e9, 1e9 - 1e6]
+    assert "code 3 does not oscillate" in capsys.readouterr().out
+
+
 def test_fine_admittance_files_are_read():
     path = os.path.join(CASES, "model_fine.dat")
     freq, admittance = bench.read_fine_admittance([path, path])
