@@ -305,7 +305,10 @@ large-signal solution,
 
 and f(B, F) = f_1 (1 + Δω/ω), where C_DF,B and the harmonic shift are those
 of coarse code B at F = 32. At F = 32 this returns the model's own
-frequency.
+frequency. With lo_fine in the block runs the model bench gave
+freq_error_pct = 0.139% and pn_1mhz_dbc = -121.5 dBc/Hz at tt (``signoff
+sim signoff/lo.toml model --corner tt --samples 0 -j 2`` at commit 3b6e91d,
+lo_fine from its schematic).
 
 The corner's table of all 512 codes is written to the run folder as
 fine_table.csv (columns B, F and f_ghz under a line naming the generator and
