@@ -221,7 +221,8 @@ The model-figure fault
 ----------------------
 
 The fault tail_copies_long draws lo_bias's two tail copies, MT1 and MT2, at
-L = 0.82 um while the reference MREF and the buffer copy MB keep 0.4 um.
+L = 0.80 um while the reference MREF, the buffer copy MB and the divider copy
+MDIV keep 0.4 um.
 Lengthening the output devices of a mirror for output resistance, while the
 reference keeps its length, is a common slip when a bias block is tuned by
 hand. Every copy keeps the reference's width and still biases, and nothing on
@@ -317,6 +318,44 @@ code's loop gain falls to about 1.1. Code 7 then starts in about 230 ns,
 which the model bench covers by rerunning a slow code for 300 ns. A dead
 code would still fail the row, as a finite failing value, but for the wrong
 reason.
+
+With lo_fine in lo_top and the specification's benches at F = 32, every code
+runs about 2% lower, where the coil's parallel resistance is lower, and the
+weakest code's loop gain falls with it (finding 26). At 0.82 um code 7 no
+longer started within 300 ns at ss_hot and ff_hot, so the fault was caught by
+a dead code. The length was stepped a third time, on the three extractions
+and lo_fine's schematic at commit c1fafe5 (``signoff sim signoff/lo.toml
+model --corner ss_hot,ff_hot`` on patched copies):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - L (um)
+     - ss_hot (dBc/Hz)
+     - ff_hot (dBc/Hz)
+     - Loop gain, code 7, ss_hot
+     - Code 7 start-up, ss_hot
+   * - 0.78
+     - -109.65
+     - -110.51
+     - 1.12
+     - 165 ns
+   * - 0.80
+     - -108.82
+     - -109.66
+     - 1.08
+     - 245 ns
+   * - 0.82
+     - code 7 stops (-108.69 at code 6)
+     - code 7 stops
+     - 1.04
+     - none
+
+The fault now draws the tail copies at 0.80 um, the only length of the three
+that is caught by 3 dB or more (3.18 dB at ss_hot) with every code running.
+Code 7 at ss_hot starts in 245 ns, so the margin on both sides is thin, as
+before.
 
 Corner crossings
 ----------------

@@ -3,17 +3,24 @@
 bield-tank is a fast-waking LC local oscillator for a duty-cycled sub-GHz sensor radio on SKY130. It wakes from a 1 ns enable edge to full output swing within 100 ns, tunes 0.90 to 1.00 GHz with a 3-bit binary MIM bank, drives a mixer's LO input (200 fF per side) through a differential buffer, and sleeps at under 2 uA. The tank coils are off-core spirals with an n+-diffusion patterned ground shield, modelled by the lumped network of "Q-Enhancement of Spiral Inductor with N+-Diffusion Patterned Ground Shields" (Fig. 4(a), Table 1, NPG row).
 
 ```
-                         VDD
-              +-----------+-----------+
-           lo_coil                 lo_coil
-              | TP                    | TN
-        +-----+-----------------------+-----+
-        | lo_core: NMOS pair, 6 mA tail,    |<-- EN, B2 B1 B0
-        | power-down switch, 3-bit MIM bank |
-        +-----^-----------------------------+
-              | ITAIL               TP, TN (AC coupled)
-IREF, EN --> lo_bias ---- IBUF ---> lo_buffer ---> LOP, LON
-                                                   200 fF each
+                           VDD
+                +-----------+-----------+
+             lo_coil                 lo_coil
+                | TP                    | TN
+   =============+=======================+============== TP, TN
+        |                    |                  |
++-------+----------+  +------+--------+         | AC coupled
+| lo_core: NMOS    |  | lo_fine:      |         v
+| pair, 6 mA tail, |  | 6-bit binary  |     lo_buffer ---> LOP, LON
+| power-down,      |  | MIM bank      |         ^          200 fF each
+| 3-bit MIM bank   |  +------^--------+         |
++---^-------^------+         |                  |
+    |       |             F5..F0                |
+    |    EN, B2 B1 B0                           |
+    | ITAIL                                     | IBUF
+IREF, EN --> lo_bias ---------------------------+
+                |
+                +--- IDIV ---> divider bias, 100 uA
 ```
 
 ## Results
@@ -87,7 +94,7 @@ Two commands set up and run everything on a fresh machine:
 
 ```
 make          # netlists and layout, then the wake-up bench at tt, codes 0 and 7, with its figures
-make check    # the tests and signoff run on lo.toml, lo_core.toml, lo_bias.toml and lo_buffer.toml, side by side
+make check    # the tests and signoff run on lo.toml, lo_core.toml, lo_bias.toml, lo_buffer.toml and lo_iq.toml, side by side
 ```
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list in `signoff/pending`. All four configurations end SIGNOFF PASS. The pending list, which CI prints, holds one extraction caveat as a tool row and the parts of the quadrature divider, fine bank and frequency lock that are not built yet.
@@ -101,21 +108,23 @@ Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN w
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | EN | input | high runs the oscillator, low gates the mirror, the tail and the buffer |
 | B2, B1, B0 | input | bank code, B2 the most significant; a higher code lowers the frequency |
+| F5..F0 | input | fine code, F5 the most significant; a higher code lowers the frequency by about 0.07 to 0.1% a step; the specification's benches hold it at 32 |
 | IREF | input | 100 uA sunk from the pin; 0.41 V at ss_cold to 1.01 V at ff_hot |
 | LOP, LON | output | buffer outputs, 200 fF per side |
+| IDIV | output | 100 uA sourced while EN is high, for the divider's bias; left unloaded by lo_top's own benches |
 
 ## Contents
 
 | Path | Contents |
 |---|---|
-| ip/lo_core.sch, lo_bias.sch, lo_buffer.sch | xschem leaves, each written by the script beside it (`make schematics`) |
+| ip/lo_core.sch, lo_fine.sch, lo_bias.sch, lo_buffer.sch | xschem leaves, each written by the script beside it (`make schematics`); lo_fine is not drawn and is simulated from its schematic |
 | ip/lo_coil.spice, ip/lo_top.spice | hand-written coil model and top level |
 | layout/lo_core.tcl, lo_bias.tcl, lo_buffer.tcl | each block's layout, drawn by Magic from the kit's device generators with the steps in layout/draw.tcl (`make layout`) |
 | layout/extract.tcl, layout/join.py | each block's extraction, with each device's fingers joined into one instance, which every configuration simulates (`make layout`) |
 | layout/plot_layout.py | writes doc/CELL_layout.png from a layout (`make plot`) |
-| benches/ | ngspice decks (wake, tune, sleep, bias, tails, core, buffer), the start-up measurement, and the model and coil command benches (model_bench.py, coil.py) |
-| model/ | the Python model: tank and frequency, describing function and amplitude, start-up envelope, Leeson phase noise, the coil's Q |
-| signoff/ | the configurations, the locked limits, the drawn blocks' own limits and the pending list |
+| benches/ | ngspice decks (wake, tune, sleep, bias, tails, core, buffer, fine, fine_q), the start-up measurement, the model and coil command benches (model_bench.py, coil.py) and the summary of the fine sweep (fine_sweep.py) |
+| model/ | the Python model: tank and frequency, the fine bank's f(B, F) table, describing function and amplitude, start-up envelope, Leeson phase noise, the coil's Q |
+| signoff/ | the configurations, the locked limits, the project's own limits (the drawn blocks and lo_iq.toml, the fine bank's rows) and the pending list |
 | review/crossings.toml | the corners and rows of `make crossings` |
-| tests/ | tests of the measurements, the model, the coil's Q, the finger-joining script and the datasheet script, the dead-tail tune case, their inputs (tests/cases) and the planted faults |
+| tests/ | tests of the measurements, the model, the coil's Q, the finger-joining script, the fine sweep's summary and the datasheet script, the dead-tail tune case, their inputs (tests/cases) and the planted faults |
 | doc/ | datasheet (datasheet.rst, written with its plots by `make datasheet` from a run), model and coil manuals, design review, design notes, schematic and layout plots |
