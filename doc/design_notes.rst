@@ -717,6 +717,59 @@ Specification rows at F = 32
    tune deck at tt took 11.8 s against 6.8 s with lo_fine emptied, on the
    first cut of the bank.
 
+Full transistor sweep of the fine code
+   ``make fine-sweep FINE_SWEEP_JOBS=4`` at commit c1fafe5 ran the fine bench
+   at every fine code, 0 to 63, at B = 0 and 7 and the four corners: 512
+   whole-circuit runs on lo_fine's schematic and the three joined
+   extractions, 15.1 minutes of wall time on 4 cores (59 CPU-minutes). Every
+   point ran, and fine_sweep.py exited 0.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - B
+        - f at F = 0 (GHz)
+        - f at F = 63 (GHz)
+        - Range (%)
+        - Largest step (%)
+        - Steps not lowering f
+      * - tt
+        - 0, 7
+        - 1.0700, 0.8712
+        - 1.0188, 0.8406
+        - 5.02, 3.64
+        - 0.081, 0.059
+        - 0, 0
+      * - ss_cold
+        - 0, 7
+        - 1.0263, 0.8248
+        - 0.9684, 0.7917
+        - 5.98, 4.18
+        - 0.096, 0.067
+        - 0, 0
+      * - ss_hot
+        - 0, 7
+        - 1.0212, 0.8236
+        - 0.9650, 0.7910
+        - 5.82, 4.13
+        - 0.093, 0.066
+        - 0, 0
+      * - ff_hot
+        - 0, 7
+        - 1.1154, 0.9187
+        - 1.0699, 0.8913
+        - 4.25, 3.08
+        - 0.068, 0.049
+        - 0, 0
+
+   Every step lowers f and none exceeds 0.1% of f, in line with the model's
+   tables. The sweep's failures are those of the fine_points row's range:
+   at code 7, F = 47 to 63 at ss_cold and F = 46 to 63 at ss_hot (35 points)
+   run under the divider's 0.80 GHz, which signoff/pending records. The
+   sweep also reports band_bottom at every point, where only ff_hot, B = 7,
+   F = 63 is that row's point.
+
 Extraction
 ----------
 
