@@ -14,17 +14,24 @@ Block diagram
 
 ::
 
-                          VDD
-               +-----------+-----------+
-            lo_coil                 lo_coil
-               | TP                    | TN
-         +-----+-----------------------+-----+
-         | lo_core: NMOS pair, tail mirror,  |<-- EN, B2 B1 B0
-         | power-down switch, 3-bit MIM bank |
-         +-----^-----------------------------+
-               | ITAIL                TP, TN (AC coupled)
- IREF, EN --> lo_bias ---- IBUF ---> lo_buffer ---> LOP, LON
-                                                    200 fF each
+                            VDD
+                 +-----------+-----------+
+              lo_coil                 lo_coil
+                 | TP                    | TN
+    =============+=======================+============== TP, TN
+         |                    |                  |
+ +-------+----------+  +------+--------+         | AC coupled
+ | lo_core: NMOS    |  | lo_fine:      |         v
+ | pair, tail       |  | 6-bit binary  |     lo_buffer ---> LOP, LON
+ | mirror, power-   |  | MIM bank      |         ^          200 fF each
+ | down, 3-bit bank |  +------^--------+         |
+ +---^-------^------+         |                  |
+     |       |             F5..F0                |
+     |    EN, B2 B1 B0                           |
+     | ITAIL                                     | IBUF
+ IREF, EN --> lo_bias ---------------------------+
+                 |
+                 +--- IDIV ---> divider bias, 100 uA
 
 .. list-table::
    :header-rows: 1
@@ -39,9 +46,14 @@ Block diagram
        their return bias, fixed MIM, all inside a deep n-well with a guard ring
    * - lo_bias
      - xschem leaf, drawn in Magic Tcl, simulated from its extraction
-     - cascoded PMOS mirror from IREF with outputs ITAIL and IBUF, its cascode
+     - cascoded PMOS mirror from IREF with outputs ITAIL, IBUF and IDIV, its cascode
        gates set by a replica branch, enable gating, the EN inverter, the
        wake-up kicks and 20 pF of supply decoupling
+   * - lo_fine
+     - xschem leaf, simulated from its schematic with wire-load estimates
+     - 6-bit binary MIM bank on TP and TN, each unit switched by nfet_01v8
+       between its two plates, the open units returned through pass devices
+       to two rails that a replica couples to the tank
    * - lo_buffer
      - xschem leaf, drawn in Magic Tcl, simulated from its extraction
      - AC-coupled differential common-source pair in its own p-well with
@@ -51,14 +63,15 @@ Block diagram
      - one lumped coil, far port at VDD
    * - lo_top
      - hand-written SPICE
-     - the three leaves and two coils, with wire-load estimates of the routes
+     - the four leaves and two coils, with wire-load estimates of the routes
        between them
 
 Operation
 ---------
 
 EN high starts the oscillator. The bias mirror copies the reference current
-sunk from IREF into the tail (ITAIL) and the buffer (IBUF). Its cascode gates
+sunk from IREF into the tail (ITAIL), the buffer (IBUF) and the divider's
+bias output (IDIV, 100 uA, which lo_top leaves unloaded). Its cascode gates
 come from a replica branch, a low-threshold diode between two poly resistors,
 so the bottom devices keep their saturation margin however the regular and
 low thresholds spread, and each output holds its current when its node moves
@@ -79,6 +92,13 @@ pumped by the swing, and a closed bit's return is pulled to VSS. The return
 nets start from VSS at every enable and charge through the return resistors
 into the bank capacitors, so the frequency settles after the amplitude does.
 That settling is given as its own figure in the interface table.
+
+F5 to F0 switch the fine bank, F5 the most significant, in steps of 0.05 to
+0.1% of the frequency. Its whole range spans 1.3 to 1.5 coarse steps, so the
+fine codes of one bank code reach past the next one. The fine bank's open
+capacitance was taken out of the core's fixed MIM, so F = 0 gives the bank
+curve of the oscillator without it, and every figure of the specification is
+given at F = 32.
 
 EN low gates the mirror, the tail and the buffer together, pulls every bias
 node to its off rail and every bank return to VSS, and opens the IREF pin and
@@ -109,6 +129,11 @@ Ports
      - input
      - CMOS, VSS to VDD
      - bank code, binary, B2 the most significant
+   * - F5..F0
+     - input
+     - CMOS, VSS to VDD
+     - fine code, binary, F5 the most significant; the specification's rows
+       are given at F = 32
    * - IREF
      - input
      - 100 uA sunk from the pin
@@ -119,6 +144,10 @@ Ports
      - output
      - buffer swing, see the results
      - differential LO output into the mixer's input, 200 fF per side
+   * - IDIV
+     - output
+     - 100 uA sourced into the pin
+     - bias current for a divider, on while EN is high; it may be left open
 
 Operating conditions
 --------------------
@@ -136,8 +165,9 @@ Results
 
 The tables and curves below are written by ``make datasheet`` from the run
 named at their head. Every transistor row simulates the whole circuit, with
-lo_core, lo_bias and lo_buffer from their extracted layouts (capacitance only)
-and estimated wire loads on the routes between them. Phase noise is an
+lo_core, lo_bias and lo_buffer from their extracted layouts (capacitance only),
+lo_fine from its schematic at F = 32, and estimated wire loads on the routes
+between them. Phase noise is an
 estimate from .noise through Leeson's formula, because ngspice has no periodic
 noise analysis.
 
@@ -160,7 +190,8 @@ extractions are what the transistor rows simulate.
 .. figure:: lo_bias_layout.png
    :alt: lo_bias layout
 
-   lo_bias. The four bottom devices share one interdigitated row and the
+   lo_bias. The five bottom devices share one interdigitated row in a
+   common-centroid order and the
    cascodes a second row in step with it, with the replica diode's units at
    the row ends. The control devices sit at the right and the decoupling MIM
    array fills the area below, with the two kick capacitors in one of its
@@ -195,10 +226,17 @@ Each schematic is written by the script beside it in ip/ and rendered by
    :alt: lo_bias schematic
 
    lo_bias. The reference column on the left is a cascoded diode, its gate
-   taken from its cascode's drain. The copies to ITAIL (two units) and IBUF
-   share its gate and cascode buses, and the cascode bus is set by the
+   taken from its cascode's drain. The copies to ITAIL (two units), IBUF and
+   IDIV share its gate and cascode buses, and the cascode bus is set by the
    replica branch at the right (RTOP, the low-threshold diode MBIAS, RSINK1,
    RSINK2 and the enable switch MSINK).
+
+.. figure:: lo_fine_schematic.png
+   :alt: lo_fine schematic
+
+   lo_fine. Each bit's units hang from TP above and TN below, with its
+   switches between them, its pass devices to the return rails and its
+   inverter. The replica units and the rail feeds sit at the left.
 
 .. figure:: lo_buffer_schematic.png
    :alt: lo_buffer schematic

@@ -10,7 +10,10 @@ extracted layout (capacitance only) and lo_bias and lo_buffer from their
 schematics. "CI run of commit 4ada63a" means the same run once all three
 blocks were drawn, each simulated from its extraction, and "CI run of commit
 9136061" the same with each drawn device's fingers joined and the buffer's
-tail cascoded. "Review run" means
+tail cascoded. "CI run of commit f273d02" means the same with lo_bias's IDIV
+output and lo_fine in lo_top (from its schematic, F = 32 in the
+specification's benches), together with ``signoff run signoff/lo_iq.toml``
+for the fine bank's rows. "Review run" means
 ``make review`` and "crossings run" means ``make crossings``. Every figure
 uses the NPG coil model. Figures taken before lo_core was drawn say that they
 are from the schematic.
@@ -45,7 +48,7 @@ Findings of the first review
      - high
      - A slip that moves a model figure past its limit while the oscillator still runs, and a model bench that prints a finite failing value for a dead circuit.
      - The ``tail_copies_long`` fault on phase_noise, and the model bench's dead-code handling.
-     - CI run of commit 9136061: caught by 3.2 dB. With lo_bias's tail copies drawn at L = 0.82 um against the reference's 0.4 um, in its schematic and layout alike, ITAIL falls to 55 to 56 uA at tt and ss_hot (bias bench on a patched copy), every code still oscillates at every corner (loop gain at code 4 of 1.23 or more), and the estimate rises to -108.8 dBc/Hz at ss_hot and -109.5 dBc/Hz at ff_hot. The clean copy meets phase_noise at -120.8 dBc/Hz or better. (The first form of the fault, at 0.7 um against 0.35 um, was caught by only 1.1 dB, and 0.83 um, caught by 3.4 dB in the CI run of commit 4ada63a, stopped code 7 at the hot corners once the buffer's tail was cascoded.) A dead code prints freq_error_pct = 100 and pn_1mhz_dbc = 0, both failing values, and tests/test_model.py covers that path.
+     - CI run of commit f273d02: caught by 3.2 dB at F = 32, with the tail copies at L = 0.80 um (the estimate -108.8 dBc/Hz at ss_hot and -109.7 dBc/Hz at ff_hot, every code oscillating at every corner, the loop gain at code 4 at least 1.22; the third stepping below). CI run of commit 9136061: caught by 3.2 dB. With lo_bias's tail copies drawn at L = 0.82 um against the reference's 0.4 um, in its schematic and layout alike, ITAIL falls to 55 to 56 uA at tt and ss_hot (bias bench on a patched copy), every code still oscillates at every corner (loop gain at code 4 of 1.23 or more), and the estimate rises to -108.8 dBc/Hz at ss_hot and -109.5 dBc/Hz at ff_hot. The clean copy meets phase_noise at -120.8 dBc/Hz or better. (The first form of the fault, at 0.7 um against 0.35 um, was caught by only 1.1 dB, and 0.83 um, caught by 3.4 dB in the CI run of commit 4ada63a, stopped code 7 at the hot corners once the buffer's tail was cascoded.) A dead code prints freq_error_pct = 100 and pn_1mhz_dbc = 0, both failing values, and tests/test_model.py covers that path.
    * - 4
      - tt, code 4: an LC-only model reads 2 to 3.4% above the transistors, and each large-signal effect uses most of the 1%.
      - high
@@ -195,7 +198,7 @@ built yet stand in signoff/pending under the names given.
      - tt, a target of 0.925 GHz: with F held at 32 while B is searched, B can end a whole coarse step above the target while F reaches only half the fine range below it, so calibration ends 0.65% high with no flag. Six or seven targets a corner miss 0.1%.
      - high
      - F stays at 0 while B is searched, and only the fine bank's off capacitance is taken out of the fixed MIM.
-     - The fll bench's accuracy row over targets every 5 MHz on every corner's table, and the tune bench's (B, F) points. Not built yet (calibration_accuracy, lo_fine, lo_fll).
+     - The fll bench's accuracy row over targets every 5 MHz on every corner's table, and the fine bench's (B, F) points. CI run of commit f273d02: band_bottom (signoff/lo_iq.toml, ff_hot, B = 7, F = 63) runs at 0.891 GHz, under 0.90 GHz. Only lo_fine's open capacitance left the core's fixed MIM (units from 20.25 to 19.59 um), and tune at F = 0 lies within 0.04% of the curve before lo_fine at every code at tt and ff_hot (design notes, lo_fine). The fll bench is not built yet (calibration_accuracy, lo_fll).
    * - 19
      - The direct mode, DIVEN low: the divider is off, the prescaler sees no clock, and a calibration sets ERR_DEAD after its first window.
      - high
@@ -215,7 +218,50 @@ built yet stand in signoff/pending under the names given.
      - A transistor sweep of all 64 fine codes takes about 190 CPU-minutes for four corners, more than CI's whole budget.
      - high
      - CI runs fine codes on transistors only at F = 0, 1, 31, 32, 62 and 63 at B = 0 and 7, each its own job. Range, step and monotonicity are judged on the model's tables, and the full sweep is a make target.
-     - The CI wall time, recorded in the README at each landing. The fine bank is not built yet (lo_fine). Drawing lo_bias and lo_buffer alone took CI from 1095 s to 2073 s, mostly through the extractions (one transistor a finger) and the tail fault's slow codes, and wider fingers in lo_bias, shorter runs and the configurations run side by side brought it to 1546 s at commit 4ada63a. With each drawn device's fingers joined into one instance, a whole-circuit wake run takes 16.6 s against 85.3 s from Magic's netlist with every figure unchanged (design notes, extraction), and the CI run of commit 9136061 took 245 s.
+     - The CI wall time, recorded in the README at each landing. CI run of commit f273d02: the fine bench runs the twelve (B, F) points at each corner, each its own job through the row's ``at`` (fine_points, band_bottom), and the fine_model bench judges range, step and monotonicity on the model's f(B, F) tables (1.30 coarse steps or more, 0.098% at most, no step that fails to lower f), held to those points within 0.26%. ``make fine-sweep`` ran all 512 points on transistors in 15.1 minutes on 4 cores at commit c1fafe5, with the same verdict on step and monotonicity (design notes, lo_fine). The CI run took 502 s. Drawing lo_bias and lo_buffer alone took CI from 1095 s to 2073 s, mostly through the extractions (one transistor a finger) and the tail fault's slow codes, and wider fingers in lo_bias, shorter runs and the configurations run side by side brought it to 1546 s at commit 4ada63a. With each drawn device's fingers joined into one instance, a whole-circuit wake run takes 16.6 s against 85.3 s from Magic's netlist with every figure unchanged (design notes, extraction), and the CI run of commit 9136061 took 245 s.
+
+Findings of the review of the quadrature plan
+---------------------------------------------
+
+With lo_core, lo_bias and lo_buffer drawn, the plan for lo_fine, lo_div2 and
+lo_prescale was reviewed where the new blocks meet the drawn ones, from the
+landed netlists and results, by reading and hand calculation. The numbering
+follows the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 24 42
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by and status
+   * - 23
+     - A diode of the divider's own on IREF takes about a tenth of the reference whenever the divider runs, so ITAIL falls to 1.8 times IREF, the tank amplitude differs by about 10% between calibration and reception, and in sleep the diode lifts the pin and nearly uses the sleep limit in the reference's 1 MΩ.
+     - high
+     - lo_bias gains a third cascoded output, IDIV, 100 uA while EN is high, as a fifth unit in its common-centroid rows; nothing else takes current from IREF.
+     - lo_bias's configuration, with the idiv_ratio row, and IDIV in the mirror_compliance row. CI run of commit f273d02: IDIV is 0.996 to 1.002 times IREF (signoff/lo_bias.toml, SIGNOFF PASS, DRC and LVS clean), the largest change of the three outputs for 0.1 V toward VDD is 0.40% (IBUF, ss_hot), and ITAIL over IREF is unchanged at 1.989 to 2.003. The bias bench loads IDIV with a stand-in for the divider's diode. iq's supply current at both CALEN states and lo_iq's sleep row are not built yet (lo_div2, lo_iq).
+   * - 24
+     - A CML divider with too weak a clock free-runs near its band with its latches 90° apart, and a symmetric divider with no seed can rest at I = Q = 0, while every amplitude and phase row passes.
+     - high
+     - A row in iq counting 20 rising edges of I in the last 40 cycles of LOP, with the master latch seeded, and div_range through lo_buffer's output resistance with the real loads.
+     - Not built yet (lo_div2, lo_iq).
+   * - 25
+     - At 85 s a whole-circuit run on Magic's one-transistor-a-finger extractions, the new rows need 90 to 120 CPU-minutes and take CI past its budget.
+     - high
+     - Each drawn device's fingers are joined into one instance with ``mult=N m=N``; the quadrature run at a tenfold tighter step becomes a make target; each configuration gets cores by its jobs.
+     - ``make layout`` builds build/joined/CELL.spice from each layout (layout/extract.tcl, layout/join.py, tests/test_join.py), and every configuration names it as ``extracted``. The wake bench at tt, code 7 took 16.6 s joined against 85.3 s from Magic's netlist with every figure within 0.02% (design notes, extraction). The Makefile gives lo.toml every core, lo_iq.toml four and the drawn blocks two each. CI run of commit f273d02: 502 s. The quadrature run is not built yet (lo_div2).
+   * - 26
+     - At F = 32 every code runs about 2% lower, the weakest code's loop gain falls by a few percent, and the tail_copies_long fault at 0.82 um is caught by a dead code instead of by the estimate.
+     - medium
+     - The fault is stepped again at F = 32 in the landing that moves the specification's benches there.
+     - The faults check. At 0.82 um and F = 32, code 7 stopped at ss_hot and ff_hot (model bench on a patched copy at commit c1fafe5). Stepped to 0.80 um (the third table below). CI run of commit f273d02: caught by 3.2 dB, -108.8 dBc/Hz at ss_hot, with every code oscillating at every corner.
+   * - 27
+     - MOS varactors switched by logic levels rest near 0 V across, where their C-V curve is steepest, so the tank's swing sweeps them and 10 mV of logic supply moves the LO by a whole fine step.
+     - medium
+     - lo_fine is MIM units switched by nfet_01v8, as the coarse bank.
+     - ip/lo_fine.sch, 63 MIM units a side in binary bits, each unit with its own switch cell. CI run of commit f273d02: the fine_q row gives each bit's Q at 44 or more (ss_hot), the fine bench's points and the model's tables give steps of at most 0.098% with none that fails to lower f, and fine_model_error is 0.26% at most. The fine points at code 7, F = 62 and 63, run under the divider's 0.80 GHz at the slow corners (signoff/pending, fine_points).
 
 The model-figure fault
 ----------------------
@@ -355,7 +401,9 @@ model --corner ss_hot,ff_hot`` on patched copies):
 The fault now draws the tail copies at 0.80 um, the only length of the three
 that is caught by 3 dB or more (3.18 dB at ss_hot) with every code running.
 Code 7 at ss_hot starts in 245 ns, so the margin on both sides is thin, as
-before.
+before. At tt and ss_cold the same copy reads -112.7 and -115.0 dBc/Hz with
+every code running, and the faults check of the CI run of commit f273d02
+gave the same four figures.
 
 Corner crossings
 ----------------

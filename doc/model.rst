@@ -188,11 +188,11 @@ before it is called dead.
 Phase noise rests on the tail current more than on anything else in the
 blocks, because the swing falls faster than the tail once the pair no longer
 switches fully. The planted fault tail_copies_long (the tail copies of
-lo_bias at 0.82 um against the reference's 0.4 um) cuts ITAIL from 200 uA
-to 56 uA at ss_hot, and the core's 1:30 tail with it to about 1.7 mA. In the
-faults check of the CI run of commit 9136061 the amplitude at code 4 fell
-from 785 mV to 155 mV and the estimate rose by 12.0 dB to -108.8 dBc/Hz,
-while the loop gain at code 4 was still 1.24.
+lo_bias at 0.80 um against the reference's 0.4 um) cuts ITAIL from 200 uA
+to 58 uA at ss_hot, and the core's 1:30 tail with it to about 1.7 mA. In the
+faults check of the CI run of commit f273d02, at F = 32, the amplitude at
+code 4 fell from 750 mV to 152 mV and the estimate rose by 11.9 dB to
+-108.8 dBc/Hz, while the loop gain at code 4 was still 1.22.
 
 Figures
 -------
@@ -343,13 +343,12 @@ seeded and measured as in the whole deck, at B = 0 and 7 with F = 0, 1, 31,
 model_bB_fF_ghz, transistor_bB_fF_ghz and fine_error_bB_fF_pct. The
 eight-code whole deck of the model bench is not run.
 
-The figures below are from ``signoff sim signoff/lo_iq.toml fine_model
---corner tt,ff_hot --samples 0 -j 2`` and the same command at ss_hot and
-ss_cold, at commit 3b6e91d, with lo_core, lo_bias and lo_buffer from their
-joined extractions and lo_fine from its schematic. The first three columns
-come from the model, the last three from the model against the transistors.
-Frequencies are in GHz. The two corners of the first command took 107 s on
-two cores, and each single corner about 105 s.
+The figures below are from the fine_model bench in the CI run of commit
+f273d02 (``signoff run signoff/lo_iq.toml`` on a clean clone), with lo_core,
+lo_bias and lo_buffer from their joined extractions and lo_fine from its
+schematic. The first three columns come from the model, the last three from
+the model against the transistors. Frequencies are in GHz. A first cut of
+lo_fine at commit 3b6e91d had given 0.21 to 0.38% for fine_error_pct.
 
 .. list-table::
    :header-rows: 1
@@ -362,39 +361,40 @@ two cores, and each single corner about 105 s.
      - f(0, 0) model / transistors
      - f(7, 63) model / transistors
    * - tt
-     - 1.395
-     - 0.0849
+     - 1.414
+     - 0.0904
      - 0
-     - 0.310
-     - 1.0728 / 1.0695
-     - 0.8427 / 0.8416
+     - 0.213
+     - 1.0722 / 1.0699
+     - 0.8418 / 0.8406
    * - ss_cold
-     - 1.506
-     - 0.0980
+     - 1.523
+     - 0.0982
      - 0
-     - 0.326
-     - 1.0292 / 1.0258
-     - 0.7939 / 0.7926
+     - 0.202
+     - 1.0282 / 1.0261
+     - 0.7929 / 0.7917
    * - ss_hot
-     - 1.524
-     - 0.0978
+     - 1.540
+     - 0.0976
      - 0
-     - 0.383
-     - 1.0245 / 1.0206
-     - 0.7929 / 0.7919
+     - 0.263
+     - 1.0236 / 1.0209
+     - 0.7920 / 0.7910
    * - ff_hot
-     - 1.274
-     - 0.0732
+     - 1.296
+     - 0.0712
      - 0
-     - 0.209
-     - 1.1172 / 1.1148
-     - 0.8931 / 0.8922
+     - 0.140
+     - 1.1168 / 1.1153
+     - 0.8923 / 0.8913
 
 The smallest range lies at B = 3 or 5 and the largest step at B = 0, where
-the bank is the largest share of the tank, on the carry into bit 3 (bit 4
-at ff_hot). At F = 32 the model reads 0.04 to 0.16% high, as in the model
-bench. Its error grows toward F = 0 at B = 0, because the model's span from
-F = 0 to F = 32 is 6 to 9% wider than the transistors' there. Part of that
+the bank is the largest share of the tank: the first fine step at the slow
+corners, the second at ff_hot and the carry into bit 3 at tt. At F = 32 the
+model reads 0.03 to 0.13% high, as in the model bench. Its error grows
+toward F = 0 at B = 0, because the model's span from F = 0 to F = 32 is
+wider than the transistors' there (6 to 9% in the runs of the first cut). Part of that
 is the core's large-signal capacitance, which the model holds at the
 amplitude of F = 32: at tt, code 0, it rises by 0.20 pF per volt of swing,
 and the transistors' amplitude at F = 0 is 40 mV above that at F = 32, worth

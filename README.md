@@ -25,44 +25,59 @@ IREF, EN --> lo_bias ---------------------------+
 
 ## Results
 
-Every figure below comes from the CI run of commit 9136061 (`.ci/run` on a clean clone, `signoff run signoff/lo.toml`, SIGNOFF PASS) with lo_core, lo_bias and lo_buffer simulated from their extracted layouts (Magic, capacitance only, each device's fingers joined), wire-load estimates on the routes between them, and the NPG coil model. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The View column says whether a figure comes from the transistors (the whole circuit on that view), the Python model or the coil model. The rows of each drawn block alone come from `signoff run` on its own configuration in the same run (each SIGNOFF PASS). The datasheet, doc/datasheet.rst, gives every row by corner.
+Every figure below comes from the CI run of commit f273d02 (`.ci/run` on a clean clone, `signoff run signoff/lo.toml`, SIGNOFF PASS) with lo_core, lo_bias and lo_buffer simulated from their extracted layouts (Magic, capacitance only, each device's fingers joined), lo_fine from its schematic (signoff reports these rows as met on the schematic for that reason), wire-load estimates on the routes between them, and the NPG coil model. The specification's rows hold the fine code at F = 32. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The View column says whether a figure comes from the transistors (the whole circuit on that view), the Python model or the coil model. The rows of each drawn block alone come from `signoff run` on its own configuration in the same run (each SIGNOFF PASS). The datasheet, doc/datasheet.rst, gives every row by corner.
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
-| Codes in the 0.90 to 1.00 GHz band | at least 1 | 3 | tt, ss_cold, ss_hot (4 at ff_hot) | transistors |
-| Frequency at code 4 | 0.90 to 1.00 GHz | 0.944 GHz | tt | transistors |
-| Start-up, enable to 90% of final output | 100 ns | 25.7 ns | ss_cold, code 7 | transistors |
-| Start-up over 8 mismatch seeds | 100 ns | 23.0 ns | tt, code 7 | transistors |
-| Start-up, stretch | 40 ns | 25.7 ns (met) | ss_cold, code 7 | transistors |
-| Output, peak differential | at least 400 mV | 625 mV | ff_hot, code 7 | transistors |
-| Output over 8 mismatch seeds | at least 400 mV | 655 mV | tt, code 7 | transistors |
-| Supply current while running | 10.5 mA | 8.55 mA | tt, code 0 | transistors |
-| Sleep current, reference off | 2 uA | 0.0042 uA | ff_hot, code 0 | transistors |
-| Phase noise at 1 MHz, an estimate from .noise | -112 dBc/Hz | -120.8 dBc/Hz | ss_hot, code 7 | model |
-| Phase noise at 1 MHz, stretch, an estimate from .noise | -120 dBc/Hz | -120.8 dBc/Hz (met) | ss_hot, code 7 | model |
-| Model against transistors, frequency, worst of 8 codes | 1% | 0.145% | ss_cold, code 0 | model and transistors |
+| Codes in the 0.90 to 1.00 GHz band | at least 1 | 3 | tt (4 at ss_cold, ss_hot and ff_hot) | transistors |
+| Frequency at code 4 | 0.90 to 1.00 GHz | 0.924 GHz | tt | transistors |
+| Start-up, enable to 90% of final output | 100 ns | 26.3 ns | ss_cold, code 7 | transistors |
+| Start-up over 8 mismatch seeds | 100 ns | 23.7 ns | tt, code 7 | transistors |
+| Start-up, stretch | 40 ns | 26.3 ns (met) | ss_cold, code 7 | transistors |
+| Output, peak differential | at least 400 mV | 619 mV | ff_hot, code 7 | transistors |
+| Output over 8 mismatch seeds | at least 400 mV | 691 mV | tt, code 7 | transistors |
+| Supply current while running | 10.5 mA | 8.56 mA | tt, code 0 | transistors |
+| Sleep current, reference off | 2 uA | 0.0043 uA | ff_hot, code 0 | transistors |
+| Phase noise at 1 MHz, an estimate from .noise | -112 dBc/Hz | -120.7 dBc/Hz | ss_hot, code 7 | model |
+| Phase noise at 1 MHz, stretch, an estimate from .noise | -120 dBc/Hz | -120.7 dBc/Hz (met) | ss_hot, code 7 | model |
+| Model against transistors, frequency, worst of 8 codes | 1% | 0.131% | ss_cold | model and transistors |
 | Coil Q, reduced form against S11, 0.5 to 2 GHz | 2% | 3e-13% (printed as 0) | no corners | coil model |
 
 The project adds rows of its own, also met:
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
-| Frequency settling, enable to the last 10-cycle span 100 ppm or more off the final frequency | 100 ns | 41.1 ns | ss_cold, code 7 | transistors |
-| Peak gate-drain voltage of the open bank switches | 1.98 V | 1.57 V | ff_hot, code 0 | transistors |
-| Peak gate-bulk voltage of the pair | 1.98 V | 1.22 V | ff_hot, code 0 | transistors |
-| Mirror compliance, the larger change of ITAIL and IBUF for 0.1 V toward VDD | 0.5% | 0.40% | ss_hot | transistors |
+| Frequency settling, enable to the last 10-cycle span 100 ppm or more off the final frequency | 100 ns | 61.4 ns | ss_hot, code 0 | transistors |
+| Peak gate-drain voltage of the open bank switches, coarse and fine | 1.98 V | 1.55 V | ff_hot, code 0 | transistors |
+| Peak gate-bulk voltage of the pair | 1.98 V | 1.18 V | ff_hot, code 0 | transistors |
+| Mirror compliance, the largest change of ITAIL, IBUF and IDIV for 0.1 V toward VDD | 0.5% | 0.40% | ss_hot | transistors |
 | Tail compliance, the larger change of the core's tail at CS and the buffer's tail for 0.1 V toward VSS | 1% | 0.73% | ss_hot | transistors |
-| Codes in band, lo_core alone with its coils (signoff/lo_core.toml) | at least 1 | 3 | tt, ss_cold, ss_hot (4 at ff_hot) | transistors |
+| Codes in band, lo_core alone with its coils and lo_fine at F = 32 (signoff/lo_core.toml) | at least 1 | 4 | every corner | transistors |
 | ITAIL over IREF, outputs held at their running voltages (signoff/lo_bias.toml) | 1.94 to 2.06 | 1.989 to 2.003 | ss_cold, ff_hot | transistors |
 | IBUF over IREF, the same (signoff/lo_bias.toml) | 0.97 to 1.03 | 0.992 to 1.001 | ss_cold, ff_hot | transistors |
+| IDIV over IREF, the same (signoff/lo_bias.toml) | 0.97 to 1.03 | 0.996 to 1.002 | ss_cold, ff_hot | transistors |
 | lo_buffer alone, swing into 200 fF a side from 600 mV at 1.0 GHz (signoff/lo_buffer.toml) | at least 400 mV | 511 mV | ff_hot | transistors |
 
-Every planted fault was caught in the same run: bank_return_vdd (code 4 at 1.071 GHz, no code in band), tail_copies_long (phase-noise estimate -108.8 dBc/Hz at ss_hot and -109.5 dBc/Hz at ff_hot, every code still oscillating, the loop gain at code 4 at least 1.23) and itail_via_missing (LVS).
+The fine bank's rows sit in signoff/lo_iq.toml, the project's own configuration, which ends SIGNOFF OPEN in the same run: every row is met but fine_points, which stands in signoff/pending. Range, step and monotonicity over all 512 codes are judged on the model's f(B, F) tables, which are held to the transistors at the fine bench's twelve points.
+
+| Row | Limit | Result | Where | View |
+|---|---|---|---|---|
+| Fine range, in coarse steps, the smallest over codes 0 to 6 | at least 1.2 | 1.30 | ff_hot (1.41 to 1.54 elsewhere) | model |
+| Largest fine step | 0.1% of f | 0.098% | ss_cold | model |
+| Fine steps that do not lower f, of 504 | 0 | 0 | every corner | model |
+| Model against transistors at F = 0, 1, 31, 32, 62, 63 and codes 0 and 7 | 1% | 0.263% | ss_hot | model and transistors |
+| Band's bottom, code 7 at F = 63 | at most 0.90 GHz | 0.891 GHz | ff_hot | transistors |
+| Fine points inside the divider's input range, 0.80 to 1.15 GHz | 0.80 to 1.15 GHz | 0.791 to 1.115 GHz (not met, pending) | ss_hot, code 7, F = 63 | transistors |
+| Q of each fine bit's closed units at 0.84 GHz, the worst bit | at least 30 | 44.3 | ss_hot | transistors |
+
+`make fine-sweep` runs all 64 fine codes at codes 0 and 7 and the four corners on transistors (512 runs, 15 minutes on 4 cores). At commit c1fafe5 every step lowered f and the largest was 0.096% of f, at ss_cold, code 0 (design notes, lo_fine).
+
+Every planted fault was caught in the same run: bank_return_vdd (code 4 at 1.045 GHz, no code in band), tail_copies_long (phase-noise estimate -108.8 dBc/Hz at ss_hot and -109.7 dBc/Hz at ff_hot, every code still oscillating, the loop gain at code 4 at least 1.22) and itail_via_missing (LVS).
 
 | Block | Size | Area | Devices drawn |
 |---|---|---|---|
 | lo_core | 177.25 um by 193.75 um | 34,342 um² | pair, tail, power-down switch and bank in a deep n-well with a 3 um p+ guard ring |
-| lo_bias | 146.3 um by 130.7 um | 19,120 um² | mirror rows, replica bias, control devices, 20 pF of decoupling |
+| lo_bias | 147.3 um by 130.7 um | 19,251 um² | mirror rows of five units, replica bias, control devices, 20 pF of decoupling |
 | lo_buffer | 57.85 um by 60.35 um | 3,491 um² | pair in a p-well pocket of a deep n-well, cascode and tail rows, coupling capacitors and resistors |
 
 The areas are the figures CELL.area_um2 of the same run. Each block passes DRC (the kit's KLayout deck and Magic's full rules) and LVS. lo_core's extraction adds about 0.4 pF to each tank node. Part of that, and about 7 fF on each of lo_buffer's inputs, is metal4 over metal3 under the MIM top plates, which Magic counts beside the MIM model's own capacitance (see signoff/pending). The band is tuned to the extraction as signed off.
@@ -97,9 +112,9 @@ make          # netlists and layout, then the wake-up bench at tt, codes 0 and 7
 make check    # the tests and signoff run on lo.toml, lo_core.toml, lo_bias.toml, lo_buffer.toml and lo_iq.toml, side by side
 ```
 
-Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list in `signoff/pending`. All four configurations end SIGNOFF PASS. The pending list, which CI prints, holds one extraction caveat as a tool row and the parts of the quadrature divider, fine bank and frequency lock that are not built yet.
+Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list in `signoff/pending`. signoff/lo.toml and the three drawn blocks' configurations end SIGNOFF PASS, and signoff/lo_iq.toml, the project's own rows for the fine bank, ends SIGNOFF OPEN with its one unmet row on the pending list. The pending list, which CI prints, holds one extraction caveat as a tool row, that row, and the parts of the quadrature divider and frequency lock that are not built yet.
 
-`.ci/run` on a clean clone took 245 s of wall time on 8 cores at commit 9136061, against a budget of 15 minutes: the set-up, netlists, layouts and their joined extractions, the tests and the four sign-off runs side by side. The whole circuit's run is the longest, 94 s for its rows and 123 s for its two faults. Each drawn block is simulated from its extraction with each device's fingers joined into one instance, which runs a whole-circuit transient about five times faster than Magic's netlist of one transistor a finger (design notes, extraction). Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
+`.ci/run` on a clean clone took 502 s of wall time on 8 cores at commit f273d02, against a budget of 15 minutes: the set-up, netlists, layouts and their joined extractions, the tests and the five sign-off runs side by side. The whole circuit's run is the longest, 234 s for its rows and 236 s for its two faults, and lo_iq.toml's rows took 265 s on 4 cores. Each drawn block is simulated from its extraction with each device's fingers joined into one instance, which runs a whole-circuit transient about five times faster than Magic's netlist of one transistor a finger (design notes, extraction). Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
 
 ## Ports
 
