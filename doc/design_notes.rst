@@ -720,8 +720,8 @@ Specification rows at F = 32
    The CI run of commit f273d02, which also carries lo_bias's fifth unit and
    its wider kick capacitor, gives the same picture at F = 32: 3 codes in
    band at tt and 4 at the other corners, code 4 at 0.924 GHz at tt,
-   start-up 26.3 ns at worst (ss_cold, code 7, 0.6 ns of it from the kick's
-   retuning for the fifth unit), swing 619 mV at worst, 8.56 mA at tt,
+   start-up 26.3 ns at worst (ss_cold, code 7, where lo_bias's fifth unit
+   added 0.6 ns and the fine bank 0.01 ns), swing 619 mV at worst, 8.56 mA at tt,
    0.0043 uA asleep and frequency settling 61.4 ns at worst. The whole
    circuit's rows took 234 s in that run against 94 s in the CI run of
    9136061.
