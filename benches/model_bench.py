@@ -130,21 +130,7 @@ def read_fine_admittance(paths):
     return grid, np.array(rows)
 
 
-# fine code, driven as the bank code
-FINE_DRIVE = """\
-vf5 f5_drv 0 {{vdd*floor(fine/32)}}
-rf5 f5_drv f5 500
-vf4 f4_drv 0 {{vdd*(floor(fine/16)-2*floor(fine/32))}}
-rf4 f4_drv f4 500
-vf3 f3_drv 0 {{vdd*(floor(fine/8)-2*floor(fine/16))}}
-rf3 f3_drv f3 500
-vf2 f2_drv 0 {{vdd*(floor(fine/4)-2*floor(fine/8))}}
-rf2 f2_drv f2 500
-vf1 f1_drv 0 {{vdd*(floor(fine/2)-2*floor(fine/4))}}
-rf1 f1_drv f1 500
-vf0 f0_drv 0 {{vdd*(fine-2*floor(fine/2))}}
-rf0 f0_drv f0 500
-"""
+CODE_DRIVERS = os.path.join(ROOT, "benches", "codes.spice")
 
 # block circuit: core, bias, fine bank and the buffer's input as the core's load, tank nodes held by sources
 BLOCKS = """\
@@ -154,13 +140,7 @@ ven en_drv 0 pwl(0 {{en_start}} 1n {{vdd}})
 ren en_drv en 500
 iref iref 0 100u
 rnorton iref 0 1meg
-vb2 b2_drv 0 {{vdd*floor(code/4)}}
-rb2 b2_drv b2 500
-vb1 b1_drv 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-rb1 b1_drv b1 500
-vb0 b0_drv 0 {{vdd*(code-2*floor(code/2))}}
-rb0 b0_drv b0 500
-""" + FINE_DRIVE + """\
+.include """ + CODE_DRIVERS + """
 xcore vdd 0 tp tn itail_core en enb b2 b1 b0 lo_core
 vitail itail itail_core 0
 xbias vdd 0 iref en enb itail ibuf idiv lo_bias
@@ -179,11 +159,11 @@ htn sense_n 0 vtn 1
 
 # the fine bank alone, enabled, its tank nodes held at the tank's DC level
 FINE_BANK = """\
-.param fine=32
+.param code=0 fine=32
 vsup vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 venb enb 0 0
-""" + FINE_DRIVE + """\
+.include """ + CODE_DRIVERS + """
 xfine vdd 0 tp tn en enb f5 f4 f3 f2 f1 f0 lo_fine
 vtp tp 0 dc {vdc} ac 0.5
 vtn tn 0 dc {vdc} ac 0.5 180
