@@ -1010,6 +1010,23 @@ Tail fault dead at code 7 after the buffer's cascode
    and -109.5 dBc/Hz, 1.08, 230 ns (211 ns at ff_hot). At 0.82 um ITAIL is
    55 to 56 uA at tt and ss_hot (bias bench), under a third of its 200 uA.
 
+Tail fault dead at code 7 at F = 32
+   Symptom: with lo_fine in lo_top and the specification's benches at F = 32,
+   tail_copies_long at 0.82 um left code 7 dead at ss_hot and ff_hot
+   (``signoff sim signoff/lo.toml model --corner tt,ss_cold,ss_hot,ff_hot``
+   on a patched copy at commit c1fafe5, three extractions and lo_fine's
+   schematic), so the fault was again caught by a dead code's failing value.
+
+   Cause: F = 32 adds capacitance, every code runs about 2% lower where the
+   coil's parallel resistance is lower, and code 7's loop gain at ss_hot fell
+   from 1.08 to 1.04.
+
+   Fix: 0.80 um, stepped on patched copies at ss_hot and ff_hot (the design
+   review's third stepping table). It is caught at -108.8 dBc/Hz at ss_hot,
+   3.2 dB past the limit, with every code running at every corner. The tail
+   then carries 24 to 34% of its design current (bias bench on the patched
+   copy).
+
 Bare ngspice runs disagree with signoff
    Symptom: the same block deck gave 0.892 mA of DC per tank side at ss_hot
    when run by hand and 0.927 mA under ``signoff sim``.

@@ -70,7 +70,7 @@ The fine bank's rows sit in signoff/lo_iq.toml, the project's own configuration,
 | Fine points inside the divider's input range, 0.80 to 1.15 GHz | 0.80 to 1.15 GHz | 0.791 to 1.115 GHz (not met, pending) | ss_hot, code 7, F = 63 | transistors |
 | Q of each fine bit's closed units at 0.84 GHz, the worst bit | at least 30 | 44.3 | ss_hot | transistors |
 
-`make fine-sweep` runs all 64 fine codes at codes 0 and 7 and the four corners on transistors (512 runs, 15 minutes on 4 cores). At commit c1fafe5 every step lowered f and the largest was 0.096% of f, at ss_cold, code 0 (design notes, lo_fine).
+`make fine-sweep` runs all 64 fine codes at codes 0 and 7 and the four corners on transistors (512 runs, 15 minutes on 4 cores). At commit c1fafe5 (lo_fine's schematic, the other blocks extracted) every step lowered f and the largest was 0.096% of f, at ss_cold, code 0 (design notes, lo_fine).
 
 Every planted fault was caught in the same run: bank_return_vdd (code 4 at 1.045 GHz, no code in band), tail_copies_long (phase-noise estimate -108.8 dBc/Hz at ss_hot and -109.7 dBc/Hz at ff_hot, every code still oscillating, the loop gain at code 4 at least 1.22) and itail_via_missing (LVS).
 
