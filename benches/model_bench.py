@@ -34,8 +34,11 @@ FREQ_WINDOW = 30e-9
 SEED = 1e-6
 # the tune bench's (B, F) points
 FINE_POINTS = [(code, fine_code) for code in (0, 7) for fine_code in (0, 1, 31, 32, 62, 63)]
-OFFSETS = np.logspace(4, 7, 31)
+OFFSETS_PER_DECADE = 10
+OFFSETS = np.logspace(4, 7, 3 * OFFSETS_PER_DECADE + 1)
 PN_OFFSET = 1e6
+# 5% more reference into the core's tail mirror
+PUSH = 10e-6
 WAVE_POINTS = 2500
 WAVE_CODE = 4
 
@@ -134,7 +137,7 @@ CODE_DRIVERS = os.path.join(ROOT, "benches", "codes.spice")
 
 # block circuit: core, bias, fine bank and the buffer's input as the core's load, tank nodes held by sources
 BLOCKS = """\
-.param code=4 fine=32 vdc={vdc} amp=0.5 freq=1e9 en_start={vdd}
+.param code=4 fine=32 vdc={vdc} amp=0.5 freq=1e9 en_start={vdd} push={push}
 vsup vdd 0 {{vdd}}
 ven en_drv 0 pwl(0 {{en_start}} 1n {{vdd}})
 ren en_drv en 500
@@ -143,6 +146,8 @@ rnorton iref 0 1meg
 .include """ + CODE_DRIVERS + """
 xcore vdd 0 tp tn itail_core en enb b2 b1 b0 lo_core
 vitail itail itail_core 0
+* extra current into the core's ITAIL for the pushing run
+ipush vdd itail_core dc {{push}}
 xbias vdd 0 iref en enb itail ibuf idiv lo_bias
 xbuf vdd 0 tp tn ibuf en enb lop lon lo_buffer
 xfine vdd 0 tp tn en enb f5 f4 f3 f2 f1 f0 lo_fine
@@ -150,9 +155,11 @@ cloadp lop 0 200f
 cloadn lon 0 200f
 vtp tp 0 dc {{vdc}} ac 0.5 sin({{vdc}} {{amp/2}} {{freq}} 0 0 0)
 vtn tn 0 dc {{vdc}} ac 0.5 180 sin({{vdc}} {{amp/2}} {{freq}} 0 0 180)
-* tank currents sensed for .noise
+* tank currents sensed for .noise: v(sense_p, sense_n) is the differential
+* current, v(sense_p, sense_m) the tail current's
 htp sense_p 0 vtp 1
 htn sense_n 0 vtn 1
+htail sense_m 0 vtn -1
 * KLU breaks .noise
 .options sparse
 """
@@ -171,7 +178,7 @@ vtn tn 0 dc {vdc} ac 0.5 180
 
 
 def bias_deck(bench):
-    body = BLOCKS.format(vdc=bench.vdd, vdd=bench.vdd) + """\
+    body = BLOCKS.format(vdc=bench.vdd, vdd=bench.vdd, push=0) + """\
 .control
 set num_threads=1
 op
@@ -195,51 +202,92 @@ wrdata bias.dat i(vitail) v(en)
     return current, enable, awake
 
 
-def small_signal_deck(bench, vdc):
+def pushed_bias_deck(bench, push):
+    """DC current of one tank node with PUSH more into the core's ITAIL."""
+    body = BLOCKS.format(vdc=bench.vdd, vdd=bench.vdd, push=push) + """\
+.control
+set num_threads=1
+op
+let idc = -i(vtp)
+echo idc_side = $&idc
+.endc
+.end
+"""
+    return echoed(bench.run("push_bias", "tail bias with more current into ITAIL", body), "idc_side")
+
+
+def small_signal_deck(bench, vdc, push=0.0, prefix=""):
+    """Admittance at each code; the nominal run adds .noise of the differential and the tail current."""
+    noise = not push
     lines = [".control", "set num_threads=1"]
     for code in CODES:
         lines += [
             f"alterparam code = {code}",
             f"alterparam en_start = {bench.vdd}",
             "reset",
-            # noise first: its spectrum plot is noise1 only in an empty plot list
-            f"noise v(sense_p,sense_n) vtp lin 17 {LOW} {HIGH}",
-            "setplot noise1",
-            f"wrdata noise{code}.dat onoise_spectrum",
+        ]
+        if noise:
+            lines += [
+                # noise first: its spectrum plot is noise1 only in an empty plot list
+                f"noise v(sense_p,sense_n) vtp lin 17 {LOW} {HIGH}",
+                "setplot noise1",
+                f"wrdata noise{code}.dat onoise_spectrum",
+                "destroy all",
+                f"noise v(sense_p,sense_m) vtp dec {OFFSETS_PER_DECADE} {OFFSETS[0]} {OFFSETS[-1]}",
+                "setplot noise1",
+                f"wrdata tail_noise{code}.dat onoise_spectrum",
+                "destroy all",
+            ]
+        lines += [
             f"ac lin {SWEEP_POINTS} {LOW} {HIGH}",
             "let y = i(vtn) - i(vtp)",
-            f"wrdata on{code}.dat real(y) imag(y)",
+            f"wrdata {prefix}on{code}.dat real(y) imag(y)",
             f"ac dec 100 {LOW} {HIGH * max(HARMONICS)}",
             "let y = i(vtn) - i(vtp)",
-            f"wrdata harmonics{code}.dat real(y) imag(y)",
+            f"wrdata {prefix}harmonics{code}.dat real(y) imag(y)",
             "destroy all",
             "alterparam en_start = 0",
             "reset",
             f"ac lin {SWEEP_POINTS} {LOW} {HIGH}",
             "let y = i(vtn) - i(vtp)",
-            f"wrdata off{code}.dat real(y) imag(y)",
+            f"wrdata {prefix}off{code}.dat real(y) imag(y)",
             "destroy all",
         ]
-    body = BLOCKS.format(vdc=vdc, vdd=bench.vdd) + "\n".join(lines + [".endc", ".end", ""])
-    bench.run("small_signal", "admittance and noise of the blocks at their bias point", body)
+    body = BLOCKS.format(vdc=vdc, vdd=bench.vdd, push=push) + "\n".join(lines + [".endc", ".end", ""])
+    bench.run(f"{prefix}small_signal", "admittance and noise of the blocks at their bias point", body)
 
     results = {}
     for code in CODES:
-        freq, on = read_admittance(bench.path(f"on{code}.dat"))
-        _, off = read_admittance(bench.path(f"off{code}.dat"))
-        harmonic_freq, harmonic = read_admittance(bench.path(f"harmonics{code}.dat"))
-        noise_freq, noise = read_columns(bench.path(f"noise{code}.dat"), ["onoise"])
+        freq, on = read_admittance(bench.path(f"{prefix}on{code}.dat"))
+        _, off = read_admittance(bench.path(f"{prefix}off{code}.dat"))
+        harmonic_freq, harmonic = read_admittance(bench.path(f"{prefix}harmonics{code}.dat"))
         results[code] = {
             "on": complex_interpolator(freq, on),
             "off": complex_interpolator(freq, off),
             "harmonic": complex_interpolator(harmonic_freq, harmonic),
-            # the sensed voltage is i(TP) - i(TN), so its density over 4 is the differential current's
-            "noise": lambda at, f=noise_freq, n=noise["onoise"]: float(np.interp(at, f, n ** 2)) / 4,
         }
+        if noise:
+            noise_freq, spectrum = read_columns(bench.path(f"noise{code}.dat"), ["onoise"])
+            # the sensed voltage is i(TP) - i(TN), so its density over 4 is the differential current's
+            results[code]["noise"] = (lambda at, f=noise_freq, n=spectrum["onoise"]:
+                                      float(np.interp(at, f, n ** 2)) / 4)
+            results[code]["tail_noise"] = read_tail_noise(bench.path(f"tail_noise{code}.dat"))
     return results
 
 
-def drive_deck(bench, name, vdc, drives):
+def read_tail_noise(path):
+    """The tail current's noise density (A^2/Hz) at each of the model's offsets."""
+    freq, columns = read_columns(path, ["onoise"])
+    if not (math.isclose(freq[0], OFFSETS[0], rel_tol=1e-6) and math.isclose(freq[-1], OFFSETS[-1], rel_tol=1e-6)):
+        raise SimulationError(f"{path}: the sweep runs {freq[0]:.4g} to {freq[-1]:.4g} Hz, "
+                              f"not {OFFSETS[0]:.4g} to {OFFSETS[-1]:.4g} Hz")
+    density = columns["onoise"] ** 2
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise SimulationError(f"{path}: the tail's noise density is not a positive number everywhere")
+    return np.exp(np.interp(np.log(OFFSETS), np.log(freq), np.log(density)))
+
+
+def drive_deck(bench, name, vdc, drives, push=0.0):
     """Drive the tank nodes at each (code, amplitude, frequency); return per-side admittance and currents."""
     lines = [".control", "set num_threads=1", "save v(tp) v(tn) i(vtp) i(vtn)"]
     for index, (code, amp, freq) in enumerate(drives):
@@ -252,7 +300,7 @@ def drive_deck(bench, name, vdc, drives):
             f"wrdata {name}{index}.dat v(tp)-v(tn) i(vtn)-i(vtp)",
             "destroy all",
         ]
-    body = BLOCKS.format(vdc=vdc, vdd=bench.vdd) + "\n".join(lines + [".endc", ".end", ""])
+    body = BLOCKS.format(vdc=vdc, vdd=bench.vdd, push=push) + "\n".join(lines + [".endc", ".end", ""])
     bench.run(name, "large-signal drive of the tank nodes", body)
 
     results = []
@@ -383,7 +431,7 @@ class Oscillator:
     def final_drive(self):
         return (self.code, self.first_amplitude, self.first_freq)
 
-    def final_solution(self, measured, enable_time, awake_time, temperature):
+    def final_solution(self, measured, enable_time, awake_time):
         """Newton step on the amplitude, Im Y = 0 with Im Y_DF as a capacitance, then the harmonics."""
         admittance, currents = measured
         amp, freq, coil, block = self.first_amplitude, self.first_freq, self.coil, self.block
@@ -397,7 +445,7 @@ class Oscillator:
         if large is None or settled <= 0:
             self.alive = False
             return
-        steepness = tank.slope(susceptance, large)
+        steepness = self.steepness = tank.slope(susceptance, large)
 
         # harmonic shift; the harmonics see the coil and the blocks' linear susceptance
         def harmonic_tank(f):
@@ -418,20 +466,56 @@ class Oscillator:
         self.envelope = envelope.envelope(self.envelope_time, SEED, awake_time, rate_off, curve, steepness)
         self.startup = envelope.rise_time(self.envelope_time, self.envelope, settled, enable_time)
 
-        # phase noise, an estimate from .noise, every quantity differential
-        coil_loss = coil(self.freq).real
-        loss = (coil_loss + block["off"](self.freq).real) / 2
-        psd = block["noise"](self.freq) + 4 * phase_noise.BOLTZMANN * temperature * coil_loss / 2
+    def leeson(self, temperature):
+        """Leeson's phase noise from the tank and the blocks' noise at their bias point, differential."""
+        coil_loss = self.coil(self.freq).real
+        loss = (coil_loss + self.block["off"](self.freq).real) / 2
+        psd = self.block["noise"](self.freq) + 4 * phase_noise.BOLTZMANN * temperature * coil_loss / 2
         self.noise_factor = phase_noise.noise_factor(psd, loss, temperature)
-        self.power = phase_noise.tank_power(settled, loss)
-        self.quality = phase_noise.loaded_quality(self.freq, steepness, 2 * loss)
-        self.pn = phase_noise.leeson(OFFSETS, self.freq, self.quality, self.power, self.noise_factor,
-                                     temperature)
-        self.pn_1mhz = float(phase_noise.leeson(PN_OFFSET, self.freq, self.quality, self.power,
-                                                self.noise_factor, temperature))
+        self.power = phase_noise.tank_power(self.amplitude, loss)
+        self.quality = phase_noise.loaded_quality(self.freq, self.steepness, 2 * loss)
+        self.pn_leeson = phase_noise.leeson(OFFSETS, self.freq, self.quality, self.power, self.noise_factor,
+                                            temperature)
+
+    def add_tail(self, pushed, tail_change):
+        """Leeson's flicker term from the pushing between this run and PUSHED, and the tail's noise."""
+        self.pushing = None
+        self.pn = None
+        if not (self.alive and pushed.alive):
+            return
+        try:
+            self.pushing = phase_noise.pushing(self.freq, pushed.freq, tail_change)
+        except ValueError as error:
+            raise SimulationError(f"code {self.code}: {error}") from error
+        self.tail = phase_noise.tail_term(OFFSETS, self.pushing, self.block["tail_noise"])
+        self.pn = phase_noise.total(self.pn_leeson, self.tail)
+
+    def at_offset(self, curve, offset=PN_OFFSET):
+        return float(np.interp(math.log(offset), np.log(OFFSETS), curve))
 
     def fine_frequency(self, change):
         return fine.frequency(self.coil, self.capacitance, self.shift, change, LOW, HIGH)
+
+
+def solve(bench, coil, vdc, side_current, enable_time, awake_time, push=0.0, prefix=""):
+    """Every code's model from the block runs with PUSH more current into the core's ITAIL."""
+    blocks = small_signal_deck(bench, vdc, push, prefix)
+    model = {code: Oscillator(code, blocks[code], coil, side_current) for code in CODES}
+    for oscillator in model.values():
+        oscillator.small_signal()
+
+    running = [oscillator for oscillator in model.values() if oscillator.alive]
+    drives = [drive for oscillator in running for drive in oscillator.first_drives()]
+    measured = drive_deck(bench, f"{prefix}drive", vdc, drives, push) if drives else []
+    for index, oscillator in enumerate(running):
+        oscillator.first_solution(measured[len(DRIVE_SPAN) * index:len(DRIVE_SPAN) * (index + 1)])
+
+    running = [oscillator for oscillator in running if oscillator.alive]
+    drives = [oscillator.final_drive() for oscillator in running]
+    measured = drive_deck(bench, f"{prefix}redrive", vdc, drives, push) if drives else []
+    for oscillator, result in zip(running, measured):
+        oscillator.final_solution(result, enable_time, awake_time)
+    return model
 
 
 def main(argv):
@@ -453,28 +537,21 @@ def main(argv):
         side_current, enable_time, awake_time = bias_deck(bench)
         # tank DC level: the supply less the coil's series drop
         vdc = bench.vdd - coil_values["rs"] * side_current
-        blocks = small_signal_deck(bench, vdc)
-
-        model = {code: Oscillator(code, blocks[code], coil, side_current) for code in CODES}
+        model = solve(bench, coil, vdc, side_current, enable_time, awake_time)
         for oscillator in model.values():
-            oscillator.small_signal()
-
-        running = [oscillator for oscillator in model.values() if oscillator.alive]
-        drives = [drive for oscillator in running for drive in oscillator.first_drives()]
-        measured = drive_deck(bench, "drive", vdc, drives) if drives else []
-        for index, oscillator in enumerate(running):
-            oscillator.first_solution(measured[len(DRIVE_SPAN) * index:len(DRIVE_SPAN) * (index + 1)])
-
-        running = [oscillator for oscillator in running if oscillator.alive]
-        drives = [oscillator.final_drive() for oscillator in running]
-        measured = drive_deck(bench, "redrive", vdc, drives) if drives else []
-        for oscillator, result in zip(running, measured):
-            oscillator.final_solution(result, enable_time, awake_time, bench.temperature)
+            if oscillator.alive:
+                oscillator.leeson(bench.temperature)
 
         if fine_mode:
             changes = fine_deck(bench, vdc)
             circuit = whole_circuit(bench, FINE_POINTS)
         else:
+            # pushing: the same solution with a few per cent more tail current
+            pushed_current = pushed_bias_deck(bench, PUSH)
+            pushed = solve(bench, coil, bench.vdd - coil_values["rs"] * pushed_current, pushed_current,
+                           enable_time, awake_time, PUSH, "push_")
+            for code, oscillator in model.items():
+                oscillator.add_tail(pushed[code], 2 * (pushed_current - side_current))
             circuit = whole_circuit(bench, [(code, fine.CENTRE) for code in CODES])
     except SimulationError as error:
         print(f"model: {error}", file=sys.stderr)
@@ -496,10 +573,16 @@ def report(bench, model, transistors):
     def running(code):
         return model[code].alive and transistors[code]["freq"] is not None
 
+    def judged(code):
+        return running(code) and model[code].pn is not None
+
     errors = [compare.frequency_error_pct(model[code].freq if model[code].alive else None,
                                           transistors[code]["freq"]) for code in CODES]
-    # a code dead in the model or in the transistors has no phase noise to judge
-    noise = [model[code].pn_1mhz if running(code) else 0.0 for code in CODES]
+    # a code dead in the model, its pushing run or the transistors has no phase noise to judge
+    for code in CODES:
+        if running(code) and not judged(code):
+            print(f"model: code {code} does not oscillate with the pushing run's tail current")
+    noise = [model[code].at_offset(model[code].pn) if judged(code) else 0.0 for code in CODES]
     pn_code, pn_worst = compare.worst(noise)
     _, worst_error = compare.worst(errors)
 
@@ -516,10 +599,18 @@ def report(bench, model, transistors):
         figure(f"loop_gain{code}", oscillator.loop_gain, digits=4)
         figure(f"harmonic_shift{code}_pct", oscillator.shift if alive else None, 100, 4)
         figure(f"noise_factor{code}", oscillator.noise_factor if alive else None, digits=4)
+        figure(f"pushing{code}_mhz_per_ma", oscillator.pushing if alive else None, 1e-9, 4)
+        figure(f"tail_noise{code}_na", math.sqrt(oscillator.at_offset(oscillator.block["tail_noise"]))
+               if alive else None, 1e9, 4)
+        figure(f"pn_leeson{code}_1mhz_dbc", oscillator.at_offset(oscillator.pn_leeson) if alive else None,
+               digits=5)
+        figure(f"pn_tail{code}_1mhz_dbc", 10 * math.log10(oscillator.at_offset(oscillator.tail))
+               if judged(code) else None, digits=5)
         figure(f"pn{code}_1mhz_dbc", noise[code], digits=5)
         figure(f"freq_error{code}_pct", errors[code], digits=4)
     print("model: every phase-noise figure is an estimate from .noise (Leeson, with the noise factor "
-          f"of the core and buffer at their bias point); the worst is at code {pn_code}")
+          "of the core and buffer at their bias point, and the tail current's noise through the pushing); "
+          f"the worst is at code {pn_code}")
     figure("pn_1mhz_dbc", pn_worst, digits=5)
     figure("freq_error_pct", worst_error, digits=4)
 
@@ -541,7 +632,9 @@ def report(bench, model, transistors):
         "startup_transistor_ns": listed([transistors[c]["startup"] for c in CODES], 1e9),
         "pn_code": pn_code,
         "pn_offset_hz": OFFSETS.tolist(),
-        "pn_dbc": model[pn_code].pn.tolist() if running(pn_code) else [None] * len(OFFSETS),
+        "pn_dbc": model[pn_code].pn.tolist() if judged(pn_code) else [None] * len(OFFSETS),
+        "pn_leeson_dbc": model[pn_code].pn_leeson.tolist() if judged(pn_code) else [None] * len(OFFSETS),
+        "pn_tail_dbc": (10 * np.log10(model[pn_code].tail)).tolist() if judged(pn_code) else [None] * len(OFFSETS),
         "envelope": {
             "code": WAVE_CODE,
             "time_ns": (shown.envelope_time[shown_span] * 1e9).tolist() if shown.alive else [],

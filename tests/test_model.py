@@ -2,6 +2,7 @@ import importlib.util
 import math
 import os
 import sys
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -253,6 +254,97 @@ def test_noise_factor_of_a_noiseless_core_is_one():
 def test_tank_power_and_quality():
     assert phase_noise.tank_power(1.0, 4e-3) == pytest.approx(2e-3)
     assert phase_noise.loaded_quality(1e9, 10e-12, 8e-3) == pytest.approx(2 * math.pi * 1e9 * 10e-12 / 16e-3)
+
+
+# tail term through pushing
+
+def test_tail_term_of_a_known_pushing_and_noise():
+    # 5.5 MHz/mA and 1.16 nA/rtHz at 1 MHz: (5.5e9)^2 (1.16e-9)^2 / (2e12) = 2.035e-11
+    term = phase_noise.tail_term(1e6, -5.5e9, 1.16e-9 ** 2)
+    assert 10 * math.log10(term) == pytest.approx(-106.914, abs=0.005)
+
+
+def test_tail_term_scales_with_each_input():
+    base = phase_noise.tail_term(1e6, 5.5e9, 1.3e-18)
+    assert phase_noise.tail_term(2e6, 5.5e9, 1.3e-18) / base == pytest.approx(0.25)
+    assert phase_noise.tail_term(1e6, 11e9, 1.3e-18) / base == pytest.approx(4.0)
+    assert phase_noise.tail_term(1e6, 5.5e9, 2.6e-18) / base == pytest.approx(2.0)
+    assert phase_noise.tail_term(1e6, -5.5e9, 1.3e-18) == pytest.approx(base)
+
+
+def test_total_adds_the_tail_term_as_power():
+    assert phase_noise.total(-121.3, 10 ** (-110.3 / 10)) == pytest.approx(-109.968, abs=0.002)
+    assert phase_noise.total(-110.0, 1e-11) == pytest.approx(-106.990, abs=0.002)
+    assert phase_noise.total(-121.3) == pytest.approx(-121.3)
+
+
+def test_pushing_from_two_runs_in_either_order():
+    assert phase_noise.pushing(1.0e9, 1.0e9 - 1.65e6, 0.3e-3) == pytest.approx(-5.5e9)
+    assert phase_noise.pushing(1.0e9 - 1.65e6, 1.0e9, -0.3e-3) == pytest.approx(-5.5e9)
+    assert phase_noise.pushing(1.0e9, 1.0e9 + 1.65e6, 0.3e-3) == pytest.approx(5.5e9)
+
+
+@pytest.mark.parametrize("change", [0.0, float("nan")])
+def test_pushing_needs_two_different_tail_currents(change):
+    with pytest.raises(ValueError, match="do not differ"):
+        phase_noise.pushing(1.0e9, 0.999e9, change)
+
+
+def write_tail_noise(path, freqs, text=None):
+    """A wrdata file of a tail current falling as 1/sqrt(f), 1.16 nA/rtHz at 1 MHz."""
+    lines = [f" {f:.8e}  {1.16e-9 * math.sqrt(1e6 / f):.8e}" for f in freqs]
+    path.write_text(text if text is not None else "\n".join(lines) + "\n")
+    return str(path)
+
+
+def test_tail_noise_is_read_at_the_model_offsets(tmp_path):
+    freqs = 10 ** (4 + np.arange(31) / 10)
+    density = bench.read_tail_noise(write_tail_noise(tmp_path / "tail_noise.dat", freqs))
+    assert len(density) == len(bench.OFFSETS)
+    assert density[20] == pytest.approx(1.16e-9 ** 2, rel=1e-6)
+    assert density[0] == pytest.approx(100 * 1.16e-9 ** 2, rel=1e-6)
+
+
+def test_tail_noise_must_span_the_model_offsets(tmp_path):
+    path = write_tail_noise(tmp_path / "tail_noise_short.dat", 10 ** (4 + np.arange(21) / 10))
+    with pytest.raises(bench.SimulationError, match="tail_noise_short.dat: the sweep runs 1e.04 to 1e.06 Hz"):
+        bench.read_tail_noise(path)
+
+
+@pytest.mark.parametrize("name, text, message", [
+    ("garbled.dat", " 1.0e4  1.2q-8\n 1.0e5  4e-9\n 1.0e7  4e-10\n", "could not convert"),
+    ("zero.dat", " 1.0e4  1.2e-8\n 1.0e5  0.0\n 1.0e7  4e-10\n", "not a positive number"),
+    ("missing.dat", None, "missing.dat"),
+])
+def test_bad_tail_noise_fails(tmp_path, name, text, message):
+    path = tmp_path / name
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(bench.SimulationError, match=message):
+        bench.read_tail_noise(str(path))
+
+
+def tail_oscillator(pn_leeson):
+    density = np.full(len(bench.OFFSETS), 1.16e-9 ** 2)
+    oscillator = bench.Oscillator(0, {"tail_noise": density}, None, 3e-3)
+    oscillator.alive = True
+    oscillator.freq = 1.0e9
+    oscillator.pn_leeson = np.full(len(bench.OFFSETS), pn_leeson)
+    return oscillator
+
+
+def test_oscillator_adds_the_tail_term_at_1_mhz():
+    oscillator = tail_oscillator(-121.3)
+    oscillator.add_tail(SimpleNamespace(alive=True, freq=1.0e9 - 1.65e6), 0.3e-3)
+    assert oscillator.pushing == pytest.approx(-5.5e9)
+    assert oscillator.at_offset(oscillator.pn) == pytest.approx(
+        10 * math.log10(10 ** -12.13 + 10 ** (-106.914 / 10)), abs=0.005)
+
+
+def test_oscillator_without_a_pushing_run_has_no_phase_noise():
+    oscillator = tail_oscillator(-121.3)
+    oscillator.add_tail(SimpleNamespace(alive=False, freq=None), 0.3e-3)
+    assert oscillator.pn is None and oscillator.pushing is None
 
 
 # worst case and error
