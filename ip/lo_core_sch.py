@@ -47,6 +47,13 @@ TAIL_ROW = 2200
 TAIL_PITCH = 150
 SLEEP, DIODE = 100, 300
 
+# tail-gate filter and bypass timing, below the tail row
+TGATE_BUS, ITAIL_BUS = 2450, 2650
+FILTER = [600, 800, 1000]
+CAP = 1250
+DELAY = 1600
+INVERTERS = [2000, 2400]
+
 sheet = Sheet("lo_core_sch.py")
 fet = functools.partial(sheet.fet, three_terminal=True)
 
@@ -110,13 +117,69 @@ for index in range(TAIL_UNITS):
                "VSS", "unit, 200 uA", note_at=(-40, 105))
     supply(pins["S"], "VSS")
 gate = TAIL_ROW + 90
-mirror = [DIODE] + [unit(index) for index in range(TAIL_UNITS)]
+units = [unit(index) for index in range(TAIL_UNITS)]
 sheet.wire((SLEEP - 120, TAIL_ROW - 60), (SLEEP + 20, TAIL_ROW - 60), (DIODE - 80, TAIL_ROW - 60),
            (DIODE + 20, TAIL_ROW - 60), (DIODE + 20, TAIL_ROW - 30))
 sheet.wire((SLEEP + 20, TAIL_ROW - 60), (SLEEP + 20, TAIL_ROW - 30))
-sheet.wire((DIODE - 80, TAIL_ROW - 60), (DIODE - 80, gate), *[(x - 20, gate) for x in mirror])
-for x in mirror:
+sheet.wire((DIODE - 80, TAIL_ROW - 60), (DIODE - 80, gate), (DIODE - 20, gate))
+sheet.wire((DIODE - 20, TAIL_ROW), (DIODE - 20, gate))
+sheet.wire(*[(x - 20, gate) for x in units])
+for x in units:
     sheet.wire((x - 20, TAIL_ROW), (x - 20, gate))
+
+# tail-gate filter between the diode and the copies, bypassed while the tail wakes
+sheet.text(FILTER[0] - 200, TGATE_BUS - 120, "tail-gate filter and its wake-up bypass", 0.35)
+sheet.text(FILTER[0] - 200, TGATE_BUS - 90, "the diode's flicker noise, times 30, reached the phase through pushing. SETTLE holds")
+sheet.text(FILTER[0] - 200, TGATE_BUS - 70, "the bypass closed in sleep and for 50 to 65 ns after enable, until the swing has settled.")
+sheet.wire((DIODE - 80, gate), (DIODE - 80, ITAIL_BUS), *[(x + 20, ITAIL_BUS) for x in FILTER])
+sheet.wire((units[0] - 20, gate), (units[0] - 20, TGATE_BUS), *[(x + 20, TGATE_BUS) for x in FILTER],
+           (CAP - 20, TGATE_BUS))
+sheet.name(units[0] + 60, TGATE_BUS, "TGATE")
+x_filter, x_bypass_p, x_bypass_n = FILTER
+middle = (TGATE_BUS + ITAIL_BUS) // 2
+fet(x_filter, middle, "Mfilter", P, 0.42, 20, 1, None, "VSS", None, "VDD",
+    "56 to 370 Mohm,\nsets the filter", note_at=(30, 45))
+fet(x_bypass_p, middle, "Mbypass_p", "pfet_01v8_lvt", 4, 0.35, 1, None, "SETTLEB", None, "VDD",
+    "lvt, wakes the tail\ngate at ss_cold", note_at=(30, 45))
+fet(x_bypass_n, middle, "Mbypass_n", N, 1.5, 0.15, 1, None, "SETTLE", None, "VSS",
+    "low-voltage half,\nits injection offsets\nthe p half's", note_at=(30, 45))
+for x in FILTER:
+    sheet.wire((x + 20, TGATE_BUS), (x + 20, middle - 30))
+    sheet.wire((x + 20, middle + 30), (x + 20, ITAIL_BUS))
+pins = fet(CAP, TGATE_BUS + 60, "Mfiltercap", N, 6, 6, 1, None, None, None, "VSS",
+           "0.3 pF, dilutes\nthe bypass injection", note_at=(30, 45))
+supply(pins["D"], "VSS", -20)
+supply(pins["S"], "VSS")
+sheet.wire((CAP - 20, TGATE_BUS), (CAP - 20, TGATE_BUS + 60))
+
+# bypass timing from ENB
+sheet.text(DELAY - 60, TGATE_BUS - 120, "bypass timing", 0.35)
+sheet.resistor(DELAY, TGATE_BUS, "Rdelay1", 0.35, 50, "ENB", None, "with Cdelay, about\n60 ns to SETTLE", note_at=(20, -20))
+sheet.resistor(DELAY, TGATE_BUS + 120, "Rdelay2", 0.35, 50, None, None, "", note_at=(20, -20))
+sheet.wire((DELAY, TGATE_BUS + 30), (DELAY, TGATE_BUS + 90))
+sheet.name(DELAY, TGATE_BUS + 60, "ENB_MID", right=True)
+sheet.wire((DELAY, TGATE_BUS + 150), (DELAY, ITAIL_BUS + 60), (DELAY + 80, ITAIL_BUS + 60),
+           (INVERTERS[0] - 40, ITAIL_BUS + 60))
+sheet.name(DELAY + 40, ITAIL_BUS + 60, "ENB_RC")
+pins = fet(DELAY + 100, ITAIL_BUS + 160, "Mdelaycap", N, 8, 9, 1, None, None, None, "VSS", "0.6 pF",
+           note_at=(30, 45))
+supply(pins["D"], "VSS", -20)
+supply(pins["S"], "VSS")
+sheet.wire((DELAY + 80, ITAIL_BUS + 60), (DELAY + 80, ITAIL_BUS + 160))
+for x, name in zip(INVERTERS, ("Msettleb", "Msettle")):
+    pins = fet(x, ITAIL_BUS, f"{name}_p", P, 1, 0.35, 1, None, None, None, "VDD",
+               "L 0.35 as\npowered in sleep", note_at=(30, -10))
+    supply(pins["S"], "VDD", -20)
+    pins = fet(x, ITAIL_BUS + 120, f"{name}_n", N, 0.42, 0.15, 1, None, None, None, "VSS", "", note_at=(30, 45))
+    supply(pins["S"], "VSS")
+    sheet.wire((x - 20, ITAIL_BUS), (x - 40, ITAIL_BUS), (x - 40, ITAIL_BUS + 60), (x - 40, ITAIL_BUS + 120),
+               (x - 20, ITAIL_BUS + 120))
+    sheet.wire((x + 20, ITAIL_BUS + 30), (x + 20, ITAIL_BUS + 60), (x + 20, ITAIL_BUS + 90))
+sheet.wire((INVERTERS[0] + 20, ITAIL_BUS + 60), (INVERTERS[0] + 100, ITAIL_BUS + 60),
+           (INVERTERS[1] - 40, ITAIL_BUS + 60))
+sheet.label(INVERTERS[0] + 100, ITAIL_BUS + 60, "SETTLEB", right=True)
+sheet.wire((INVERTERS[1] + 20, ITAIL_BUS + 60), (INVERTERS[1] + 100, ITAIL_BUS + 60))
+sheet.label(INVERTERS[1] + 100, ITAIL_BUS + 60, "SETTLE", right=True)
 drains = [unit(index) + 20 for index in range(TAIL_UNITS)]
 sheet.wire(*sorted([(x, TAIL_ROW - 60) for x in drains] + [(CENTRE, TAIL_ROW - 60)]))
 for x in drains:
