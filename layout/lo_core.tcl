@@ -180,6 +180,23 @@ set x [lindex $tail 16]
 rect metal1 [expr {$x - 0.115}] [expr {$yt + $half}] [expr {$x + 0.115}] [expr {$yt + $half + 0.16}]
 rect metal1 [expr {$x - 0.115}] [expr {$yt - $half - 0.16}] [expr {$x + 0.115}] [expr {$yt - $half}]
 tapring psc -22.205 [expr {$yt - $half - 0.94}] 22.205 [expr {$yt + $half + 0.94}] 0.34
+
+# diode gates cut from the straps, the copies' halves joined over it as TGATE.
+# tail_row draws whole straps, so the diode's pieces are cut out here.
+foreach sign {1 -1} {
+    set y1 [expr {$yt + $sign * ($half + 0.16)}]
+    set y2 [expr {$yt + $sign * ($half + 0.39)}]
+    foreach side {-1 1} {
+        box [um [expr {$x + $side * 0.475}]] [um [expr {min($y1, $y2)}]] \
+            [um [expr {$x + $side * 0.805}]] [um [expr {max($y1, $y2)}]]
+        erase metal1
+    }
+}
+set y1 [expr {$yt + $half + 0.16}]
+set y2 [expr {$yt + $half + 0.45}]
+via1 [expr {$x - 1.14}] $y1 [expr {$x - 0.85}] $y2 x
+via1 [expr {$x + 0.85}] $y1 [expr {$x + 1.14}] $y2 x
+rect metal2 [expr {$x - 1.17}] $y1 [expr {$x + 1.17}] $y2
 via1 -22.205 [expr {$yt - 1.8}] -21.865 [expr {$yt - 0.4}]
 via1 21.865 [expr {$yt - 1.8}] 22.205 [expr {$yt - 0.4}]
 
@@ -519,6 +536,117 @@ dict for {net x} $bus_x {
 vwire m2 78 69 [dict get $bus_top VSS] 2.0
 vwire m2 75 69 72 2.0
 }
+
+# tail filter below the mirror's right half, ITAIL and TGATE on two tracks
+set y_itail 20.55
+set y_tgate 21.55
+rect metal2 -0.15 $y_itail 25.26 [expr {$y_itail + 0.3}]
+rect metal2 10.355 $y_tgate 46.4 [expr {$y_tgate + 0.3}]
+via1 18.855 [expr {$yt - $half - 0.45}] 19.145 [expr {$yt - $half - 0.16}] x
+rect metal2 18.855 $y_tgate 19.145 [expr {$yt - $half - 0.16}]
+
+# filter capacitor, gate on TGATE, the rest on VSS
+place filter_cap sky130_fd_pr__nfet_01v8 Mfiltercap 10.5 14.0 {} w 6 l 6 nf 1 viagl 100 viagr 100
+rect metal1 6.7 13.5 7.47 14.5
+rect metal1 13.53 13.5 14.3 14.5
+rect metal1 6.67 17.7 6.9 23.1
+rect metal1 10.355 17.39 10.645 $y_tgate
+via1 10.355 $y_tgate 10.645 [expr {$y_tgate + 0.3}]
+
+# bypass pair, gates from below
+place bypass_n sky130_fd_pr__nfet_01v8 Mbypass_n 17.5 15.0 {} w 1.5 l 0.15 nf 1 topc 0 viagl 100
+rect metal1 17.165 15.9 17.395 $y_itail
+via1 17.135 $y_itail 17.395 [expr {$y_itail + 0.3}]
+rect metal1 17.605 15.9 17.835 $y_tgate
+via1 17.605 $y_tgate 17.865 [expr {$y_tgate + 0.3}]
+rect metal1 16.595 16.3 16.825 23.1
+place bypass_p sky130_fd_pr__pfet_01v8_lvt Mbypass_p 22.5 15.0 {} w 4 l 0.35 nf 1 topc 0
+rect metal1 22.065 17.1 22.295 $y_itail
+via1 22.035 $y_itail 22.295 [expr {$y_itail + 0.3}]
+rect metal1 22.705 17.1 22.935 $y_tgate
+via1 22.705 $y_tgate 22.965 [expr {$y_tgate + 0.3}]
+
+# filter, gate to the VSS bus, its n-well joined to Mbypass_p's and tied to VDD below
+place filter sky130_fd_pr__pfet_01v8 Mfilter 35.7 17.5 {} w 0.42 l 20 nf 1 viagb 100
+rect nwell 23.5 16.195 24.9 18.805
+rect metal1 25.0 17.29 25.67 17.71
+rect metal1 25.0 17.29 25.26 $y_itail
+via1 25.0 $y_itail 25.26 [expr {$y_itail + 0.3}]
+rect metal1 45.73 17.29 46.4 17.71
+rect metal1 46.14 17.29 46.4 $y_tgate
+via1 46.14 $y_tgate 46.4 [expr {$y_tgate + 0.3}]
+rect metal1 35.555 18.1 35.845 22.7
+via1 35.5 22.3 35.9 22.7
+rect via2 35.5 22.3 35.9 22.7
+rect metal1 35.55 5.5 35.85 16.5
+netlabel TGATE metal2 30.0 [expr {$y_tgate + 0.15}]
+
+# settle inverters, n-wells joined to the ring below and taps to the VSS bus above
+set y_settle 12.35
+set y_settleb 11.35
+foreach xi {49.5 53.0} name {settleb settle} {
+    place settle_p sky130_fd_pr__pfet_01v8 M${name}_p $xi 9.0 {} w 1 l 0.35 nf 1 topc 0 viagl 100
+    place settle_n sky130_fd_pr__nfet_01v8 M${name}_n $xi 19.0 {} w 0.42 l 0.15 nf 1 botc 0 viagl 100
+    # sources through the taps
+    rect metal1 [expr {$xi - 1.0}] 9.1 [expr {$xi - 0.205}] 9.5
+    rect metal1 [expr {$xi - 1.005}] 5.5 [expr {$xi - 0.775}] 8.0
+    rect metal1 [expr {$xi - 0.9}] 18.65 [expr {$xi - 0.105}] 19.0
+    rect metal1 [expr {$xi - 0.905}] 19.7 [expr {$xi - 0.675}] 22.7
+    via1 [expr {$xi - 0.99}] 22.3 [expr {$xi - 0.59}] 22.7
+    rect via2 [expr {$xi - 0.99}] 22.3 [expr {$xi - 0.59}] 22.7
+    # drains, then gates round the right
+    rect metal1 [expr {$xi + 0.205}] 9.6 [expr {$xi + 0.435}] 18.7
+    rect metal1 [expr {$xi - 0.155}] 8.245 [expr {$xi + 1.33}] 8.475
+    rect metal1 [expr {$xi + 1.1}] 8.245 [expr {$xi + 1.33}] 19.445
+    rect metal1 [expr {$xi - 0.145}] 19.215 [expr {$xi + 1.33}] 19.445
+}
+rect nwell 48.3 6.5 54.2 10.42
+
+# SETTLEB and SETTLE back to the bypass gates
+via1 49.675 $y_settleb 49.935 [expr {$y_settleb + 0.3}]
+rect metal2 22.345 $y_settleb 54.33 [expr {$y_settleb + 0.3}]
+via1 54.07 $y_settleb 54.33 [expr {$y_settleb + 0.3}]
+rect metal1 22.345 $y_settleb 22.655 12.975
+via1 22.345 $y_settleb 22.655 [expr {$y_settleb + 0.3}]
+via1 53.175 $y_settle 53.435 [expr {$y_settle + 0.3}]
+rect metal2 17.355 $y_settle 53.435 [expr {$y_settle + 0.3}]
+rect metal1 17.355 $y_settle 17.645 14.245
+via1 17.355 $y_settle 17.645 [expr {$y_settle + 0.3}]
+netlabel SETTLEB metal2 40.0 [expr {$y_settleb + 0.15}]
+netlabel SETTLE metal2 40.0 [expr {$y_settle + 0.15}]
+
+# wake-up delay, ENB through two resistors onto a MOS capacitor. The
+# resistors' taps butt; Rdelay1 is mirrored so that its tap's metal1 stays
+# clear of ENB_MID.
+place delay_res sky130_fd_pr__res_high_po_0p35 Rdelay2 57.5 36.5 {} w 0.35 l 50 viagl 100
+place delay_res sky130_fd_pr__res_high_po_0p35 Rdelay1 59.15 36.5 sideways w 0.35 l 50 viagl 100
+via1 56.56 22.3 56.96 22.7
+rect via2 56.56 22.3 56.96 22.7
+rect metal1 57.375 62.5 59.275 63.0
+netlabel ENB_MID metal1 58.3 62.75
+
+# ENB on from the sleep gate's track
+rect metal3 [expr {$xs + 0.2}] [expr {$ys + 2.0}] 59.35 [expr {$ys + 2.6}]
+rect via2 58.95 [expr {$ys + 2.1}] 59.35 [expr {$ys + 2.5}]
+rect metal2 58.95 10.9 59.35 [expr {$ys + 2.5}]
+via1 59.02 10.9 59.28 11.5
+
+# ENB_RC to the first inverter and under the resistors to the capacitor
+via1 57.37 10.3 57.63 10.6
+rect metal2 50.57 10.3 57.63 10.6
+via1 50.57 10.3 50.83 10.6
+netlabel ENB_RC metal2 55.0 10.45
+rect metal1 57.375 8.0 57.625 9.5
+rect metal1 57.375 8.0 67.145 8.3
+rect metal1 66.855 8.0 67.145 10.34
+
+# delay capacitor, taps to the VSS bus
+place delay_cap sky130_fd_pr__nfet_01v8 Mdelaycap 67.0 14.5 {} w 8 l 9 nf 1 viagl 100 viagr 100
+rect metal1 61.7 14.0 62.47 15.0
+rect metal1 71.53 14.0 72.3 15.0
+rect metal1 72.1 19.0 72.33 22.7
+via1 72.0 22.3 72.4 22.7
+rect via2 72.0 22.3 72.4 22.7
 
 # wells and rings
 rect dnwell -84 4.5 84 [expr {$TOP + 4}]
