@@ -357,6 +357,9 @@ class Datasheet:
             offset = np.asarray(model["pn_offset_hz"], dtype=float)
             noise = np.array([number(value) for value in model["pn_dbc"]])
             axes.semilogx(offset, noise, color=f"C{index}", label=f"{name}, code {model['pn_code']}")
+            if model.get("pn_tail_dbc"):
+                tail = np.array([number(value) for value in model["pn_tail_dbc"]])
+                axes.semilogx(offset, tail, color=f"C{index}", ls="--", lw=0.8)
         for name, style in (("phase_noise", "o"), ("phase_noise_stretch", "^")):
             if "max" in self.spec.get(name, {}):
                 axes.plot(1e6, self.spec[name]["max"], style, color="k", mfc="none",
@@ -483,9 +486,10 @@ class Datasheet:
                           "the whole-circuit tank voltage (transistors) against the model's envelope. "
                           f"Run: {self.label}."),
                   *figure("datasheet_phase_noise.png", "Phase noise against offset at each corner, at the "
-                          f"worst code ({', '.join(str(code) for code in pn_codes)}). This is an estimate from "
-                          ".noise through Leeson's formula (model), because ngspice has no periodic noise "
-                          f"analysis. Run: {self.label}."),
+                          f"worst code ({', '.join(str(code) for code in pn_codes)}). Solid: the whole estimate. Dashed: "
+                          "its tail term, the tail current's noise through the frequency pushing. This is an "
+                          "estimate from .noise through Leeson's formula (model), because ngspice has no periodic "
+                          f"noise analysis. Run: {self.label}."),
                   *figure("datasheet_coil_q.png", "The coil's Q from the reduced Rp, Cp form and from an "
                           f"ngspice S11 sweep through scikit-rf (coil model, no corners). Run: {self.label}.")]
         return "\n".join(lines) + "\n"

@@ -45,11 +45,12 @@ terminal at AC ground.
      - DC current of each tank node, the enable's 50% time and the time at
        which ITAIL reaches 90% of its final value
    * - small_signal
-     - at each code: .noise of i(TP) - i(TN) sensed by two CCVSs, .ac from
+     - at each code: .noise of i(TP) - i(TN) from 0.6 to 1.4 GHz and of
+       i(TP) + i(TN) from 10 kHz to 10 MHz, sensed by CCVSs, .ac from
        0.6 to 1.4 GHz and to 9.8 GHz with the blocks enabled, and .ac with
        EN low
-     - Y_on(f), Y_on at the harmonics, the noise current density S_i(f), and
-       Y_off(f)
+     - Y_on(f), Y_on at the harmonics, the noise current densities S_i(f)
+       and S_tail(Δf), and Y_off(f)
    * - drive
      - at each code, a differential sinusoid at the small-signal frequency
        and at 0.75 and 1.25 times the first amplitude estimate, 12 ns
@@ -57,6 +58,10 @@ terminal at AC ground.
    * - redrive
      - at each code, the same drive at the solved amplitude and frequency
      - Y_DF and the harmonic currents I_3, I_5 and I_7 at that point
+   * - push_bias, push_small_signal, push_drive, push_redrive
+     - the operating point, the .ac runs, the drives and the redrive again,
+       with 10 uA more sourced into the core's ITAIL
+     - the model's frequency at 5% more tail current, for the pushing
    * - whole
      - lo_top with the supply, loads, code sources and enable edge of the
        wake testbench, 1 uV differential seed, 70 ns at each code with
@@ -152,18 +157,22 @@ the buffer output.
 Phase noise
 -----------
 
-Phase noise follows Leeson's formula with no flicker corner:
+The estimate is the sum, as powers, of Leeson's formula for the white noise
+of the tank and the blocks, and Leeson's flicker term for the tail current's
+low-frequency noise, which reaches the phase through frequency pushing:
 
 .. math::
 
    \mathcal{L}(\Delta f) = 10 \log_{10}\left[\frac{2 F k T}{P}
-   \left(1 + \left(\frac{f}{2 Q_L \Delta f}\right)^2\right)\right]
+   \left(1 + \left(\frac{f}{2 Q_L \Delta f}\right)^2\right)
+   + \frac{K^2 S_{tail}(\Delta f)}{2 \Delta f^2}\right]
 
-Every quantity is differential. The tank loss G_L is half the per-side
-conductance of the coil and the disabled blocks at f. P = A² G_L / 2 is the
-power that the settled amplitude spends in it, and Q_L is ω (∂B/∂ω) over
-twice the loss conductance, both per side. The noise factor is the total noise current density against the
-thermal noise of the tank loss,
+Every quantity of the first term is differential. The tank loss G_L is half
+the per-side conductance of the coil and the disabled blocks at f.
+P = A² G_L / 2 is the power that the settled amplitude spends in it, and Q_L
+is ω (∂B/∂ω) over twice the loss conductance, both per side. The noise factor
+is the total noise current density against the thermal noise of the tank
+loss,
 
 .. math::
 
@@ -172,11 +181,23 @@ thermal noise of the tank loss,
 with S_i the density of i(TP) - i(TN) from .noise of the enabled core and
 buffer at their bias point, TP and TN shorted to their DC level, and T the
 corner's temperature. At 1 MHz the second term in the bracket dominates, so
-the estimate hardly depends on the split between G_L and F. It does depend
+the first term hardly depends on the split between G_L and F. It does depend
 on the noise of the blocks at their bias point, which stands in for the
 cyclostationary noise of the switching pair. ngspice has no periodic noise
-analysis, so this is an estimate. The tail's noise is common mode at the
-balanced bias point and does not appear in S_i.
+analysis, so this is an estimate.
+
+The tail's noise is common mode at the balanced bias point and cancels in
+S_i, so it has a term of its own. S_tail is the density of i(TP) + i(TN),
+the core's tail current, from a second .noise of the same circuit at the
+offsets, 10 kHz to 10 MHz. K = df/dI_tail is the pushing: the whole solution
+above (bias point, small-signal admittance, drives and redrive) is made a
+second time with 10 uA more into the core's ITAIL, 5% more tail current, and
+K is the change of the model's frequency over the change of the DC current
+into TP and TN between the two operating points. Pushing is largest at code 0,
+where every bank switch is open: the swing then reaches their junctions,
+whose mean capacitance grows with the amplitude, and the amplitude follows
+the tail current. A code that oscillates in the first solution but not in
+the second has no pushing and prints 0.
 
 pn_1mhz_dbc is the worst value over the eight codes. A code at which either
 the model or the whole circuit finds no oscillation prints 0, and
@@ -203,9 +224,12 @@ amplitude (model_amplitudek_mv, transistor_amplitudek_mv) and start-up
 (model_startupk_ns, transistor_startupk_ns), the small-signal frequency
 (small_signal_fk_ghz), the small-signal loop gain -Re Y_on / Re Y_coil at
 f_ss (loop_gaink), the harmonic shift
-(harmonic_shiftk_pct), the noise factor (noise_factork), the phase noise at
-1 MHz (pnk_1mhz_dbc) and the frequency error (freq_errork_pct). It also
-writes model.json in its run folder for the datasheet.
+(harmonic_shiftk_pct), the noise factor (noise_factork), the pushing
+(pushingk_mhz_per_ma), the tail current's noise at 1 MHz (tail_noisek_na, in
+nA/rtHz), the two terms of the phase noise at 1 MHz (pn_leesonk_1mhz_dbc and
+pn_tailk_1mhz_dbc), their sum (pnk_1mhz_dbc) and the frequency error
+(freq_errork_pct). It also writes model.json in its run folder for the
+datasheet, with the worst code's curve and its tail term.
 
 Agreement with the transistors
 ------------------------------
