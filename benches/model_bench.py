@@ -144,7 +144,10 @@ ren en_drv en 500
 iref iref 0 100u
 rnorton iref 0 1meg
 .include """ + CODE_DRIVERS + """
-xcore vdd 0 tp tn itail_core en enb b2 b1 b0 lo_core
+xcore vdd 0 tp_core tn_core itail_core en enb b2 b1 b0 lo_core
+* the core's own tank currents, whose sum is its tail current
+vcorep tp tp_core 0
+vcoren tn tn_core 0
 vitail itail itail_core 0
 * extra current into the core's ITAIL for the pushing run
 ipush vdd itail_core dc {{push}}
@@ -186,20 +189,23 @@ let idc = -i(vtp)
 echo idc_side = $&idc
 alterparam en_start = 0
 reset
-save i(vitail) v(en)
-tran 10p 40n 0 10p
-wrdata bias.dat i(vitail) v(en)
+save i(vcorep) i(vcoren) v(en)
+tran 10p 60n 0 10p
+wrdata bias.dat i(vcorep)+i(vcoren) v(en)
 .endc
 .end
 """
     log = bench.run("bias", "tail bias and its wake-up", body)
     current = echoed(log, "idc_side")
-    time, columns = read_columns(bench.path("bias.dat"), ["itail", "en"])
+    time, columns = read_columns(bench.path("bias.dat"), ["tail", "en"])
     enable = startup.crossing(time, columns["en"], bench.vdd / 2)
-    awake = startup.settle_time(time, columns["itail"], enable) if enable is not None else None
-    if enable is None or awake is None:
-        raise SimulationError("bias.dat: the enable edge or the tail's wake-up was not found")
-    return current, enable, awake
+    if enable is None:
+        raise SimulationError("bias.dat: the enable edge was not found")
+    try:
+        tail = envelope.sampled(time, columns["tail"])
+    except ValueError as error:
+        raise SimulationError(f"bias.dat: {error}") from error
+    return current, enable, tail
 
 
 def pushed_bias_deck(bench, push):
@@ -431,7 +437,7 @@ class Oscillator:
     def final_drive(self):
         return (self.code, self.first_amplitude, self.first_freq)
 
-    def final_solution(self, measured, enable_time, awake_time):
+    def final_solution(self, measured, enable_time, tail):
         """Newton step on the amplitude, Im Y = 0 with Im Y_DF as a capacitance, then the harmonics."""
         admittance, currents = measured
         amp, freq, coil, block = self.first_amplitude, self.first_freq, self.coil, self.block
@@ -463,7 +469,7 @@ class Oscillator:
         curve = envelope.limited_conductance(self.small_conductance, -self.beta / settled, self.beta,
                                              min(drive[0] for drive in self.drives))
         self.envelope_time = np.linspace(0, LONG_TIME, 3001)
-        self.envelope = envelope.envelope(self.envelope_time, SEED, awake_time, rate_off, curve, steepness)
+        self.envelope = envelope.envelope(self.envelope_time, SEED, tail, rate_off, curve, steepness)
         self.startup = envelope.rise_time(self.envelope_time, self.envelope, settled, enable_time)
 
     def leeson(self, temperature):
@@ -497,7 +503,7 @@ class Oscillator:
         return fine.frequency(self.coil, self.capacitance, self.shift, change, LOW, HIGH)
 
 
-def solve(bench, coil, vdc, side_current, enable_time, awake_time, push=0.0, prefix=""):
+def solve(bench, coil, vdc, side_current, enable_time, tail, push=0.0, prefix=""):
     """Every code's model from the block runs with PUSH more current into the core's ITAIL."""
     blocks = small_signal_deck(bench, vdc, push, prefix)
     model = {code: Oscillator(code, blocks[code], coil, side_current) for code in CODES}
@@ -514,7 +520,7 @@ def solve(bench, coil, vdc, side_current, enable_time, awake_time, push=0.0, pre
     drives = [oscillator.final_drive() for oscillator in running]
     measured = drive_deck(bench, f"{prefix}redrive", vdc, drives, push) if drives else []
     for oscillator, result in zip(running, measured):
-        oscillator.final_solution(result, enable_time, awake_time)
+        oscillator.final_solution(result, enable_time, tail)
     return model
 
 
@@ -534,10 +540,10 @@ def main(argv):
         return complex(tank.coil_admittance(2 * math.pi * freq, coil_values))
 
     try:
-        side_current, enable_time, awake_time = bias_deck(bench)
+        side_current, enable_time, tail = bias_deck(bench)
         # tank DC level: the supply less the coil's series drop
         vdc = bench.vdd - coil_values["rs"] * side_current
-        model = solve(bench, coil, vdc, side_current, enable_time, awake_time)
+        model = solve(bench, coil, vdc, side_current, enable_time, tail)
         for oscillator in model.values():
             if oscillator.alive:
                 oscillator.leeson(bench.temperature)
@@ -549,7 +555,7 @@ def main(argv):
             # pushing: the same solution with a few per cent more tail current
             pushed_current = pushed_bias_deck(bench, PUSH)
             pushed = solve(bench, coil, bench.vdd - coil_values["rs"] * pushed_current, pushed_current,
-                           enable_time, awake_time, PUSH, "push_")
+                           enable_time, tail, PUSH, "push_")
             for code, oscillator in model.items():
                 oscillator.add_tail(pushed[code], 2 * (pushed_current - side_current))
             circuit = whole_circuit(bench, [(code, fine.CENTRE) for code in CODES])

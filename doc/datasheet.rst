@@ -22,9 +22,9 @@ Block diagram
          |                    |                  |
  +-------+----------+  +------+--------+         | AC coupled
  | lo_core: NMOS    |  | lo_fine:      |         v
- | pair, tail       |  | 6-bit binary  |     lo_buffer ---> LOP, LON
- | mirror, power-   |  | MIM bank      |         ^          200 fF each
- | down, 3-bit bank |  +------^--------+         |
+ | pair, filtered   |  | 6-bit binary  |     lo_buffer ---> LOP, LON
+ | tail mirror,     |  | MIM bank      |         ^          200 fF each
+ | power-down, bank |  +------^--------+         |
  +---^-------^------+         |                  |
      |       |             F5..F0                |
      |    EN, B2 B1 B0                           |
@@ -41,8 +41,9 @@ Block diagram
      - Contents
    * - lo_core
      - xschem leaf, drawn in Magic Tcl, simulated from its extraction
-     - NMOS cross-coupled pair in its own p-well pocket, 1:30 tail mirror,
-       power-down switch, 3-bit binary MIM bank with nfet_01v8 switches and
+     - NMOS cross-coupled pair in its own p-well pocket, 1:30 tail mirror
+       with a filtered gate and its wake-up bypass, power-down switch, 3-bit
+       binary MIM bank with nfet_01v8 switches and
        their return bias, fixed MIM, all inside a deep n-well with a guard ring
    * - lo_bias
      - xschem leaf, drawn in Magic Tcl, simulated from its extraction
@@ -77,7 +78,17 @@ so the bottom devices keep their saturation margin however the regular and
 low thresholds spread, and each output holds its current when its node moves
 toward VDD. Small MIMs from ENB to the mirror's gate and to the cascode net
 kick both down at the enable edge, so the tail conducts within a few
-nanoseconds. The cross-coupled pair then grows the tank's
+nanoseconds. The tail mirror's diode drives the 30 tail copies through a
+filter of 56 to 370 MΩ (a long PMOS in weak inversion) and 0.3 pF, which
+keeps the diode's flicker noise off the tail, where the frequency pushing of
+the open bank switches would turn it into phase noise. The filter is shorted
+in sleep and for 50 to 65 ns after enable, so the tail wakes with the diode.
+When the bypass opens, the tail's gate is held -0.16 to +0.96 mV from the
+diode's, at most 0.6% of the tail current and about 160 ppm of frequency at
+code 0, ss_hot, and the difference settles with a time constant of 50 to
+330 us. Those offsets were read at the end of the wake testbench, codes 0 and
+7 at the four corners, on the extracted layout, in a run outside sign-off at
+commit 1ab36d0. The cross-coupled pair then grows the tank's
 seed into a current-limited oscillation, whose amplitude is set by the tail
 current and the loaded tank. The buffer's gates are AC coupled from TP and TN
 and biased from IBUF through poly resistors, and its cascoded tail mirrors

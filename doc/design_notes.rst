@@ -89,6 +89,85 @@ Frequency still moving long after the swing had settled
    moved freq_settle_ns by one 10-cycle span at most (34.6 to 33.7 ns at
    ss_cold, 39.6 ns unchanged at ss_hot, code 0).
 
+Phase noise of the tail mirror
+   Symptom: once the model added the tail current's noise through frequency
+   pushing, the phase-noise estimate at 1 MHz was -105.4, -111.3, -109.8 and
+   -104.9 dBc/Hz at tt, ss_cold, ss_hot and ff_hot, each at code 0, against
+   -112 dBc/Hz (``signoff sim signoff/lo.toml model`` at the four corners,
+   commit e4eb138).
+
+   Cause: the diode Mdiode (8 by 0.35 um) set the gate of the 30 tail copies
+   directly, so its flicker noise reached the tail 30 times over with nothing
+   to filter it. The tail current carried 1.17 nA/rtHz at 1 MHz, and 0.20
+   nA/rtHz of that is the copies' own. The open bank switches turn that noise
+   into frequency, because the swing reaches their junctions and the
+   amplitude follows the tail current. The pushing was -6.4 MHz/mA at tt,
+   code 0, with every switch open, and -0.47 MHz/mA at code 7.
+
+   Fix: the copies' gate, TGATE, is taken from the diode through Mfilter, a
+   pfet_01v8 of 0.42 by 20 um with its gate at VSS, which sits in weak
+   inversion at 56 to 370 MΩ, with 0.3 pF of MOS capacitance on TGATE. A
+   pair of switches, Mbypass_p (lvt, 4 um) and Mbypass_n (1.5 um), shorts the
+   filter in sleep and for 50 to 65 ns after enable, timed from ENB through
+   93 kΩ, 0.6 pF and two inverters. The tail therefore wakes as before, and
+   the gate is held only after the swing and CS have settled. The tail
+   current's noise at 1 MHz is now 0.19 to 0.20 nA/rtHz, the copies' own. In
+   ``make check`` at commit 1ab36d0 the estimate is -118.2, -120.7, -119.3
+   and -117.8 dBc/Hz, still at code 0. Start-up at ss_cold, code 7 went from
+   26.3 to 28.6 ns, the worst freq_settle from 61.4 to 66.5 ns (ss_hot,
+   code 0), and the supply current at tt from 8.56 to 8.57 mA.
+
+   The figures of the four entries below come from exploration runs. The old
+   extraction of lo_core was run with the new devices added as schematic
+   devices, in ngspice directly, on the model bench's tt header with the
+   other corners' kit files substituted.
+
+Filter resistor noisier than its resistance
+   Symptom: four pfet_01v8_lvt of 0.42 by 20 um in series (10 to 26 MΩ)
+   left 0.59 nA/rtHz on the tail at 1 MHz at tt, where an ideal 10 MΩ left
+   0.46 nA/rtHz.
+
+   Cause: each device's gate capacitance to VSS shunts the inner nodes at
+   1 MHz, so the device next to TGATE injects its thermal noise almost alone.
+   More devices in series did not help (0.59 nA/rtHz with 16).
+
+   Fix: one regular-threshold pfet_01v8 of 0.42 by 20 um with its body at
+   VDD, whose body effect puts it in weak inversion at 56 to 370 MΩ. Its
+   noise is below the tail copies' own.
+
+Filter capacitance slowed the wake-up
+   Symptom: with 1 pF on TGATE, start-up at ss_cold, code 7 rose from 26.3 to
+   38.8 ns, and with 0.5 pF to 30.8 ns.
+
+   Cause: through the bypass, ITAIL's 200 uA must charge the filter
+   capacitor to the diode's 0.93 V as well as the copies' gates.
+
+   Fix: 0.3 pF, enough to dilute the bypass's charge injection, which costs
+   about 2 ns at ss_cold.
+
+Tail gate offset when the bypass opens
+   Symptom: with a p-channel bypass alone (8 um), TGATE was held 4.4 mV above
+   ITAIL at ff_hot, code 0 once the bypass had opened, about 3% of the tail
+   current. A p-channel dummy of 4 um driven the other way held it 3.3 mV
+   below.
+
+   Cause: the bypass gate's rising edge couples into TGATE, which only
+   Mfilter's hundreds of megaohms can discharge, with a time constant of
+   50 to 330 us.
+
+   Fix: an n-channel half, whose falling gate offsets the p half's edge, and
+   0.3 pF on TGATE. The held offset is -0.3 to +0.9 mV over the corners and
+   codes 0 and 7 at the end of the wake run.
+
+Tail gate pulled down in operation by its sleep switch
+   Symptom: a 1 by 0.15 um NMOS from TGATE to VSS, gated by ENB, put TGATE
+   2.9 mV below ITAIL in the operating point at ff_hot.
+
+   Cause: its subthreshold leakage at 85 C, against Mfilter's resistance.
+
+   Fix: the switch was removed. Mbypass_n holds TGATE to ITAIL in sleep, and
+   Msleep pulls ITAIL to VSS.
+
 lo_core layout
 --------------
 

@@ -263,6 +263,24 @@ follows the tables above.
      - lo_fine is MIM units switched by nfet_01v8, as the coarse bank.
      - ip/lo_fine.sch, 63 MIM units a side in binary bits, each unit with its own switch cell. CI run of commit f273d02: the fine_q row gives each bit's Q at 44 or more (ss_hot), the fine bench's points and the model's tables give steps of at most 0.098% with none that fails to lower f, and fine_model_error is 0.26% at most. The fine points at code 7, F = 62 and 63, run under the divider's 0.80 GHz at the slow corners (signoff/pending, fine_points).
 
+Finding on the built oscillator
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 26 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by and status
+   * - 28
+     - Code 0, every corner: the tail diode's flicker, times 30, reaches the phase through pushing (-104.9 dBc/Hz, ff_hot).
+     - high
+     - Filtered tail gate, bypassed until the swing settles.
+     - phase_noise with the model's tail term: -117.8 dBc/Hz at commit 926f92c.
+
 The model-figure fault
 ----------------------
 
@@ -404,6 +422,18 @@ Code 7 at ss_hot starts in 245 ns, so the margin on both sides is thin, as
 before. At tt and ss_cold the same copy reads -112.7 and -115.0 dBc/Hz with
 every code running, and the faults check of the CI run of commit f273d02
 gave the same four figures.
+
+The tail filter in lo_core changed how the fault is caught. With the tail
+copies long, the diode sits at 0.71 to 0.77 V instead of 0.87 to 0.93 V,
+where Mfilter's resistance is in the gigaohms, so leakage into the filtered
+gate holds it above the diode and gives back part of the lost tail current:
+by 9.7 mV at tt, 7.5 mV at ff_hot and 0.8 mV at ss_hot in the operating
+point of the faulty netlists (a run outside sign-off). In
+the faults check of ``signoff run signoff/lo.toml`` at commit 926f92c the
+fault is caught at ss_hot, where code 7 no longer settles within 300 ns on
+the transistors (the model puts it at -109.0 dBc/Hz), and at ff_hot by the
+estimate, -111.2 dBc/Hz against -112. At tt and ss_cold it reads -114.0 and
+-115.6 dBc/Hz.
 
 Corner crossings
 ----------------

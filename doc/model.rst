@@ -40,10 +40,11 @@ terminal at AC ground.
      - Analysis
      - Gives
    * - bias
-     - operating point at code 4, then a 40 ns transient from the enable edge
+     - operating point at code 4, then a 60 ns transient from the enable edge
        (0 to VDD in 1 ns through 500 Ω)
-     - DC current of each tank node, the enable's 50% time and the time at
-       which ITAIL reaches 90% of its final value
+     - DC current of each tank node, the enable's 50% time and the core's
+       tail current against time, the sum of its currents from TP and TN
+       through two 0 V sources
    * - small_signal
      - at each code: .noise of i(TP) - i(TN) from 0.6 to 1.4 GHz and of
        i(TP) + i(TN) from 10 kHz to 10 MHz, sensed by CCVSs, .ac from
@@ -144,12 +145,14 @@ Near resonance the envelope of the tank obeys
 
    \frac{dA}{dt} = -\frac{G(A)}{\partial B / \partial \omega}\, A
 
-It starts from the testbench's 1 uV differential seed at t = 0. Until ITAIL
-reaches 90% of its final value (from the bias deck), the seed decays at the
-rate given by the coil and the disabled blocks. After that G(A) is the
-small-signal conductance at A = 0, straight to the fitted α' + β/A at the
-lower drive amplitude, and α' + β/A above it. α' = -β/A_s, with A_s the
-model's amplitude, so that the envelope settles there exactly. The start-up time is the
+It starts from the testbench's 1 uV differential seed at t = 0. The pair's
+negative conductance follows the core's tail current as it wakes, so the
+envelope's rate blends two rates by the tail's share s(t) of its final
+current (from the bias deck), (1 - s) times the decay rate of the coil and
+the disabled blocks plus s times the rate that G(A) gives with the full
+tail. G(A) is the small-signal conductance at A = 0, straight to the fitted
+α' + β/A at the lower drive amplitude, and α' + β/A above it. α' = -β/A_s,
+with A_s the model's amplitude, so that the envelope settles there exactly. The start-up time is the
 time from the enable's 50% point to 90% of the settled amplitude, the same
 definition as the transistors' figure. Both are taken on the tank, not on
 the buffer output.
@@ -299,11 +302,10 @@ while the real tank voltage carries odd harmonics and a common-mode ripple at
 twice the frequency, and the whole circuit has the bond wire's drop in its
 supply.
 
-The model's start-up lies between 0.6 ns early (ss_hot) and 2.0 ns late
-(tt and ff_hot) against the transistors'. The model switches the pair's
-negative conductance on as a step when ITAIL reaches 90% of its final value,
-while the real tail current ramps up through the wake-up, and the wide-finger
-mirror's kick overshoots at the fast corners, which the step leaves out.
+The model's start-up lies STARTUP_RANGE against the transistors'. The
+blend is linear in the tail current, while the pair's small-signal
+conductance grows about as its square root, so the model's growth starts
+late while the filtered tail gate charges through the bypass.
 
 The model reads 0.12 to 0.15% above the transistors at every corner, the
 worst at ss_cold, code 1. The three odd harmonics summed leave some of the

@@ -50,7 +50,7 @@ SLEEP, DIODE = 100, 300
 # tail-gate filter and bypass timing, below the tail row
 TGATE_BUS, ITAIL_BUS = 2450, 2650
 FILTER = [600, 800, 1000]
-CAP = 1250
+CAP = 1350
 DELAY = 1600
 INVERTERS = [2000, 2400]
 
@@ -147,14 +147,16 @@ for x in FILTER:
     sheet.wire((x + 20, TGATE_BUS), (x + 20, middle - 30))
     sheet.wire((x + 20, middle + 30), (x + 20, ITAIL_BUS))
 pins = fet(CAP, TGATE_BUS + 60, "Mfiltercap", N, 6, 6, 1, None, None, None, "VSS",
-           "0.3 pF, dilutes\nthe bypass injection", note_at=(30, 45))
+           "0.3 pF, dilutes\nthe bypass injection", note_at=(40, 85))
 supply(pins["D"], "VSS", -20)
 supply(pins["S"], "VSS")
 sheet.wire((CAP - 20, TGATE_BUS), (CAP - 20, TGATE_BUS + 60))
 
 # bypass timing from ENB
 sheet.text(DELAY - 60, TGATE_BUS - 120, "bypass timing", 0.35)
-sheet.resistor(DELAY, TGATE_BUS, "Rdelay1", 0.35, 50, "ENB", None, "with Cdelay, about\n60 ns to SETTLE", note_at=(20, -20))
+pins = sheet.resistor(DELAY, TGATE_BUS, "Rdelay1", 0.35, 50, None, None, "with Mdelaycap, about\n60 ns to SETTLE",
+                      note_at=(140, -10))
+supply(pins["P"], "ENB", -40)
 sheet.resistor(DELAY, TGATE_BUS + 120, "Rdelay2", 0.35, 50, None, None, "", note_at=(20, -20))
 sheet.wire((DELAY, TGATE_BUS + 30), (DELAY, TGATE_BUS + 90))
 sheet.name(DELAY, TGATE_BUS + 60, "ENB_MID", right=True)
@@ -162,13 +164,13 @@ sheet.wire((DELAY, TGATE_BUS + 150), (DELAY, ITAIL_BUS + 60), (DELAY + 80, ITAIL
            (INVERTERS[0] - 40, ITAIL_BUS + 60))
 sheet.name(DELAY + 40, ITAIL_BUS + 60, "ENB_RC")
 pins = fet(DELAY + 100, ITAIL_BUS + 160, "Mdelaycap", N, 8, 9, 1, None, None, None, "VSS", "0.6 pF",
-           note_at=(30, 45))
+           note_at=(-110, 40))
 supply(pins["D"], "VSS", -20)
 supply(pins["S"], "VSS")
 sheet.wire((DELAY + 80, ITAIL_BUS + 60), (DELAY + 80, ITAIL_BUS + 160))
 for x, name in zip(INVERTERS, ("Msettleb", "Msettle")):
     pins = fet(x, ITAIL_BUS, f"{name}_p", P, 1, 0.35, 1, None, None, None, "VDD",
-               "L 0.35 as\npowered in sleep", note_at=(30, -10))
+               "L 0.35 as\npowered in sleep", note_at=(-170, -40))
     supply(pins["S"], "VDD", -20)
     pins = fet(x, ITAIL_BUS + 120, f"{name}_n", N, 0.42, 0.15, 1, None, None, None, "VSS", "", note_at=(30, 45))
     supply(pins["S"], "VSS")

@@ -195,21 +195,42 @@ def test_limited_amplitude():
 
 def test_envelope_grows_at_its_rate():
     time = np.linspace(0, 20e-9, 2001)
-    wave = envelope.envelope(time, 1e-6, 0.0, 0.0, lambda a: -6.5e-3, 13e-12)
+    wave = envelope.envelope(time, 1e-6, envelope.step(0.0), 0.0, lambda a: -6.5e-3, 13e-12)
     assert wave[-1] / wave[0] == pytest.approx(math.exp(6.5e-3 / 13e-12 * 20e-9), rel=1e-4)
 
 
 def test_seed_decays_until_the_bias_wakes():
     time = np.linspace(0, 10e-9, 1001)
-    wave = envelope.envelope(time, 1e-6, 5e-9, -0.7e9, lambda a: -6.5e-3, 13e-12)
+    wave = envelope.envelope(time, 1e-6, envelope.step(5e-9), -0.7e9, lambda a: -6.5e-3, 13e-12)
     assert wave[500] == pytest.approx(1e-6 * math.exp(-3.5), rel=1e-3)
+
+
+def test_half_a_tail_blends_the_two_rates():
+    # rate_off -0.7e9/s and full growth 0.5e9/s: at half the tail, -0.1e9/s
+    time = np.linspace(0, 10e-9, 1001)
+    wave = envelope.envelope(time, 1e-6, lambda t: 0.5, -0.7e9, lambda a: -6.5e-3, 13e-12)
+    assert wave[-1] == pytest.approx(1e-6 * math.exp(-1.0), rel=1e-4)
+
+
+def test_sampled_tail_is_its_share_of_the_final_current():
+    time = np.linspace(0, 50e-9, 51)
+    current = 6e-3 * np.clip(time / 20e-9, 0, 1)
+    tail = envelope.sampled(time, current)
+    assert tail(5e-9) == pytest.approx(0.25)
+    assert tail(30e-9) == pytest.approx(1.0)
+    assert tail(80e-9) == 1.0
+
+
+def test_tail_with_no_final_current_fails():
+    with pytest.raises(ValueError, match="no positive final value"):
+        envelope.sampled(np.linspace(0, 50e-9, 51), np.zeros(51))
 
 
 def test_envelope_settles_where_the_conductance_is_zero():
     alpha, beta = 9e-3, -8.1e-3
     curve = envelope.limited_conductance(-25e-3, alpha, beta, 0.6)
     time = np.linspace(0, 60e-9, 3001)
-    wave = envelope.envelope(time, 1e-6, 2e-9, -0.7e9, curve, 13e-12)
+    wave = envelope.envelope(time, 1e-6, envelope.step(2e-9), -0.7e9, curve, 13e-12)
     assert wave[-1] == pytest.approx(0.9, rel=1e-3)
 
 

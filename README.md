@@ -11,9 +11,9 @@ bield-tank is a fast-waking LC local oscillator for a duty-cycled sub-GHz sensor
         |                    |                  |
 +-------+----------+  +------+--------+         | AC coupled
 | lo_core: NMOS    |  | lo_fine:      |         v
-| pair, 6 mA tail, |  | 6-bit binary  |     lo_buffer ---> LOP, LON
-| power-down,      |  | MIM bank      |         ^          200 fF each
-| 3-bit MIM bank   |  +------^--------+         |
+| pair, filtered   |  | 6-bit binary  |     lo_buffer ---> LOP, LON
+| 6 mA tail, power-|  | MIM bank      |         ^          200 fF each
+| down, 3-bit bank |  +------^--------+         |
 +---^-------^------+         |                  |
     |       |             F5..F0                |
     |    EN, B2 B1 B0                           |
@@ -25,31 +25,31 @@ IREF, EN --> lo_bias ---------------------------+
 
 ## Results
 
-Every figure below comes from the CI run of commit f273d02 (`.ci/run` on a clean clone, `signoff run signoff/lo.toml`, SIGNOFF PASS) with lo_core, lo_bias and lo_buffer simulated from their extracted layouts (Magic, capacitance only, each device's fingers joined), lo_fine from its schematic (signoff reports these rows as met on the schematic for that reason), wire-load estimates on the routes between them, and the NPG coil model. The specification's rows hold the fine code at F = 32. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The View column says whether a figure comes from the transistors (the whole circuit on that view), the Python model or the coil model. The rows of each drawn block alone come from `signoff run` on its own configuration in the same run (each SIGNOFF PASS). The datasheet, doc/datasheet.rst, gives every row by corner.
+Every figure below comes from `signoff run signoff/lo.toml` at commit 926f92c (SIGNOFF PASS) and, for the drawn blocks' and the fine bank's configurations, from `make check` at commit 1ab36d0, the same circuit, with lo_core, lo_bias and lo_buffer simulated from their extracted layouts (Magic, capacitance only, each device's fingers joined), lo_fine from its schematic (signoff reports these rows as met on the schematic for that reason), wire-load estimates on the routes between them, and the NPG coil model. The specification's rows hold the fine code at F = 32. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The View column says whether a figure comes from the transistors (the whole circuit on that view), the Python model or the coil model. The rows of each drawn block alone come from `signoff run` on its own configuration (each SIGNOFF PASS). The datasheet, doc/datasheet.rst, gives every row by corner.
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
 | Codes in the 0.90 to 1.00 GHz band | at least 1 | 3 | tt (4 at ss_cold, ss_hot and ff_hot) | transistors |
 | Frequency at code 4 | 0.90 to 1.00 GHz | 0.924 GHz | tt | transistors |
-| Start-up, enable to 90% of final output | 100 ns | 26.3 ns | ss_cold, code 7 | transistors |
-| Start-up over 8 mismatch seeds | 100 ns | 23.7 ns | tt, code 7 | transistors |
-| Start-up, stretch | 40 ns | 26.3 ns (met) | ss_cold, code 7 | transistors |
+| Start-up, enable to 90% of final output | 100 ns | 28.6 ns | ss_cold, code 7 | transistors |
+| Start-up over 8 mismatch seeds | 100 ns | 23.5 ns | tt, code 7 | transistors |
+| Start-up, stretch | 40 ns | 28.6 ns (met) | ss_cold, code 7 | transistors |
 | Output, peak differential | at least 400 mV | 619 mV | ff_hot, code 7 | transistors |
-| Output over 8 mismatch seeds | at least 400 mV | 691 mV | tt, code 7 | transistors |
-| Supply current while running | 10.5 mA | 8.56 mA | tt, code 0 | transistors |
+| Output over 8 mismatch seeds | at least 400 mV | 656 mV | tt, code 7 | transistors |
+| Supply current while running | 10.5 mA | 8.57 mA | tt, code 0 | transistors |
 | Sleep current, reference off | 2 uA | 0.0043 uA | ff_hot, code 0 | transistors |
-| Phase noise at 1 MHz, an estimate from .noise | -112 dBc/Hz | -120.7 dBc/Hz | ss_hot, code 7 | model |
-| Phase noise at 1 MHz, stretch, an estimate from .noise | -120 dBc/Hz | -120.7 dBc/Hz (met) | ss_hot, code 7 | model |
-| Model against transistors, frequency, worst of 8 codes | 1% | 0.131% | ss_cold | model and transistors |
+| Phase noise at 1 MHz, an estimate from .noise, the tail current's term included | -112 dBc/Hz | -117.8 dBc/Hz | ff_hot, code 0 | model |
+| Phase noise at 1 MHz, stretch, an estimate from .noise | -120 dBc/Hz | -117.8 dBc/Hz (missed at tt, ss_hot and ff_hot) | ff_hot, code 0 | model |
+| Model against transistors, frequency, worst of 8 codes | 1% | 0.116% | ss_cold | model and transistors |
 | Coil Q, reduced form against S11, 0.5 to 2 GHz | 2% | 3e-13% (printed as 0) | no corners | coil model |
 
 The project adds rows of its own, also met:
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
-| Frequency settling, enable to the last 10-cycle span 100 ppm or more off the final frequency | 100 ns | 61.4 ns | ss_hot, code 0 | transistors |
+| Frequency settling, enable to the last 10-cycle span 100 ppm or more off the final frequency | 100 ns | 66.5 ns | ss_hot, code 0 | transistors |
 | Peak gate-drain voltage of the open bank switches, coarse and fine | 1.98 V | 1.55 V | ff_hot, code 0 | transistors |
-| Peak gate-bulk voltage of the pair | 1.98 V | 1.18 V | ff_hot, code 0 | transistors |
+| Peak gate-bulk voltage of the pair | 1.98 V | 1.19 V | ff_hot, code 0 | transistors |
 | Mirror compliance, the largest change of ITAIL, IBUF and IDIV for 0.1 V toward VDD | 0.5% | 0.40% | ss_hot | transistors |
 | Tail compliance, the larger change of the core's tail at CS and the buffer's tail for 0.1 V toward VSS | 1% | 0.73% | ss_hot | transistors |
 | Codes in band, lo_core alone with its coils and lo_fine at F = 32 (signoff/lo_core.toml) | at least 1 | 4 | every corner | transistors |
@@ -65,7 +65,7 @@ The fine bank's rows sit in signoff/lo_iq.toml, the project's own configuration,
 | Fine range, in coarse steps, the smallest over codes 0 to 6 | at least 1.2 | 1.30 | ff_hot (1.41 to 1.54 elsewhere) | model |
 | Largest fine step | 0.1% of f | 0.098% | ss_cold | model |
 | Fine steps that do not lower f, of 504 | 0 | 0 | every corner | model |
-| Model against transistors at F = 0, 1, 31, 32, 62, 63 and codes 0 and 7 | 1% | 0.263% | ss_hot | model and transistors |
+| Model against transistors at F = 0, 1, 31, 32, 62, 63 and codes 0 and 7 | 1% | 0.248% | ss_hot | model and transistors |
 | Band's bottom, code 7 at F = 63 | at most 0.90 GHz | 0.891 GHz | ff_hot | transistors |
 | Fine points inside the divider's input range, 0.80 to 1.15 GHz | 0.80 to 1.15 GHz | 0.791 to 1.115 GHz (not met, pending) | ss_hot, code 7, F = 63 | transistors |
 | Q of each fine bit's closed units at 0.84 GHz, the worst bit | at least 30 | 44.3 | ss_hot | transistors |
@@ -112,7 +112,7 @@ make          # netlists and layout, then the wake-up bench at tt, codes 0 and 7
 make check    # the tests and signoff run on lo.toml, lo_core.toml, lo_bias.toml, lo_buffer.toml and lo_iq.toml, side by side
 ```
 
-Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list in `signoff/pending`. signoff/lo.toml and the three drawn blocks' configurations end SIGNOFF PASS, and signoff/lo_iq.toml, the project's own rows for the fine bank, ends SIGNOFF OPEN with its one unmet row on the pending list. The pending list, which CI prints, holds one extraction caveat as a tool row, that row, and the parts of the quadrature divider and frequency lock that are not built yet.
+Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list in `signoff/pending`. signoff/lo.toml and the three drawn blocks' configurations end SIGNOFF PASS, and signoff/lo_iq.toml, the project's own rows for the fine bank, ends SIGNOFF OPEN with its one unmet row on the pending list. The pending list, which CI prints, holds one extraction caveat as a tool row, that row, the phase-noise stretch row, which gates nothing and is missed at three corners, and the parts of the quadrature divider and frequency lock that are not built yet.
 
 `.ci/run` on a clean clone took 502 s of wall time on 8 cores at commit f273d02, against a budget of 15 minutes: the set-up, netlists, layouts and their joined extractions, the tests and the five sign-off runs side by side. The whole circuit's run is the longest, 234 s for its rows and 236 s for its two faults, and lo_iq.toml's rows took 265 s on 4 cores. Each drawn block is simulated from its extraction with each device's fingers joined into one instance, which runs a whole-circuit transient about five times faster than Magic's netlist of one transistor a finger (design notes, extraction). Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
 
