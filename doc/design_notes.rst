@@ -102,15 +102,18 @@ Phase noise of the tail mirror
    nA/rtHz of that is the copies' own. The open bank switches turn that noise
    into frequency, because the swing reaches their junctions and the
    amplitude follows the tail current. The pushing was -6.4 MHz/mA at tt,
-   code 0, with every switch open, and -0.47 MHz/mA at code 7.
+   code 0, with every switch open, and -0.37 MHz/mA at code 7.
 
    Fix: the copies' gate, TGATE, is taken from the diode through Mfilter, a
    pfet_01v8 of 0.42 by 20 um with its gate at VSS, which sits in weak
    inversion at 56 to 370 MΩ, with 0.3 pF of MOS capacitance on TGATE. A
    pair of switches, Mbypass_p (lvt, 4 um) and Mbypass_n (1.5 um), shorts the
    filter in sleep and for 50 to 65 ns after enable, timed from ENB through
-   93 kΩ, 0.6 pF and two inverters. The tail therefore wakes as before, and
-   the gate is held only after the swing and CS have settled. The tail
+   93 kΩ, 0.6 pF and two inverters. The tail wakes through the bypass, and
+   the gate is held only after the swing and CS have settled. The core's tail
+   current now lags lo_bias's ITAIL: at ss_cold it passes 90% of its final
+   value about 29 ns after enable (the model bench's bias deck), while ITAIL
+   does so in about 4 ns. The tail
    current's noise at 1 MHz is now 0.19 to 0.20 nA/rtHz, the copies' own. In
    ``make check`` at commit 1ab36d0 the estimate is -118.2, -120.7, -119.3
    and -117.8 dBc/Hz, still at code 0. Start-up at ss_cold, code 7 went from
@@ -1043,6 +1046,23 @@ Noise spectrum missing after .ac runs
    run the noise spectrum was noise2.
 
    Fix: .noise runs first after each ``destroy all``.
+
+Model's start-up early once the tail gate was filtered
+   Symptom: with the filtered tail gate, the model's start-up at ss_cold,
+   code 7 was 16.4 ns against 30.3 ns on the transistors of the model bench's
+   own whole-circuit run (``make check`` at commit 1ab36d0).
+
+   Cause: the envelope switched the pair's negative conductance on when
+   lo_bias's ITAIL reached 90% of its final value, and the core's tail current
+   now lags ITAIL by tens of nanoseconds at the slow corners. A step at the
+   core's own tail current's 90% then read 45.3 ns, late by 15 ns, because the
+   oscillation grows well before the tail is full.
+
+   Fix: the bias deck senses the core's own tank currents, and the envelope's
+   rate blends the disabled tank's decay with the full tail's growth by the
+   tail's share of its final current. The model's start-up is now 1.9 to
+   5.9 ns late at every corner and code (``signoff run signoff/lo.toml`` at
+   commit 8fd30eb).
 
 Slow codes read as dead under the tail fault
    Symptom: with the planted tail_copies_long fault, codes 5 to 7 at ss_hot

@@ -279,7 +279,7 @@ Finding on the built oscillator
      - Code 0, every corner: the tail diode's flicker, times 30, reaches the phase through pushing (-104.9 dBc/Hz, ff_hot).
      - high
      - Filtered tail gate, bypassed until the swing settles.
-     - phase_noise with the model's tail term: -117.8 dBc/Hz at commit 926f92c.
+     - phase_noise with the model's tail term: -117.8 dBc/Hz at commit 8fd30eb.
 
 The model-figure fault
 ----------------------
@@ -429,7 +429,7 @@ where Mfilter's resistance is in the gigaohms, so leakage into the filtered
 gate holds it above the diode and gives back part of the lost tail current:
 by 9.7 mV at tt, 7.5 mV at ff_hot and 0.8 mV at ss_hot in the operating
 point of the faulty netlists (a run outside sign-off). In
-the faults check of ``signoff run signoff/lo.toml`` at commit 926f92c the
+the faults check of ``signoff run signoff/lo.toml`` at commit 8fd30eb the
 fault is caught at ss_hot, where code 7 no longer settles within 300 ns on
 the transistors (the model puts it at -109.0 dBc/Hz), and at ff_hot by the
 estimate, -111.2 dBc/Hz against -112. At tt and ss_cold it reads -114.0 and

@@ -212,11 +212,16 @@ before it is called dead.
 Phase noise rests on the tail current more than on anything else in the
 blocks, because the swing falls faster than the tail once the pair no longer
 switches fully. The planted fault tail_copies_long (the tail copies of
-lo_bias at 0.80 um against the reference's 0.4 um) cuts ITAIL from 200 uA
-to 58 uA at ss_hot, and the core's 1:30 tail with it to about 1.7 mA. In the
-faults check of the CI run of commit f273d02, at F = 32, the amplitude at
-code 4 fell from 750 mV to 152 mV and the estimate rose by 11.9 dB to
--108.8 dBc/Hz, while the loop gain at code 4 was still 1.22.
+lo_bias at 0.80 um against the reference's 0.4 um) cuts ITAIL to about a
+third, and the core's 1:30 tail with it. In the faults check of ``signoff
+run signoff/lo.toml`` at commit 8fd30eb, the model's amplitude at code 4 at
+ss_hot fell from 756 mV to 156 mV, with the loop gain at code 4 still 1.23.
+The estimate at code 7 there rose to -109.0 dBc/Hz, and the transistors'
+code 7 no longer settled within 300 ns, so the bench printed 0 at ss_hot.
+At ff_hot the estimate read -111.2 dBc/Hz. With the copies long, the diode
+sits lower, where Mfilter's resistance is far higher, and leakage holds the
+filtered tail gate a few millivolts above the diode, which gives back part
+of the lost tail current (design review, the model-figure fault).
 
 Figures
 -------
@@ -237,10 +242,10 @@ datasheet, with the worst code's curve and its tail term.
 Agreement with the transistors
 ------------------------------
 
-The figures below are from the model bench in the CI run of commit 4ada63a
-(``signoff run signoff/lo.toml`` in .ci/run on a clean clone), with lo_core,
-lo_bias and lo_buffer from their extractions. Frequencies are in GHz,
-amplitudes in mV peak differential on the tank and start-up in ns.
+The figures below are from the model bench in ``signoff run
+signoff/lo.toml`` at commit 8fd30eb, with lo_core, lo_bias and lo_buffer from
+their extractions and lo_fine from its schematic at F = 32. Frequencies are
+in GHz, amplitudes in mV peak differential on the tank and start-up in ns.
 
 .. list-table::
    :header-rows: 1
@@ -254,61 +259,64 @@ amplitudes in mV peak differential on the tank and start-up in ns.
      - Amplitude at code 4
      - Start-up at code 7
    * - tt
-     - 0.137
-     - -121.5
-     - 1.0794 / 1.0787
-     - 0.9515 / 0.9502
-     - 0.8780 / 0.8769
-     - 905 / 900
-     - 14.7 / 12.7
+     - 0.107
+     - -118.2
+     - 1.0438 / 1.0432
+     - 0.9249 / 0.9239
+     - 0.8561 / 0.8552
+     - 868 / 857
+     - 22.3 / 18.0
    * - ss_cold
-     - 0.153
-     - -121.9
-     - 1.0363 / 1.0347
-     - 0.9046 / 0.9034
-     - 0.8312 / 0.8301
-     - 804 / 802
-     - 14.7 / 12.8
+     - 0.116
+     - -120.7
+     - 0.9969 / 0.9957
+     - 0.8759 / 0.8749
+     - 0.8082 / 0.8072
+     - 764 / 755
+     - 35.5 / 30.3
    * - ss_hot
-     - 0.131
-     - -120.8
-     - 1.0307 / 1.0296
-     - 0.9025 / 0.9014
-     - 0.8300 / 0.8290
-     - 797 / 795
-     - 14.0 / 13.9
+     - 0.113
+     - -119.3
+     - 0.9927 / 0.9917
+     - 0.8745 / 0.8736
+     - 0.8074 / 0.8065
+     - 756 / 751
+     - 31.0 / 25.2
    * - ff_hot
-     - 0.123
-     - -121.3
-     - 1.1244 / 1.1243
-     - 0.9982 / 0.9972
-     - 0.9256 / 0.9245
-     - 1003 / 993
-     - 14.9 / 12.9
+     - 0.096
+     - -117.8
+     - 1.0917 / 1.0917
+     - 0.9738 / 0.9731
+     - 0.9053 / 0.9045
+     - 968 / 950
+     - 20.4 / 16.3
 
-The worst phase noise is at code 0 at tt, ss_cold and ff_hot, and at
-code 7 at ss_hot, where the eight codes lie within 0.02 dB. The harmonic
-shift is -0.37 to -0.50%, and without it the model would read 0.3 to 0.4%
-high. The describing function puts the frequency 0.5 to 2.3% above the
-small-signal zero, because the pair's capacitance averaged over the swing is
-below its value at the bias point.
+The worst phase noise is at code 0 at every corner, where every bank switch
+is open and the pushing is largest. Its tail term is -120.9, -126.7, -124.6
+and -120.3 dBc/Hz there, against Leeson terms of -121.5, -121.9, -120.8 and
+-121.4 dBc/Hz. The harmonic shift is -0.38 to -0.49%, and without it the
+model would read 0.3 to 0.4% high. The describing function puts the
+frequency 0.7 to 2.4% above the small-signal zero, because the pair's
+capacitance averaged over the swing is below its value at the bias point.
 
 Where the model and the transistors differ
 ------------------------------------------
 
-The model's amplitude is 0.3 to 1.5% above the transistors' at every corner
+The model's amplitude is 0.7 to 2.3% above the transistors' at every corner
 and code, most at ff_hot, the largest swing. The drive is a pure sinusoid,
 while the real tank voltage carries odd harmonics and a common-mode ripple at
 twice the frequency, and the whole circuit has the bond wire's drop in its
 supply.
 
-The model's start-up lies STARTUP_RANGE against the transistors'. The
+The model's start-up lies 1.9 to 5.9 ns late against the transistors', the
+least at ss_cold, code 0 and the most at ss_hot, code 7. The
 blend is linear in the tail current, while the pair's small-signal
 conductance grows about as its square root, so the model's growth starts
 late while the filtered tail gate charges through the bypass.
 
-The model reads 0.12 to 0.15% above the transistors at every corner, the
-worst at ss_cold, code 1. The three odd harmonics summed leave some of the
+The model reads within 0.12% of the transistors at every corner and code,
+above them but at ff_hot, code 0 (0.002% below), the worst at ss_cold,
+code 5 (0.116%). The three odd harmonics summed leave some of the
 harmonic shift out, and the model solves the tank with the blocks' admittance
 from their extracted netlists driven by a pure sinusoid.
 

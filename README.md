@@ -25,7 +25,7 @@ IREF, EN --> lo_bias ---------------------------+
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lo.toml` at commit 926f92c (SIGNOFF PASS) and, for the drawn blocks' and the fine bank's configurations, from `make check` at commit 1ab36d0, the same circuit, with lo_core, lo_bias and lo_buffer simulated from their extracted layouts (Magic, capacitance only, each device's fingers joined), lo_fine from its schematic (signoff reports these rows as met on the schematic for that reason), wire-load estimates on the routes between them, and the NPG coil model. The specification's rows hold the fine code at F = 32. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The View column says whether a figure comes from the transistors (the whole circuit on that view), the Python model or the coil model. The rows of each drawn block alone come from `signoff run` on its own configuration (each SIGNOFF PASS). The datasheet, doc/datasheet.rst, gives every row by corner.
+Every figure below comes from `signoff run signoff/lo.toml` at commit 8fd30eb (SIGNOFF PASS) and, for the drawn blocks' and the fine bank's configurations, from `make check` at commit 1ab36d0, the same circuit, with lo_core, lo_bias and lo_buffer simulated from their extracted layouts (Magic, capacitance only, each device's fingers joined), lo_fine from its schematic (signoff reports these rows as met on the schematic for that reason), wire-load estimates on the routes between them, and the NPG coil model. The specification's rows hold the fine code at F = 32. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The View column says whether a figure comes from the transistors (the whole circuit on that view), the Python model or the coil model. The rows of each drawn block alone come from `signoff run` on its own configuration (each SIGNOFF PASS). The datasheet, doc/datasheet.rst, gives every row by corner.
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ The project adds rows of its own, also met:
 | IDIV over IREF, the same (signoff/lo_bias.toml) | 0.97 to 1.03 | 0.996 to 1.002 | ss_cold, ff_hot | transistors |
 | lo_buffer alone, swing into 200 fF a side from 600 mV at 1.0 GHz (signoff/lo_buffer.toml) | at least 400 mV | 511 mV | ff_hot | transistors |
 
-The fine bank's rows sit in signoff/lo_iq.toml, the project's own configuration, which ends SIGNOFF OPEN in the same run: every row is met but fine_points, which stands in signoff/pending. Range, step and monotonicity over all 512 codes are judged on the model's f(B, F) tables, which are held to the transistors at the fine bench's twelve points.
+The fine bank's rows sit in signoff/lo_iq.toml, the project's own configuration, which ends SIGNOFF OPEN in that run: every row is met but fine_points, which stands in signoff/pending. Range, step and monotonicity over all 512 codes are judged on the model's f(B, F) tables, which are held to the transistors at the fine bench's twelve points.
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ The fine bank's rows sit in signoff/lo_iq.toml, the project's own configuration,
 
 `make fine-sweep` runs all 64 fine codes at codes 0 and 7 and the four corners on transistors (512 runs, 15 minutes on 4 cores). At commit c1fafe5 (lo_fine's schematic, the other blocks extracted) every step lowered f and the largest was 0.096% of f, at ss_cold, code 0 (design notes, lo_fine).
 
-Every planted fault was caught in the same run: bank_return_vdd (code 4 at 1.045 GHz, no code in band), tail_copies_long (phase-noise estimate -108.8 dBc/Hz at ss_hot and -109.7 dBc/Hz at ff_hot, every code still oscillating, the loop gain at code 4 at least 1.22) and itail_via_missing (LVS).
+Every planted fault was caught: bank_return_vdd (code 4 at 1.045 GHz, no code in band) and tail_copies_long in the lo.toml run above, itail_via_missing (LVS) in `make check` at commit 1ab36d0. tail_copies_long is caught at ss_hot, where its code 7 no longer settles within 300 ns on the transistors and the model puts it at -109.0 dBc/Hz, and at ff_hot by the estimate, -111.2 dBc/Hz, with the loop gain at code 4 at least 1.23 (design review, the model-figure fault).
 
 | Block | Size | Area | Devices drawn |
 |---|---|---|---|
@@ -114,7 +114,7 @@ make check    # the tests and signoff run on lo.toml, lo_core.toml, lo_bias.toml
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list in `signoff/pending`. signoff/lo.toml and the three drawn blocks' configurations end SIGNOFF PASS, and signoff/lo_iq.toml, the project's own rows for the fine bank, ends SIGNOFF OPEN with its one unmet row on the pending list. The pending list, which CI prints, holds one extraction caveat as a tool row, that row, the phase-noise stretch row, which gates nothing and is missed at three corners, and the parts of the quadrature divider and frequency lock that are not built yet.
 
-`.ci/run` on a clean clone took 502 s of wall time on 8 cores at commit f273d02, against a budget of 15 minutes: the set-up, netlists, layouts and their joined extractions, the tests and the five sign-off runs side by side. The whole circuit's run is the longest, 234 s for its rows and 236 s for its two faults, and lo_iq.toml's rows took 265 s on 4 cores. Each drawn block is simulated from its extraction with each device's fingers joined into one instance, which runs a whole-circuit transient about five times faster than Magic's netlist of one transistor a finger (design notes, extraction). Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
+`make check` took 635 s of wall time on 8 cores at commit 1ab36d0, with the netlists and layouts already built, against a budget of 15 minutes for `.ci/run`: the tests and the five sign-off runs side by side. The whole circuit's rows took 325 s there and lo_iq.toml's rows 334 s on 4 cores; the whole circuit's two faults took 346 s in the lo.toml run at commit 8fd30eb. The model bench makes each block run a second time with 5% more tail current, for the pushing. Each drawn block is simulated from its extraction with each device's fingers joined into one instance, which runs a whole-circuit transient about five times faster than Magic's netlist of one transistor a finger (design notes, extraction). Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
 
 ## Ports
 
