@@ -180,13 +180,18 @@ vtn tn 0 dc {vdc} ac 0.5 180
 """
 
 
-def bias_deck(bench):
-    body = BLOCKS.format(vdc=bench.vdd, vdd=bench.vdd, push=0) + """\
+# DC current of one tank node
+SIDE_CURRENT = """\
 .control
 set num_threads=1
 op
 let idc = -i(vtp)
 echo idc_side = $&idc
+"""
+
+
+def bias_deck(bench):
+    body = BLOCKS.format(vdc=bench.vdd, vdd=bench.vdd, push=0) + SIDE_CURRENT + """\
 alterparam en_start = 0
 reset
 save i(vcorep) i(vcoren) v(en)
@@ -210,15 +215,7 @@ wrdata bias.dat i(vcorep)+i(vcoren) v(en)
 
 def pushed_bias_deck(bench, push):
     """DC current of one tank node with PUSH more into the core's ITAIL."""
-    body = BLOCKS.format(vdc=bench.vdd, vdd=bench.vdd, push=push) + """\
-.control
-set num_threads=1
-op
-let idc = -i(vtp)
-echo idc_side = $&idc
-.endc
-.end
-"""
+    body = BLOCKS.format(vdc=bench.vdd, vdd=bench.vdd, push=push) + SIDE_CURRENT + ".endc\n.end\n"
     return echoed(bench.run("push_bias", "tail bias with more current into ITAIL", body), "idc_side")
 
 

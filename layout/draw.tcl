@@ -98,8 +98,10 @@ proc unitrow {cell prefix kind count pitch cx cy args} {
 }
 
 # mirror row of two-finger units 1.28 um apart, sources low and drains high;
-# the end dummies are tied off and the diode's drain is left to the caller
-proc tail_row {tail yt half diode} {
+# the end dummies are tied off and the diode's drain is left to the caller.
+# With split, the gate straps break either side of the diode, whose gates
+# then stay apart from the copies'.
+proc tail_row {tail yt half diode {split 0}} {
     set last [expr {[llength $tail] - 1}]
     for {set k 0} {$k <= $last} {incr k} {
         set x [lindex $tail $k]
@@ -121,8 +123,16 @@ proc tail_row {tail yt half diode} {
     set source [expr {[lindex $tail end] + 0.64}]
     via1 [expr {$source - 0.13}] [expr {$yt - 1.8}] [expr {$source + 0.13}] [expr {$yt - 0.4}]
     set strap [expr {[lindex $tail 1] - 0.475}]
-    rect metal1 $strap [expr {$yt + $half + 0.16}] [expr {-$strap}] [expr {$yt + $half + 0.39}]
-    rect metal1 $strap [expr {$yt - $half - 0.39}] [expr {-$strap}] [expr {$yt - $half - 0.16}]
+    set pieces [list $strap [expr {-$strap}]]
+    if {$split} {
+        set x [lindex $tail $diode]
+        set pieces [list $strap [expr {$x - 0.805}] [expr {$x - 0.475}] [expr {$x + 0.475}] \
+            [expr {$x + 0.805}] [expr {-$strap}]]
+    }
+    foreach {x1 x2} $pieces {
+        rect metal1 $x1 [expr {$yt + $half + 0.16}] $x2 [expr {$yt + $half + 0.39}]
+        rect metal1 $x1 [expr {$yt - $half - 0.39}] $x2 [expr {$yt - $half - 0.16}]
+    }
 }
 
 # inner net named where the benches probe it; a label, not a port

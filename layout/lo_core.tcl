@@ -174,24 +174,14 @@ rect metal2 -21.0 [expr {$yt + 0.3}] 21.0 [expr {$yt + 1.9}]
 rect metal3 -21.0 [expr {$yt + 0.3}] 21.0 [expr {$yt + 1.9}]
 rect via2 -20.9 [expr {$yt + 0.4}] 20.9 [expr {$yt + 1.8}]
 rect via2 -20.9 [expr {$yt - 1.8}] 20.9 [expr {$yt - 0.4}]
-tail_row $tail $yt $half 16
+tail_row $tail $yt $half 16 1
 # diode, drain tied to both gate straps
 set x [lindex $tail 16]
 rect metal1 [expr {$x - 0.115}] [expr {$yt + $half}] [expr {$x + 0.115}] [expr {$yt + $half + 0.16}]
 rect metal1 [expr {$x - 0.115}] [expr {$yt - $half - 0.16}] [expr {$x + 0.115}] [expr {$yt - $half}]
 tapring psc -22.205 [expr {$yt - $half - 0.94}] 22.205 [expr {$yt + $half + 0.94}] 0.34
 
-# diode gates cut from the straps, the copies' halves joined over it as TGATE.
-# tail_row draws whole straps, so the diode's pieces are cut out here.
-foreach sign {1 -1} {
-    set y1 [expr {$yt + $sign * ($half + 0.16)}]
-    set y2 [expr {$yt + $sign * ($half + 0.39)}]
-    foreach side {-1 1} {
-        box [um [expr {$x + $side * 0.475}]] [um [expr {min($y1, $y2)}]] \
-            [um [expr {$x + $side * 0.805}]] [um [expr {max($y1, $y2)}]]
-        erase metal1
-    }
-}
+# the copies' halves joined over the diode as TGATE
 set y1 [expr {$yt + $half + 0.16}]
 set y2 [expr {$yt + $half + 0.45}]
 via1 [expr {$x - 1.14}] $y1 [expr {$x - 0.85}] $y2 x
