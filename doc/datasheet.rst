@@ -79,16 +79,19 @@ low thresholds spread, and each output holds its current when its node moves
 toward VDD. Small MIMs from ENB to the mirror's gate and to the cascode net
 kick both down at the enable edge, so the tail conducts within a few
 nanoseconds. The tail mirror's diode drives the 30 tail copies through a
-filter of 56 to 370 MΩ (a long PMOS in weak inversion) and 0.3 pF, which
+filter of 56 to 370 MΩ (a long PMOS in weak inversion, the device alone at
+the diode's voltage of each corner) and 0.3 pF, which
 keeps the diode's flicker noise off the tail, where the frequency pushing of
 the open bank switches would turn it into phase noise. The filter is shorted
-in sleep and for 50 to 65 ns after enable, so the tail wakes with the diode.
+in sleep and for about 50 to 72 ns after enable (SETTLEB's midpoint at
+ff_hot and ss_cold), so the tail wakes with the diode.
 When the bypass opens, the tail's gate is held -0.16 to +0.96 mV from the
 diode's, at most 0.6% of the tail current and about 160 ppm of frequency at
 code 0, ss_hot, and the difference settles with a time constant of 50 to
-330 us. Those offsets were read at the end of the wake testbench, codes 0 and
-7 at the four corners, on the extracted layout, in a run outside sign-off at
-commit 1ab36d0. The cross-coupled pair then grows the tank's
+330 us. Those offsets and times were read from the wake testbench, codes 0 and 7 at
+the four corners, on the extracted layout, in runs outside sign-off at
+commit 1ab36d0 (the same circuit as today's), and the resistance from the
+filter device alone at each corner's diode voltage, also outside sign-off. The cross-coupled pair then grows the tank's
 seed into a current-limited oscillation, whose amplitude is set by the tail
 current and the loaded tank. The buffer's gates are AC coupled from TP and TN
 and biased from IBUF through poly resistors, and its cascoded tail mirrors

@@ -108,19 +108,23 @@ Phase noise of the tail mirror
    pfet_01v8 of 0.42 by 20 um with its gate at VSS, which sits in weak
    inversion at 56 to 370 MΩ, with 0.3 pF of MOS capacitance on TGATE. A
    pair of switches, Mbypass_p (lvt, 4 um) and Mbypass_n (1.5 um), shorts the
-   filter in sleep and for 50 to 65 ns after enable, timed from ENB through
+   filter in sleep and for about 50 to 72 ns after enable, timed from ENB through
    93 kΩ, 0.6 pF and two inverters. The tail wakes through the bypass, and
    the gate is held only after the swing and CS have settled. The core's tail
-   current now lags lo_bias's ITAIL: at ss_cold it passes 90% of its final
-   value about 29 ns after enable (the model bench's bias deck), while ITAIL
-   does so in about 4 ns. The tail
+   current now lags lo_bias's ITAIL: it passes 90% of its final value 8.5
+   (ff_hot) to 24.5 ns (ss_cold) after enable in the model bench's bias deck
+   (``signoff run signoff/lo.toml`` at commit 8fd30eb, extracted layouts),
+   while ITAIL does so in 2.3 to 4.2 ns (the bias bench, same run). The
+   bypass times (SETTLEB's midpoint 50 ns at ff_hot to 72 ns at ss_cold) and
+   Mfilter's 56 to 370 MΩ (the device alone at each corner's diode voltage)
+   come from runs outside sign-off, the first on the extracted layout. The tail
    current's noise at 1 MHz is now 0.19 to 0.20 nA/rtHz, the copies' own. In
    ``make check`` at commit 1ab36d0 the estimate is -118.2, -120.7, -119.3
    and -117.8 dBc/Hz, still at code 0. Start-up at ss_cold, code 7 went from
    26.3 to 28.6 ns, the worst freq_settle from 61.4 to 66.5 ns (ss_hot,
    code 0), and the supply current at tt from 8.56 to 8.57 mA.
 
-   The figures of the four entries below come from exploration runs. The old
+   The figures of the five entries below come from exploration runs. The old
    extraction of lo_core was run with the new devices added as schematic
    devices, in ngspice directly, on the model bench's tt header with the
    other corners' kit files substituted.
@@ -137,6 +141,18 @@ Filter resistor noisier than its resistance
    Fix: one regular-threshold pfet_01v8 of 0.42 by 20 um with its body at
    VDD, whose body effect puts it in weak inversion at 56 to 370 MΩ. Its
    noise is below the tail copies' own.
+
+Bypass too weak for the wake-up
+   Symptom: with Mbypass_p at 2 um and Mbypass_n at 1 um, start-up at
+   ss_cold, code 7 rose from 26.3 to 31.2 ns.
+
+   Cause: at 1.62 V the n half barely conducts at the diode's 0.93 V, and the
+   p half's resistance with the tail gates' capacitance slowed TGATE behind
+   the diode.
+
+   Fix: the p half at 4 um (lvt) and the n half at 1.5 um, which gave
+   27.7 ns with the filter capacitor in these runs, and 28.6 ns on the drawn
+   layout (``signoff run signoff/lo.toml`` at commit 8fd30eb).
 
 Filter capacitance slowed the wake-up
    Symptom: with 1 pF on TGATE, start-up at ss_cold, code 7 rose from 26.3 to
@@ -286,6 +302,19 @@ Fixed capacitors cut off after the retune
    smaller sheet no longer reached.
 
    Fix: the straps end at an x worked out from the unit size.
+
+Delay resistor's tap on its middle node
+   Symptom: in the first layout of the filter's delay, drawn on a branch of
+   its own, Rdelay1's guard-tap metal touched ENB_MID, the node between the
+   two delay resistors. That is as the drawing was reported; the check that
+   showed it was not kept.
+
+   Cause: Rdelay1 and Rdelay2 stand side by side with butted guard taps, and
+   Rdelay1's tap metal ran next to its own top contact.
+
+   Fix: Rdelay1 is placed mirrored, so its tap metal faces away from
+   ENB_MID. DRC and LVS of lo_core are clean (``signoff run
+   signoff/lo_core.toml`` in ``make check`` at commit 1ab36d0).
 
 lo_bias
 -------
@@ -1034,6 +1063,19 @@ Open-node drift read from partial cycles
 
    Fix: the mean is a time integral over whole cycles of the output. The
    drift is now 0.3 mV.
+
+Bank fault patch stopped applying
+   Symptom: ``make check`` at commit 1ab36d0 failed lo.toml's faults check
+   with "patch exited with 1" for bank_return_vdd.
+
+   Cause: the patch carries context lines of lo_core.sch, and the filter's
+   devices, placed before the bank in the generator, renumbered the sheet's
+   labels and moved its lines.
+
+   Fix: the patch was written again from the same edit of lo_core_sch.py,
+   with the schematic regenerated from the edited generator and the layout
+   hunk unchanged (commit 926f92c). Both faults were caught in the lo.toml
+   run of commit 8fd30eb.
 
 Model and coil benches
 ----------------------

@@ -276,10 +276,10 @@ Finding on the built oscillator
      - Fix
      - Covered by and status
    * - 28
-     - Code 0, every corner: the tail diode's flicker, times 30, reaches the phase through pushing (-104.9 dBc/Hz, ff_hot).
+     - Code 0, every corner: the tail diode's flicker, times 30, reaches the phase through pushing (-104.9 dBc/Hz at ff_hot, model, commit e4eb138).
      - high
      - Filtered tail gate, bypassed until the swing settles.
-     - phase_noise with the model's tail term: -117.8 dBc/Hz at commit 8fd30eb.
+     - phase_noise, with the tail term: -117.8 dBc/Hz, commit 8fd30eb.
 
 The model-figure fault
 ----------------------
@@ -428,7 +428,8 @@ copies long, the diode sits at 0.71 to 0.77 V instead of 0.87 to 0.93 V,
 where Mfilter's resistance is in the gigaohms, so leakage into the filtered
 gate holds it above the diode and gives back part of the lost tail current:
 by 9.7 mV at tt, 7.5 mV at ff_hot and 0.8 mV at ss_hot in the operating
-point of the faulty netlists (a run outside sign-off). In
+point of the faulty extracted netlists (a run outside sign-off at commit
+1ab36d0). In
 the faults check of ``signoff run signoff/lo.toml`` at commit 8fd30eb the
 fault is caught at ss_hot, where code 7 no longer settles within 300 ns on
 the transistors (the model puts it at -109.0 dBc/Hz), and at ff_hot by the
