@@ -466,7 +466,11 @@ class Datasheet:
                   f"The reference sink must hold 100 uA with the pin as low as {pins[lowest]:.3g} V "
                   f"({self.corner_names[lowest]}). The bias wake-up runs from EN at 50% to the current into "
                   "lo_core's ITAIL pin within 10% of its final value. "
-                  "The frequency settling is the freq_settle row, the worst over codes 0 and 7.", ""]
+                  "The frequency settling is the freq_settle row, the worst over codes 0 and 7. "
+                  "The start-up and bias wake-up figures are taken with the testbench's ideal 100 uA "
+                  "reference on through sleep, which pulls the opened IREF pin below VSS. A reference "
+                  "that is off in sleep, or one that cannot pull the pin below VSS, gives a slower bias "
+                  "wake-up and a longer start-up.", ""]
         lines += list_table(["Figure", "Unit"] + self.corner_names,
                             [["IREF pin voltage, 100 uA sunk", "V"] + [f"{value:.3g}" for value in pins],
                              ["bias wake-up after enable", "ns"] + [f"{value:.3g}" for value in awake],

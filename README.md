@@ -43,6 +43,8 @@ Every figure below comes from `signoff run signoff/lo.toml` at commit 8fd30eb (S
 | Model against transistors, frequency, worst of 8 codes | 1% | 0.116% | ss_cold | model and transistors |
 | Coil Q, reduced form against S11, 0.5 to 2 GHz | 2% | 3e-13% (printed as 0) | no corners | coil model |
 
+The start-up rows are taken with the testbench's ideal 100 uA reference on through sleep, which pulls the opened IREF pin below VSS. A reference that is off in sleep, or one that cannot pull the pin below VSS, gives a longer start-up.
+
 The project adds rows of its own, also met:
 
 | Row | Limit | Result | Where | View |
