@@ -219,9 +219,8 @@ def pushed_bias_deck(bench, push):
     return echoed(bench.run("push_bias", "tail bias with more current into ITAIL", body), "idc_side")
 
 
-def small_signal_deck(bench, vdc, push=0.0, prefix=""):
-    """Admittance at each code; the nominal run adds .noise of the differential and the tail current."""
-    noise = not push
+def small_signal_deck(bench, vdc, push=0.0, prefix="", noise=False):
+    """Admittance at each code; with NOISE, .noise of the differential and the tail current too."""
     lines = [".control", "set num_threads=1"]
     for code in CODES:
         lines += [
@@ -434,7 +433,7 @@ class Oscillator:
     def final_drive(self):
         return (self.code, self.first_amplitude, self.first_freq)
 
-    def final_solution(self, measured, enable_time, tail):
+    def final_solution(self, measured):
         """Newton step on the amplitude, Im Y = 0 with Im Y_DF as a capacitance, then the harmonics."""
         admittance, currents = measured
         amp, freq, coil, block = self.first_amplitude, self.first_freq, self.coil, self.block
@@ -459,15 +458,16 @@ class Oscillator:
         self.amplitude = settled
         self.capacitance = capacitance
 
-        # start-up envelope
-        small = self.small_freq
+    def start_up(self, enable_time, tail):
+        """The envelope from the seed as the tail wakes, and its time to 90% of the amplitude."""
+        small, coil, block = self.small_freq, self.coil, self.block
         rate_off = envelope.growth_rate((coil(small) + block["off"](small)).real,
                                         tank.slope(lambda f: (coil(f) + block["off"](f)).imag, small))
-        curve = envelope.limited_conductance(self.small_conductance, -self.beta / settled, self.beta,
+        curve = envelope.limited_conductance(self.small_conductance, -self.beta / self.amplitude, self.beta,
                                              min(drive[0] for drive in self.drives))
         self.envelope_time = np.linspace(0, LONG_TIME, 3001)
-        self.envelope = envelope.envelope(self.envelope_time, SEED, tail, rate_off, curve, steepness)
-        self.startup = envelope.rise_time(self.envelope_time, self.envelope, settled, enable_time)
+        self.envelope = envelope.envelope(self.envelope_time, SEED, tail, rate_off, curve, self.steepness)
+        self.startup = envelope.rise_time(self.envelope_time, self.envelope, self.amplitude, enable_time)
 
     def leeson(self, temperature):
         """Leeson's phase noise from the tank and the blocks' noise at their bias point, differential."""
@@ -500,9 +500,9 @@ class Oscillator:
         return fine.frequency(self.coil, self.capacitance, self.shift, change, LOW, HIGH)
 
 
-def solve(bench, coil, vdc, side_current, enable_time, tail, push=0.0, prefix=""):
+def solve(bench, coil, vdc, side_current, push=0.0, prefix="", noise=False):
     """Every code's model from the block runs with PUSH more current into the core's ITAIL."""
-    blocks = small_signal_deck(bench, vdc, push, prefix)
+    blocks = small_signal_deck(bench, vdc, push, prefix, noise)
     model = {code: Oscillator(code, blocks[code], coil, side_current) for code in CODES}
     for oscillator in model.values():
         oscillator.small_signal()
@@ -517,7 +517,7 @@ def solve(bench, coil, vdc, side_current, enable_time, tail, push=0.0, prefix=""
     drives = [oscillator.final_drive() for oscillator in running]
     measured = drive_deck(bench, f"{prefix}redrive", vdc, drives, push) if drives else []
     for oscillator, result in zip(running, measured):
-        oscillator.final_solution(result, enable_time, tail)
+        oscillator.final_solution(result)
     return model
 
 
@@ -540,19 +540,20 @@ def main(argv):
         side_current, enable_time, tail = bias_deck(bench)
         # tank DC level: the supply less the coil's series drop
         vdc = bench.vdd - coil_values["rs"] * side_current
-        model = solve(bench, coil, vdc, side_current, enable_time, tail)
-        for oscillator in model.values():
-            if oscillator.alive:
-                oscillator.leeson(bench.temperature)
+        model = solve(bench, coil, vdc, side_current, noise=not fine_mode)
 
         if fine_mode:
             changes = fine_deck(bench, vdc)
             circuit = whole_circuit(bench, FINE_POINTS)
         else:
+            for oscillator in model.values():
+                if oscillator.alive:
+                    oscillator.start_up(enable_time, tail)
+                    oscillator.leeson(bench.temperature)
             # pushing: the same solution with a few per cent more tail current
             pushed_current = pushed_bias_deck(bench, PUSH)
             pushed = solve(bench, coil, bench.vdd - coil_values["rs"] * pushed_current, pushed_current,
-                           enable_time, tail, PUSH, "push_")
+                           PUSH, "push_")
             for code, oscillator in model.items():
                 oscillator.add_tail(pushed[code], 2 * (pushed_current - side_current))
             circuit = whole_circuit(bench, [(code, fine.CENTRE) for code in CODES])
