@@ -1,0 +1,38 @@
+* supply through the bond wire, from vsupply that each deck drives
+lbond vsupply vdd_r 1n
+rbond vdd_r vdd 0.2
+
+* enable as a fraction of the supply, so that EN can be tied to VDD
+ben en_drv 0 v=v(vdd)*v(en_gate)
+ren en_drv en 200
+
+* bank and fine codes from registers on the same supply
+eb2 b2_drv 0 vdd 0 {floor(code/4)}
+rb2 b2_drv b2 1k
+eb1 b1_drv 0 vdd 0 {floor(code/2)-2*floor(code/4)}
+rb1 b1_drv b1 1k
+eb0 b0_drv 0 vdd 0 {code-2*floor(code/2)}
+rb0 b0_drv b0 1k
+ef5 f5_drv 0 vdd 0 {floor(fine/32)-2*floor(fine/64)}
+rf5 f5_drv f5 1k
+ef4 f4_drv 0 vdd 0 {floor(fine/16)-2*floor(fine/32)}
+rf4 f4_drv f4 1k
+ef3 f3_drv 0 vdd 0 {floor(fine/8)-2*floor(fine/16)}
+rf3 f3_drv f3 1k
+ef2 f2_drv 0 vdd 0 {floor(fine/4)-2*floor(fine/8)}
+rf2 f2_drv f2 1k
+ef1 f1_drv 0 vdd 0 {floor(fine/2)-2*floor(fine/4)}
+rf1 f1_drv f1 1k
+ef0 f0_drv 0 vdd 0 {fine-2*floor(fine/2)}
+rf0 f0_drv f0 1k
+
+* a 100 uA reference sink that cannot pull its pin below VSS, on while ref_on is 1
+biref iref 0 i=100u*v(ref_on)*tanh(v(iref)/50m)
+
+xdut vdd 0 en b2 b1 b0 f5 f4 f3 f2 f1 f0 iref lop lon idiv lo_top
+
+* mixer lo input and the divider's bias diode
+cloadp lop 0 200f
+cloadn lon 0 200f
+xdiv_diode idiv idiv 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.35 nf=2
++ ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1 m=1
