@@ -51,8 +51,10 @@ SLEEP, DIODE = 100, 300
 TGATE_BUS, ITAIL_BUS = 2450, 2650
 FILTER = [600, 800, 1000]
 CAP = 1350
-DELAY = 1600
-INVERTERS = [2000, 2400]
+MIRROR = 1700
+TIMER_CAP = 2100
+SCHMITT = 2300
+INVERTERS = [2950, 3450]
 
 sheet = Sheet("lo_core_sch.py")
 fet = functools.partial(sheet.fet, three_terminal=True)
@@ -152,36 +154,81 @@ supply(pins["D"], "VSS", -20)
 supply(pins["S"], "VSS")
 sheet.wire((CAP - 20, TGATE_BUS), (CAP - 20, TGATE_BUS + 60))
 
-# bypass timing from ENB
-sheet.text(DELAY - 60, TGATE_BUS - 120, "bypass timing", 0.35)
-pins = sheet.resistor(DELAY, TGATE_BUS, "Rdelay1", 0.35, 50, None, None, "with Mdelaycap, about\n60 ns to SETTLE",
-                      note_at=(140, -10))
-supply(pins["P"], "ENB", -40)
-sheet.resistor(DELAY, TGATE_BUS + 120, "Rdelay2", 0.35, 50, None, None, "", note_at=(20, -20))
-sheet.wire((DELAY, TGATE_BUS + 30), (DELAY, TGATE_BUS + 90))
-sheet.name(DELAY, TGATE_BUS + 60, "ENB_MID", right=True)
-sheet.wire((DELAY, TGATE_BUS + 150), (DELAY, ITAIL_BUS + 60), (DELAY + 80, ITAIL_BUS + 60),
-           (INVERTERS[0] - 40, ITAIL_BUS + 60))
-sheet.name(DELAY + 40, ITAIL_BUS + 60, "ENB_RC")
-pins = fet(DELAY + 100, ITAIL_BUS + 160, "Mdelaycap", N, 8, 9, 1, None, None, None, "VSS", "0.6 pF",
-           note_at=(-110, 40))
+# bypass timing from the tail's own wake
+sheet.text(MIRROR - 60, TGATE_BUS - 120, "bypass timing", 0.35)
+sheet.text(MIRROR - 60, TGATE_BUS - 90, "a copy of the diode current charges TIMER once ITAIL wakes, and ENB empties it.")
+sheet.text(MIRROR - 60, TGATE_BUS - 70, "The Schmitt trigger closes the bypass only on an empty timer, so every wake gets the full time.")
+upper, lower = TGATE_BUS + 40, ITAIL_BUS + 60
+pins = fet(MIRROR, upper, "Mmirror", "pfet_01v8_lvt", 1.5, 1, 1, None, None, None, "VDD",
+           "lvt, leaves the copy\nheadroom at ss_cold", flip=True, note_at=(-230, -70))
+supply(pins["S"], "VDD", -20)
+pins = fet(MIRROR + 200, upper, "Mcharge", "pfet_01v8_lvt", 1.5, 1, 1, None, None, None, "VDD",
+           "about 10 uA\ninto TIMER", note_at=(40, 60))
+supply(pins["S"], "VDD", -20)
+sheet.wire((MIRROR - 20, upper + 30), (MIRROR - 20, upper + 60), (MIRROR + 20, upper + 60),
+           (MIRROR + 20, upper))
+sheet.wire((MIRROR + 20, upper), (MIRROR + 180, upper))
+sheet.name(MIRROR + 100, upper, "MIRROR")
+pins = fet(MIRROR, lower + 60, "Mcopy", N, 0.42, 0.35, 1, None, "ITAIL", None, "VSS",
+           "1/19 of the diode,\nabout 10 uA", flip=True, note_at=(-200, 40))
+supply(pins["S"], "VSS")
+sheet.wire((MIRROR - 20, upper + 60), (MIRROR - 20, lower + 30))
+pins = fet(MIRROR + 200, lower + 60, "Mreset", N, 2, 0.15, 1, None, "ENB", None, "VSS",
+           "empties TIMER\nwithin 2 ns of sleep", note_at=(-40, 75))
+supply(pins["S"], "VSS")
+sheet.wire((MIRROR + 220, upper + 30), (MIRROR + 220, lower), (MIRROR + 220, lower + 30))
+sheet.wire((MIRROR + 220, lower), (TIMER_CAP - 20, lower), (SCHMITT - 80, lower))
+sheet.name(MIRROR + 300, lower, "TIMER")
+pins = fet(TIMER_CAP, lower + 100, "Mdelaycap", N, 8, 9, 1, None, None, None, "VSS",
+           "0.6 pF, 54 to 70 ns\nto the upper threshold", note_at=(60, 75))
 supply(pins["D"], "VSS", -20)
 supply(pins["S"], "VSS")
-sheet.wire((DELAY + 80, ITAIL_BUS + 60), (DELAY + 80, ITAIL_BUS + 160))
-for x, name in zip(INVERTERS, ("Msettleb", "Msettle")):
-    pins = fet(x, ITAIL_BUS, f"{name}_p", P, 1, 0.35, 1, None, None, None, "VDD",
-               "L 0.35 as\npowered in sleep", note_at=(-170, -40))
+sheet.wire((TIMER_CAP - 20, lower), (TIMER_CAP - 20, lower + 100))
+
+# schmitt trigger, BYPASS high while the timer is below its threshold
+stack = [("Mschmitt_p1", P, 1, 0.35, TGATE_BUS - 40), ("Mschmitt_p2", P, 1, 0.35, TGATE_BUS + 60),
+         ("Mschmitt_n2", N, 0.42, 0.35, ITAIL_BUS + 60), ("Mschmitt_n1", N, 0.42, 0.35, ITAIL_BUS + 160)]
+for name, model, width, length, y in stack:
+    pins = fet(SCHMITT, y, name, model, width, length, 1, None, None, None, "VDD" if model == P else "VSS",
+               "L 0.35 as\npowered in sleep" if name == "Mschmitt_p1" else "", note_at=(-180, -20))
+    sheet.wire((SCHMITT - 20, y), (SCHMITT - 60, y))
+supply((SCHMITT + 20, TGATE_BUS - 70), "VDD", -20)
+supply((SCHMITT + 20, ITAIL_BUS + 190), "VSS")
+middle_p, middle_n, out = TGATE_BUS + 10, ITAIL_BUS + 110, (TGATE_BUS + 90 + ITAIL_BUS + 30) // 2
+sheet.wire((SCHMITT - 80, lower), (SCHMITT - 60, lower))
+sheet.wire(*[(SCHMITT - 60, y) for y in (TGATE_BUS - 40, TGATE_BUS + 60, lower, ITAIL_BUS + 160)])
+sheet.wire((SCHMITT + 20, TGATE_BUS - 10), (SCHMITT + 20, middle_p), (SCHMITT + 20, TGATE_BUS + 30))
+sheet.wire((SCHMITT + 20, TGATE_BUS + 90), (SCHMITT + 20, out), (SCHMITT + 20, ITAIL_BUS + 30))
+sheet.wire((SCHMITT + 20, ITAIL_BUS + 90), (SCHMITT + 20, middle_n), (SCHMITT + 20, ITAIL_BUS + 130))
+pins = fet(SCHMITT + 200, middle_p + 30, "Mschmitt_pf", P, 0.42, 0.35, 1, None, None, None, "VDD",
+           "lowers the\nlower threshold", note_at=(150, -10))
+sheet.wire((SCHMITT + 20, middle_p), (SCHMITT + 220, middle_p))
+sheet.name(SCHMITT + 120, middle_p, "SCHMITT_P")
+supply(pins["D"], "VSS")
+pins = fet(SCHMITT + 200, middle_n - 30, "Mschmitt_nf", N, 0.42, 0.15, 1, None, None, None, "VSS",
+           "sets the upper\nthreshold, 1.2 to 1.4 V", note_at=(150, 10))
+sheet.wire((SCHMITT + 20, middle_n), (SCHMITT + 220, middle_n))
+sheet.name(SCHMITT + 120, middle_n, "SCHMITT_N")
+supply(pins["D"], "VDD", -20)
+sheet.wire((SCHMITT + 20, out), (SCHMITT + 140, out), (INVERTERS[0] - 40, out))
+sheet.wire((SCHMITT + 180, middle_p + 30), (SCHMITT + 140, middle_p + 30), (SCHMITT + 140, out),
+           (SCHMITT + 140, middle_n - 30), (SCHMITT + 180, middle_n - 30))
+sheet.name(SCHMITT + 80, out, "BYPASS")
+
+# SETTLEB then SETTLE, so that the n half of the bypass opens last
+for x, name, width, length, note, note_at in zip(INVERTERS, ("Msettleb", "Msettle"), (0.42, 1), (4, 0.35),
+                                        ("long, opens the p half\nslowly against its injection",
+                                         "L 0.35 as\npowered in sleep"), ((150, -60), (-170, -40))):
+    pins = fet(x, out - 60, f"{name}_p", P, width, length, 1, None, None, None, "VDD", note, note_at=note_at)
     supply(pins["S"], "VDD", -20)
-    pins = fet(x, ITAIL_BUS + 120, f"{name}_n", N, 0.42, 0.15, 1, None, None, None, "VSS", "", note_at=(30, 45))
+    pins = fet(x, out + 60, f"{name}_n", N, 0.42, 0.15, 1, None, None, None, "VSS", "", note_at=(30, 45))
     supply(pins["S"], "VSS")
-    sheet.wire((x - 20, ITAIL_BUS), (x - 40, ITAIL_BUS), (x - 40, ITAIL_BUS + 60), (x - 40, ITAIL_BUS + 120),
-               (x - 20, ITAIL_BUS + 120))
-    sheet.wire((x + 20, ITAIL_BUS + 30), (x + 20, ITAIL_BUS + 60), (x + 20, ITAIL_BUS + 90))
-sheet.wire((INVERTERS[0] + 20, ITAIL_BUS + 60), (INVERTERS[0] + 100, ITAIL_BUS + 60),
-           (INVERTERS[1] - 40, ITAIL_BUS + 60))
-sheet.label(INVERTERS[0] + 100, ITAIL_BUS + 60, "SETTLEB", right=True)
-sheet.wire((INVERTERS[1] + 20, ITAIL_BUS + 60), (INVERTERS[1] + 100, ITAIL_BUS + 60))
-sheet.label(INVERTERS[1] + 100, ITAIL_BUS + 60, "SETTLE", right=True)
+    sheet.wire((x - 20, out - 60), (x - 40, out - 60), (x - 40, out), (x - 40, out + 60), (x - 20, out + 60))
+    sheet.wire((x + 20, out - 30), (x + 20, out), (x + 20, out + 30))
+sheet.wire((INVERTERS[0] + 20, out), (INVERTERS[0] + 100, out), (INVERTERS[1] - 40, out))
+sheet.label(INVERTERS[0] + 100, out, "SETTLEB", right=True)
+sheet.wire((INVERTERS[1] + 20, out), (INVERTERS[1] + 100, out))
+sheet.label(INVERTERS[1] + 100, out, "SETTLE", right=True)
 drains = [unit(index) + 20 for index in range(TAIL_UNITS)]
 sheet.wire(*sorted([(x, TAIL_ROW - 60) for x in drains] + [(CENTRE, TAIL_ROW - 60)]))
 for x in drains:

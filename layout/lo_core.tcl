@@ -571,64 +571,194 @@ rect via2 35.5 22.3 35.9 22.7
 rect metal1 35.55 5.5 35.85 16.5
 netlabel TGATE metal2 30.0 [expr {$y_tgate + 0.15}]
 
-# settle inverters, n-wells joined to the ring below and taps to the VSS bus above
+# SETTLEB and SETTLE tracks to the bypass gates, fed from the timing block above the VSS bus
 set y_settle 12.35
 set y_settleb 11.35
-foreach xi {49.5 53.0} name {settleb settle} {
-    place settle_p sky130_fd_pr__pfet_01v8 M${name}_p $xi 9.0 {} w 1 l 0.35 nf 1 topc 0 viagl 100
-    place settle_n sky130_fd_pr__nfet_01v8 M${name}_n $xi 19.0 {} w 0.42 l 0.15 nf 1 botc 0 viagl 100
-    # sources through the taps
-    rect metal1 [expr {$xi - 1.0}] 9.1 [expr {$xi - 0.205}] 9.5
-    rect metal1 [expr {$xi - 1.005}] 5.5 [expr {$xi - 0.775}] 8.0
-    rect metal1 [expr {$xi - 0.9}] 18.65 [expr {$xi - 0.105}] 19.0
-    rect metal1 [expr {$xi - 0.905}] 19.7 [expr {$xi - 0.675}] 22.7
-    via1 [expr {$xi - 0.99}] 22.3 [expr {$xi - 0.59}] 22.7
-    rect via2 [expr {$xi - 0.99}] 22.3 [expr {$xi - 0.59}] 22.7
-    # drains, then gates round the right
-    rect metal1 [expr {$xi + 0.205}] 9.6 [expr {$xi + 0.435}] 18.7
-    rect metal1 [expr {$xi - 0.155}] 8.245 [expr {$xi + 1.33}] 8.475
-    rect metal1 [expr {$xi + 1.1}] 8.245 [expr {$xi + 1.33}] 19.445
-    rect metal1 [expr {$xi - 0.145}] 19.215 [expr {$xi + 1.33}] 19.445
-}
-rect nwell 48.3 6.5 54.2 10.42
-
-# SETTLEB and SETTLE back to the bypass gates
-via1 49.675 $y_settleb 49.935 [expr {$y_settleb + 0.3}]
-rect metal2 22.345 $y_settleb 54.33 [expr {$y_settleb + 0.3}]
-via1 54.07 $y_settleb 54.33 [expr {$y_settleb + 0.3}]
+rect metal2 22.345 $y_settleb 52.81 [expr {$y_settleb + 0.3}]
 rect metal1 22.345 $y_settleb 22.655 12.975
 via1 22.345 $y_settleb 22.655 [expr {$y_settleb + 0.3}]
-via1 53.175 $y_settle 53.435 [expr {$y_settle + 0.3}]
-rect metal2 17.355 $y_settle 53.435 [expr {$y_settle + 0.3}]
+rect metal2 17.355 $y_settle 55.78 [expr {$y_settle + 0.3}]
 rect metal1 17.355 $y_settle 17.645 14.245
 via1 17.355 $y_settle 17.645 [expr {$y_settle + 0.3}]
 netlabel SETTLEB metal2 40.0 [expr {$y_settleb + 0.15}]
 netlabel SETTLE metal2 40.0 [expr {$y_settle + 0.15}]
 
-# wake-up delay, ENB through two resistors onto a MOS capacitor. The
-# resistors' taps butt; Rdelay1 is mirrored so that its tap's metal1 stays
-# clear of ENB_MID.
-place delay_res sky130_fd_pr__res_high_po_0p35 Rdelay2 57.5 36.5 {} w 0.35 l 50 viagl 100
-place delay_res sky130_fd_pr__res_high_po_0p35 Rdelay1 59.15 36.5 sideways w 0.35 l 50 viagl 100
-via1 56.56 22.3 56.96 22.7
-rect via2 56.56 22.3 56.96 22.7
-rect metal1 57.375 62.5 59.275 63.0
-netlabel ENB_MID metal1 58.3 62.75
+# ENB on from the sleep gate's track, up the right of the delay capacitor
+rect metal3 [expr {$xs + 0.2}] [expr {$ys + 2.0}] 69.9 [expr {$ys + 2.6}]
+rect via2 69.5 [expr {$ys + 2.1}] 69.9 [expr {$ys + 2.5}]
+set y_enb 31.2
+rect metal2 69.5 [expr {$ys + 2.0}] 69.9 [expr {$y_enb + 0.3}]
 
-# ENB on from the sleep gate's track
-rect metal3 [expr {$xs + 0.2}] [expr {$ys + 2.0}] 59.35 [expr {$ys + 2.6}]
-rect via2 58.95 [expr {$ys + 2.1}] 59.35 [expr {$ys + 2.5}]
-rect metal2 58.95 10.9 59.35 [expr {$ys + 2.5}]
-via1 59.02 10.9 59.28 11.5
+# bypass timing, its n row above the VSS bus and its p row under a VDD rail
+set y_n 29.0
+set y_p 36.2
+set y_vdd 39.2
+set y_vss_via 24.95
+set y_timer 31.85
+set y_mirror 32.4
+set y_bypass 33.1
+set y_schmitt_p 38.2
+set y_schmitt_n 26.9
+rect metal1 28.5 $y_vdd 76.0 [expr {$y_vdd + 0.5}]
+via1 74.0 $y_vdd 76.0 [expr {$y_vdd + 0.5}]
+rect nwell 28.3 [expr {$y_p - 1.7}] 56.2 [expr {$y_p + 1.7}]
 
-# ENB_RC to the first inverter and under the resistors to the capacitor
-via1 57.37 10.3 57.63 10.6
-rect metal2 50.57 10.3 57.63 10.6
-via1 50.57 10.3 50.83 10.6
-netlabel ENB_RC metal2 55.0 10.45
-rect metal1 57.375 8.0 57.625 9.5
-rect metal1 57.375 8.0 67.145 8.3
-rect metal1 66.855 8.0 67.145 10.34
+proc timing_fet {cell kind name x y args} {
+    if {[string match *pfet* $kind]} {
+        place $cell $kind $name $x $y {} {*}$args topc 0 viagl 100
+    } else {
+        place $cell $kind $name $x $y {} {*}$args botc 0 viagl 100
+    }
+}
+
+# ring bars to the VDD rail or down to the VSS bus
+proc to_vdd {x1 x2 y} {
+    rect metal1 $x1 $y $x2 [expr {$::y_vdd + 0.5}]
+}
+proc to_vss {x1 x2 y} {
+    rect metal1 $x1 $::y_vss_via $x2 $y
+    set xc [expr {($x1 + $x2) / 2.0}]
+    via1 [expr {$xc - 0.2}] $::y_vss_via [expr {$xc + 0.2}] [expr {$::y_vss_via + 0.4}]
+    rect via2 [expr {$xc - 0.2}] $::y_vss_via [expr {$xc + 0.2}] [expr {$::y_vss_via + 0.4}]
+}
+
+# via1 onto a horizontal metal2 track at y, centred on a metal1 line at x
+proc track_via {x y} {
+    via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.3}]
+}
+
+# copy of the diode current and its mirror
+set x 30.0
+timing_fet timing_lvtp sky130_fd_pr__pfet_01v8_lvt Mmirror $x $y_p w 1.5 l 1 nf 1
+timing_fet timing_n035 sky130_fd_pr__nfet_01v8 Mcopy $x $y_n w 0.42 l 0.35 nf 1
+to_vdd [expr {$x - 1.33}] [expr {$x - 1.1}] [expr {$y_p + 1.38}]
+rect metal1 [expr {$x - 1.33}] [expr {$y_p + 0.1}] [expr {$x - 0.53}] [expr {$y_p + 0.5}]
+to_vss [expr {$x - 1.005}] [expr {$x - 0.775}] [expr {$y_n - 0.815}]
+rect metal1 [expr {$x - 1.0}] [expr {$y_n - 0.35}] [expr {$x - 0.205}] [expr {$y_n + 0.0}]
+rect metal1 [expr {$x + 0.53}] [expr {$y_p - 0.57}] [expr {$x + 1.13}] [expr {$y_p - 0.34}]
+rect metal1 [expr {$x + 0.48}] [expr {$y_p - 1.005}] [expr {$x + 1.13}] [expr {$y_p - 0.775}]
+rect metal1 [expr {$x + 0.205}] [expr {$y_n - 0.365}] [expr {$x + 1.13}] [expr {$y_n - 0.135}]
+rect metal1 [expr {$x + 0.9}] [expr {$y_n - 0.365}] [expr {$x + 1.13}] [expr {$y_p - 0.34}]
+netlabel MIRROR metal1 [expr {$x + 1.015}] [expr {($y_n + $y_p) / 2.0}]
+
+# ITAIL from the filter's track to the copy's gate
+rect metal2 25.0 20.55 27.26 20.85
+via1 27.0 20.55 27.26 20.85
+rect metal1 27.0 20.55 27.26 30.6
+rect metal1 27.0 30.37 [expr {$x + 0.155}] 30.6
+rect metal1 [expr {$x - 0.155}] [expr {$y_n + 0.215}] [expr {$x + 0.155}] 30.6
+
+# timer, charged by the copy and emptied by ENB
+set x 34.0
+timing_fet timing_lvtp sky130_fd_pr__pfet_01v8_lvt Mcharge $x $y_p w 1.5 l 1 nf 1
+timing_fet timing_n2 sky130_fd_pr__nfet_01v8 Mreset $x $y_n w 2 l 0.15 nf 1
+to_vdd [expr {$x - 1.33}] [expr {$x - 1.1}] [expr {$y_p + 1.38}]
+rect metal1 [expr {$x - 1.33}] [expr {$y_p + 0.1}] [expr {$x - 0.53}] [expr {$y_p + 0.5}]
+to_vss [expr {$x - 0.905}] [expr {$x - 0.675}] [expr {$y_n - 1.605}]
+rect metal1 [expr {$x - 0.9}] [expr {$y_n - 0.35}] [expr {$x - 0.105}] [expr {$y_n + 0.0}]
+rect metal1 [expr {$x + 0.53}] [expr {$y_p - 0.57}] [expr {$x + 1.13}] [expr {$y_p - 0.34}]
+rect metal1 [expr {$x + 0.105}] [expr {$y_n - 1.155}] [expr {$x + 1.13}] [expr {$y_n - 0.925}]
+rect metal1 [expr {$x + 0.9}] [expr {$y_n - 1.155}] [expr {$x + 1.13}] [expr {$y_p - 0.34}]
+track_via [expr {$x + 1.015}] $y_timer
+rect metal1 [expr {$x - 0.145}] [expr {$y_p - 1.005}] [expr {$x + 0.145}] [expr {$y_mirror + 0.23}]
+rect metal1 30.9 $y_mirror [expr {$x + 0.145}] [expr {$y_mirror + 0.23}]
+rect metal1 [expr {$x - 0.145}] [expr {$y_n + 1.005}] [expr {$x + 0.145}] [expr {$y_enb + 0.3}]
+track_via $x $y_enb
+rect metal2 [expr {$x - 0.16}] $y_enb 69.9 [expr {$y_enb + 0.3}]
+rect metal2 [expr {$x + 0.855}] $y_timer 67.175 [expr {$y_timer + 0.3}]
+netlabel TIMER metal2 37.0 [expr {$y_timer + 0.15}]
+
+# schmitt trigger on TIMER, BYPASS high while the timer is low
+set x 38.0
+timing_fet timing_p1 sky130_fd_pr__pfet_01v8 Mschmitt_p1 $x $y_p w 1 l 0.35 nf 1
+timing_fet timing_n035 sky130_fd_pr__nfet_01v8 Mschmitt_n1 $x $y_n w 0.42 l 0.35 nf 1
+to_vdd [expr {$x - 1.005}] [expr {$x - 0.775}] [expr {$y_p + 1.13}]
+rect metal1 [expr {$x - 1.0}] [expr {$y_p + 0.1}] [expr {$x - 0.205}] [expr {$y_p + 0.5}]
+to_vss [expr {$x - 1.005}] [expr {$x - 0.775}] [expr {$y_n - 0.815}]
+rect metal1 [expr {$x - 1.0}] [expr {$y_n - 0.35}] [expr {$x - 0.205}] [expr {$y_n + 0.0}]
+rect metal1 [expr {$x - 0.145}] [expr {$y_n + 0.215}] [expr {$x + 0.145}] [expr {$y_p - 0.525}]
+track_via $x $y_timer
+rect metal1 [expr {$x + 0.205}] [expr {$y_p + 0.68}] [expr {$x + 0.435}] [expr {$y_schmitt_p + 0.3}]
+track_via [expr {$x + 0.32}] $y_schmitt_p
+rect metal1 [expr {$x + 0.205}] $y_schmitt_n [expr {$x + 0.435}] [expr {$y_n - 0.365}]
+track_via [expr {$x + 0.32}] $y_schmitt_n
+
+set x 41.5
+timing_fet timing_p1 sky130_fd_pr__pfet_01v8 Mschmitt_p2 $x $y_p w 1 l 0.35 nf 1
+timing_fet timing_n035 sky130_fd_pr__nfet_01v8 Mschmitt_n2 $x $y_n w 0.42 l 0.35 nf 1
+to_vdd [expr {$x - 1.005}] [expr {$x - 0.775}] [expr {$y_p + 1.13}]
+to_vss [expr {$x - 1.005}] [expr {$x - 0.775}] [expr {$y_n - 0.815}]
+rect metal1 [expr {$x - 0.145}] [expr {$y_n + 0.215}] [expr {$x + 0.145}] [expr {$y_p - 0.525}]
+track_via $x $y_timer
+rect metal1 [expr {$x - 0.435}] [expr {$y_p + 0.68}] [expr {$x - 0.205}] [expr {$y_schmitt_p + 0.3}]
+track_via [expr {$x - 0.32}] $y_schmitt_p
+rect metal1 [expr {$x - 0.435}] $y_schmitt_n [expr {$x - 0.205}] [expr {$y_n - 0.365}]
+track_via [expr {$x - 0.32}] $y_schmitt_n
+rect metal1 [expr {$x + 0.205}] [expr {$y_p - 0.32}] [expr {$x + 0.75}] [expr {$y_p - 0.09}]
+rect metal1 [expr {$x + 0.205}] [expr {$y_n - 0.365}] [expr {$x + 0.75}] [expr {$y_n + 0.055}]
+rect metal1 [expr {$x + 0.52}] [expr {$y_n - 0.365}] [expr {$x + 0.75}] [expr {$y_p - 0.09}]
+track_via [expr {$x + 0.635}] $y_bypass
+
+set x 45.0
+timing_fet timing_p042 sky130_fd_pr__pfet_01v8 Mschmitt_pf $x $y_p w 0.42 l 0.35 nf 1
+timing_fet timing_n015 sky130_fd_pr__nfet_01v8 Mschmitt_nf $x $y_n w 0.42 l 0.15 nf 1
+to_vdd [expr {$x - 1.005}] [expr {$x - 0.775}] [expr {$y_p + 0.84}]
+to_vss [expr {$x - 0.905}] [expr {$x - 0.675}] [expr {$y_n - 0.815}]
+rect metal1 [expr {$x - 0.145}] [expr {$y_n + 0.215}] [expr {$x + 0.145}] [expr {$y_p - 0.235}]
+track_via $x $y_bypass
+rect metal1 [expr {$x - 0.435}] [expr {$y_p + 0.39}] [expr {$x - 0.205}] [expr {$y_schmitt_p + 0.3}]
+track_via [expr {$x - 0.32}] $y_schmitt_p
+rect metal1 [expr {$x - 0.335}] $y_schmitt_n [expr {$x - 0.105}] [expr {$y_n - 0.365}]
+track_via [expr {$x - 0.22}] $y_schmitt_n
+# the p feedback device's drain down to VSS, the n one's up to VDD over metal3
+rect metal1 [expr {$x + 0.205}] [expr {$y_p + 0.05}] [expr {$x + 1.63}] [expr {$y_p + 0.28}]
+to_vss [expr {$x + 1.4}] [expr {$x + 1.63}] [expr {$y_p + 0.28}]
+rect metal1 [expr {$x + 0.105}] [expr {$y_n - 0.365}] [expr {$x + 0.93}] [expr {$y_n + 0.055}]
+via1 [expr {$x + 0.5}] [expr {$y_n - 0.4}] [expr {$x + 0.9}] [expr {$y_n - 0.03}]
+rect via2 [expr {$x + 0.5}] [expr {$y_n - 0.4}] [expr {$x + 0.9}] [expr {$y_n - 0.03}]
+rect metal3 [expr {$x + 0.45}] [expr {$y_n - 0.45}] [expr {$x + 0.95}] [expr {$y_vdd + 0.5}]
+via1 [expr {$x + 0.5}] $y_vdd [expr {$x + 0.9}] [expr {$y_vdd + 0.5}]
+rect via2 [expr {$x + 0.5}] [expr {$y_vdd + 0.05}] [expr {$x + 0.9}] [expr {$y_vdd + 0.45}]
+rect metal2 38.16 $y_schmitt_p [expr {$x - 0.19}] [expr {$y_schmitt_p + 0.3}]
+rect metal2 38.16 $y_schmitt_n [expr {$x - 0.09}] [expr {$y_schmitt_n + 0.3}]
+rect metal2 [expr {41.5 + 0.475}] $y_bypass 50.36 [expr {$y_bypass + 0.3}]
+netlabel SCHMITT_P metal2 40.0 [expr {$y_schmitt_p + 0.15}]
+netlabel SCHMITT_N metal2 40.0 [expr {$y_schmitt_n + 0.15}]
+netlabel BYPASS metal2 48.0 [expr {$y_bypass + 0.15}]
+
+# SETTLEB, its p device long so that the bypass's p half opens slowly
+set x 50.2
+timing_fet timing_plong sky130_fd_pr__pfet_01v8 Msettleb_p $x $y_p w 0.42 l 4 nf 1
+timing_fet timing_n015 sky130_fd_pr__nfet_01v8 Msettleb_n $x $y_n w 0.42 l 0.15 nf 1
+to_vdd [expr {$x - 2.83}] [expr {$x - 2.6}] [expr {$y_p + 0.84}]
+rect metal1 [expr {$x - 2.83}] [expr {$y_p + 0.0}] [expr {$x - 2.03}] [expr {$y_p + 0.39}]
+to_vss [expr {$x - 0.905}] [expr {$x - 0.675}] [expr {$y_n - 0.815}]
+rect metal1 [expr {$x - 0.9}] [expr {$y_n - 0.35}] [expr {$x - 0.105}] [expr {$y_n + 0.0}]
+rect metal1 [expr {$x - 0.145}] [expr {$y_n + 0.215}] [expr {$x + 0.145}] [expr {$y_p - 0.235}]
+track_via $x $y_bypass
+rect metal1 [expr {$x + 2.03}] [expr {$y_p - 0.03}] [expr {$x + 2.58}] [expr {$y_p + 0.23}]
+rect metal1 [expr {$x + 0.105}] [expr {$y_n - 0.365}] [expr {$x + 2.58}] [expr {$y_n - 0.135}]
+rect metal1 [expr {$x + 2.35}] $y_settleb [expr {$x + 2.58}] [expr {$y_p + 0.23}]
+via1 [expr {$x + 2.335}] $y_settleb [expr {$x + 2.595}] [expr {$y_settleb + 0.3}]
+
+# SETTLE
+set x 55.0
+timing_fet timing_p1 sky130_fd_pr__pfet_01v8 Msettle_p $x $y_p w 1 l 0.35 nf 1
+timing_fet timing_n015 sky130_fd_pr__nfet_01v8 Msettle_n $x $y_n w 0.42 l 0.15 nf 1
+to_vdd [expr {$x - 1.005}] [expr {$x - 0.775}] [expr {$y_p + 1.13}]
+rect metal1 [expr {$x - 1.0}] [expr {$y_p + 0.1}] [expr {$x - 0.205}] [expr {$y_p + 0.5}]
+to_vss [expr {$x - 0.905}] [expr {$x - 0.675}] [expr {$y_n - 0.815}]
+rect metal1 [expr {$x - 0.9}] [expr {$y_n - 0.35}] [expr {$x - 0.105}] [expr {$y_n + 0.0}]
+rect metal1 [expr {$x - 0.145}] [expr {$y_n + 0.215}] [expr {$x + 0.145}] [expr {$y_p - 0.525}]
+rect metal1 52.55 $y_bypass [expr {$x + 0.145}] [expr {$y_bypass + 0.23}]
+rect metal1 [expr {$x + 0.205}] [expr {$y_p - 0.32}] [expr {$x + 0.75}] [expr {$y_p - 0.09}]
+rect metal1 [expr {$x + 0.105}] [expr {$y_n - 0.365}] [expr {$x + 0.75}] [expr {$y_n - 0.135}]
+rect metal1 [expr {$x + 0.52}] $y_settle [expr {$x + 0.75}] [expr {$y_p - 0.09}]
+via1 [expr {$x + 0.505}] $y_settle [expr {$x + 0.765}] [expr {$y_settle + 0.3}]
+
+# delay capacitor's gate, from its top contact up to TIMER
+rect metal1 66.855 18.66 67.145 [expr {$y_timer + 0.3}]
+track_via 67.0 $y_timer
 
 # delay capacitor, taps to the VSS bus
 place delay_cap sky130_fd_pr__nfet_01v8 Mdelaycap 67.0 14.5 {} w 8 l 9 nf 1 viagl 100 viagr 100
