@@ -187,6 +187,68 @@ Tail gate pulled down in operation by its sleep switch
    Fix: the switch was removed. Mbypass_n holds TGATE to ITAIL in sleep, and
    Msleep pulls ITAIL to VSS.
 
+Tail gate left behind the diode by the bypass timing
+   Symptom: ``make wake-cases`` at commit a7bc5f1 (extracted layouts) found no
+   oscillation 100 ns after a supply ramp of 1 ns or 2 us with EN tied to VDD
+   (at most 1.8 uV, every corner, codes 0 and 7), and none 100 ns after EN
+   with the reference switched on 60 ns after it. With the reference 40 ns
+   late the output reached 59.1 (ss_cold) to 90.9% (ff_hot_low) of its settled
+   amplitude. After a first wake, sleeps of 25 to 29.5 ns at tt, 35.5 to
+   36.5 ns at ss_cold, 35 to 45 ns at ss_hot, 22 to 26 ns at ff_hot and 27 to
+   34 ns at ff_hot_low left the second wake under 90% 100 ns after its edge,
+   61.5% (376 mV) at worst, at ff_hot after 22.5 ns.
+
+   Cause: the bypass was timed from ENB alone, through 93 kΩ and 0.6 pF. At
+   power-up with EN high ENB never rose, so the bypass never closed. With a
+   late reference it opened before the diode conducted. A sleep that ended
+   while the RC node crossed the inverter's threshold closed it only long
+   enough to pull TGATE toward the sleeping diode, and the next wake opened
+   it again. Each time TGATE was left below the diode, and only Mfilter, at
+   56 to 370 MΩ, could bring it back, with a time constant of 50 to 330 us.
+
+   Fix: the bypass is timed from the tail's own wake. Mcopy, a 0.42 um copy
+   of the diode, and the lvt mirror Mmirror and Mcharge charge TIMER (the
+   same 0.6 pF) with about 10 uA once ITAIL conducts, and Mreset, gated by
+   ENB, empties it in sleep. A Schmitt trigger on TIMER closes the bypass only
+   once TIMER is below its lower threshold and opens it when TIMER passes the
+   upper one, so a wake after any sleep that closed the bypass gets the full
+   time from an empty timer. At power-up TIMER starts empty with the bypass
+   closed, and a late reference only delays the timer's start. ``make
+   wake-cases`` at commit 3939f7b met all 14 rows: 99.88% after a power-up
+   (ss_hot, code 7, 1 ns ramp), 98.34% with the reference 60 ns late
+   (ss_cold) and 99.98% after a short sleep (ss_hot, 35 ns).
+
+   The bypass now opens 62 to 82 ns after enable (SETTLEB's midpoint in the
+   wake bench at ff_hot and ss_cold) against 50 to 72 ns before. In the
+   resleep bench TIMER falls below 0.1 V 3.2 to 5.7 ns after EN falls, and the
+   bypass closes 4.0 to 7.9 ns after it (both from runs outside sign-off, on
+   the extracted layout). In ``signoff run signoff/lo.toml`` at commit 3939f7b
+   every row holds (start-up 28.6 ns at ss_cold, code 7, swing 619 mV,
+   phase noise -117.8 dBc/Hz). The supply current at tt, code 0 rose from
+   8.57 to 8.60 mA, the sleep current at ff_hot from 4.3 to 10.0 nA, and the
+   worst frequency settling from 66.5 to 72.6 ns (ss_hot, code 0), with tt,
+   code 0 from 34.0 to 64.2 ns. There the output runs up to 140 ppm above
+   its final frequency until the bypass opens, and reaches it about 15 ns
+   later (10-cycle spans of the same run's wake bench).
+
+Tail gate offset from the Schmitt trigger's sharp edge
+   Symptom: with the Schmitt trigger driving the two settle inverters, the
+   tail gate's held offset rose to 2.15, 2.49 and 1.14 mV at ff_hot,
+   ff_hot_low and tt, against 0.00, 1.49 and 0.33 mV for the RC timing (the
+   resleep bench, code 7, both circuits from their schematics, runs outside
+   sign-off).
+
+   Cause: the RC node had swept the first inverter slowly, so SETTLEB rose
+   over nanoseconds and the p half's injection drained through the n half,
+   which was still on. The Schmitt trigger's edge turns both halves off
+   within a gate delay, too fast for that.
+
+   Fix: a long p device in the SETTLEB inverter, which slows SETTLEB's rise.
+   At 0.42 by 2 um the offsets were 1.64, 2.19 and 0.95 mV, and at 0.42 by
+   4 um, kept, 1.12, 1.96 and 0.90 mV. On the extracted layout the wake bench
+   holds TGATE 0.36 to 1.24 mV above ITAIL at the end of the run (codes 0 and
+   7, four corners, runs outside sign-off at commit 3939f7b).
+
 lo_core layout
 --------------
 
@@ -315,6 +377,17 @@ Delay resistor's tap on its middle node
    Fix: Rdelay1 is placed mirrored, so its tap metal faces away from
    ENB_MID. DRC and LVS of lo_core are clean (``signoff run
    signoff/lo_core.toml`` in ``make check`` at commit 1ab36d0).
+
+Metal1 notches in the bypass timing block
+   Symptom: the first cut of the timing block failed DRC with three m1.2
+   errors in KLayout's deck and twelve met1.2 errors in Magic's (``signoff
+   run signoff/lo_core.toml --only drc,lvs``), and LVS matched.
+
+   Cause: the vertical routes from the drains of Mschmitt_n2 and Msettleb_p,
+   and the via pad beside Mschmitt_nf's drain, sat 0.085 to 0.135 um from
+   their contacts' metal1, past the end of the short jog that joined them.
+
+   Fix: each jog covers its contact's whole height.
 
 lo_bias
 -------

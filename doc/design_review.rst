@@ -263,8 +263,8 @@ follows the tables above.
      - lo_fine is MIM units switched by nfet_01v8, as the coarse bank.
      - ip/lo_fine.sch, 63 MIM units a side in binary bits, each unit with its own switch cell. CI run of commit f273d02: the fine_q row gives each bit's Q at 44 or more (ss_hot), the fine bench's points and the model's tables give steps of at most 0.098% with none that fails to lower f, and fine_model_error is 0.26% at most. The fine points at code 7, F = 62 and 63, run under the divider's 0.80 GHz at the slow corners (signoff/pending, fine_points).
 
-Finding on the built oscillator
--------------------------------
+Findings on the built oscillator
+--------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +280,11 @@ Finding on the built oscillator
      - high
      - Filtered tail gate, bypassed until the swing settles.
      - phase_noise, with the tail term: -117.8 dBc/Hz, commit 8fd30eb.
+   * - 29
+     - Power-up with EN high, a late reference or a sleep across the bypass's closing left TGATE below the diode (61.5% at worst).
+     - high
+     - Bypass timed from the tail's wake, via a Schmitt trigger.
+     - make wake-cases, 14 rows met, 3939f7b.
 
 The model-figure fault
 ----------------------

@@ -132,7 +132,7 @@ for x in units:
 # tail-gate filter between the diode and the copies, bypassed while the tail wakes
 sheet.text(FILTER[0] - 200, TGATE_BUS - 120, "tail-gate filter and its wake-up bypass", 0.35)
 sheet.text(FILTER[0] - 200, TGATE_BUS - 90, "the diode's flicker noise, times 30, reached the phase through pushing. SETTLE holds")
-sheet.text(FILTER[0] - 200, TGATE_BUS - 70, "the bypass closed in sleep and for 50 to 72 ns after enable, until the swing has settled.")
+sheet.text(FILTER[0] - 200, TGATE_BUS - 70, "the bypass closed in sleep and for the first 62 to 82 ns of each wake, until the swing has settled.")
 sheet.wire((DIODE - 80, gate), (DIODE - 80, ITAIL_BUS), *[(x + 20, ITAIL_BUS) for x in FILTER])
 sheet.wire((units[0] - 20, gate), (units[0] - 20, TGATE_BUS), *[(x + 20, TGATE_BUS) for x in FILTER],
            (CAP - 20, TGATE_BUS))
@@ -174,13 +174,13 @@ pins = fet(MIRROR, lower + 60, "Mcopy", N, 0.42, 0.35, 1, None, "ITAIL", None, "
 supply(pins["S"], "VSS")
 sheet.wire((MIRROR - 20, upper + 60), (MIRROR - 20, lower + 30))
 pins = fet(MIRROR + 200, lower + 60, "Mreset", N, 2, 0.15, 1, None, "ENB", None, "VSS",
-           "empties TIMER\nwithin 2 ns of sleep", note_at=(-40, 75))
+           "empties TIMER within\n6 ns of sleep", note_at=(-40, 75))
 supply(pins["S"], "VSS")
 sheet.wire((MIRROR + 220, upper + 30), (MIRROR + 220, lower), (MIRROR + 220, lower + 30))
 sheet.wire((MIRROR + 220, lower), (TIMER_CAP - 20, lower), (SCHMITT - 80, lower))
 sheet.name(MIRROR + 300, lower, "TIMER")
 pins = fet(TIMER_CAP, lower + 100, "Mdelaycap", N, 8, 9, 1, None, None, None, "VSS",
-           "0.6 pF, 54 to 70 ns\nto the upper threshold", note_at=(60, 75))
+           "0.6 pF, sets the\nclosed time", note_at=(60, 75))
 supply(pins["D"], "VSS", -20)
 supply(pins["S"], "VSS")
 sheet.wire((TIMER_CAP - 20, lower), (TIMER_CAP - 20, lower + 100))
@@ -206,7 +206,7 @@ sheet.wire((SCHMITT + 20, middle_p), (SCHMITT + 220, middle_p))
 sheet.name(SCHMITT + 120, middle_p, "SCHMITT_P")
 supply(pins["D"], "VSS")
 pins = fet(SCHMITT + 200, middle_n - 30, "Mschmitt_nf", N, 0.42, 0.15, 1, None, None, None, "VSS",
-           "sets the upper\nthreshold, 1.2 to 1.4 V", note_at=(150, 10))
+           "sets the upper\nthreshold, 1.15 to 1.4 V", note_at=(150, 10))
 sheet.wire((SCHMITT + 20, middle_n), (SCHMITT + 220, middle_n))
 sheet.name(SCHMITT + 120, middle_n, "SCHMITT_N")
 supply(pins["D"], "VDD", -20)

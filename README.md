@@ -25,22 +25,22 @@ IREF, EN --> lo_bias ---------------------------+
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lo.toml` at commit 8fd30eb (SIGNOFF PASS) and, for the drawn blocks' and the fine bank's configurations, from `make check` at commit 1ab36d0, the same circuit, with lo_core, lo_bias and lo_buffer simulated from their extracted layouts (Magic, capacitance only, each device's fingers joined), lo_fine from its schematic (signoff reports these rows as met on the schematic for that reason), wire-load estimates on the routes between them, and the NPG coil model. The specification's rows hold the fine code at F = 32. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The View column says whether a figure comes from the transistors (the whole circuit on that view), the Python model or the coil model. The rows of each drawn block alone come from `signoff run` on its own configuration (each SIGNOFF PASS). The datasheet, doc/datasheet.rst, gives every row by corner.
+Every figure below comes from `signoff run signoff/lo.toml` at commit 3939f7b (SIGNOFF PASS) and, for the drawn blocks' and the fine bank's configurations, from `signoff run` on each of them at the same commit, with lo_core, lo_bias and lo_buffer simulated from their extracted layouts (Magic, capacitance only, each device's fingers joined), lo_fine from its schematic (signoff reports these rows as met on the schematic for that reason), wire-load estimates on the routes between them, and the NPG coil model. The specification's rows hold the fine code at F = 32. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The View column says whether a figure comes from the transistors (the whole circuit on that view), the Python model or the coil model. The rows of each drawn block alone come from `signoff run` on its own configuration (each SIGNOFF PASS). The datasheet, doc/datasheet.rst, gives every row by corner.
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
 | Codes in the 0.90 to 1.00 GHz band | at least 1 | 3 | tt (4 at ss_cold, ss_hot and ff_hot) | transistors |
 | Frequency at code 4 | 0.90 to 1.00 GHz | 0.924 GHz | tt | transistors |
 | Start-up, enable to 90% of final output | 100 ns | 28.6 ns | ss_cold, code 7 | transistors |
-| Start-up over 8 mismatch seeds | 100 ns | 23.5 ns | tt, code 7 | transistors |
+| Start-up over 8 mismatch seeds | 100 ns | 23.7 ns | tt, code 7 | transistors |
 | Start-up, stretch | 40 ns | 28.6 ns (met) | ss_cold, code 7 | transistors |
 | Output, peak differential | at least 400 mV | 619 mV | ff_hot, code 7 | transistors |
-| Output over 8 mismatch seeds | at least 400 mV | 656 mV | tt, code 7 | transistors |
-| Supply current while running | 10.5 mA | 8.57 mA | tt, code 0 | transistors |
-| Sleep current, reference off | 2 uA | 0.0043 uA | ff_hot, code 0 | transistors |
+| Output over 8 mismatch seeds | at least 400 mV | 672 mV | tt, code 7 | transistors |
+| Supply current while running | 10.5 mA | 8.60 mA | tt, code 0 | transistors |
+| Sleep current, reference off | 2 uA | 0.010 uA | ff_hot, code 0 | transistors |
 | Phase noise at 1 MHz, an estimate from .noise, the tail current's term included | -112 dBc/Hz | -117.8 dBc/Hz | ff_hot, code 0 | model |
 | Phase noise at 1 MHz, stretch, an estimate from .noise | -120 dBc/Hz | -117.8 dBc/Hz (missed at tt, ss_hot and ff_hot) | ff_hot, code 0 | model |
-| Model against transistors, frequency, worst of 8 codes | 1% | 0.116% | ss_cold | model and transistors |
+| Model against transistors, frequency, worst of 8 codes | 1% | 0.115% | ss_cold | model and transistors |
 | Coil Q, reduced form against S11, 0.5 to 2 GHz | 2% | 3e-13% (printed as 0) | no corners | coil model |
 
 The start-up rows are taken with the testbench's ideal 100 uA reference on through sleep, which pulls the opened IREF pin below VSS. A reference that is off in sleep, or one that cannot pull the pin below VSS, gives a longer start-up.
@@ -49,8 +49,8 @@ The project adds rows of its own, also met:
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
-| Frequency settling, enable to the last 10-cycle span 100 ppm or more off the final frequency | 100 ns | 66.5 ns | ss_hot, code 0 | transistors |
-| Peak gate-drain voltage of the open bank switches, coarse and fine | 1.98 V | 1.55 V | ff_hot, code 0 | transistors |
+| Frequency settling, enable to the last 10-cycle span 100 ppm or more off the final frequency | 100 ns | 72.6 ns | ss_hot, code 0 | transistors |
+| Peak gate-drain voltage of the open bank switches, coarse and fine | 1.98 V | 1.56 V | ff_hot, code 0 | transistors |
 | Peak gate-bulk voltage of the pair | 1.98 V | 1.19 V | ff_hot, code 0 | transistors |
 | Mirror compliance, the largest change of ITAIL, IBUF and IDIV for 0.1 V toward VDD | 0.5% | 0.40% | ss_hot | transistors |
 | Tail compliance, the larger change of the core's tail at CS and the buffer's tail for 0.1 V toward VSS | 1% | 0.73% | ss_hot | transistors |
@@ -67,18 +67,18 @@ The fine bank's rows sit in signoff/lo_iq.toml, the project's own configuration,
 | Fine range, in coarse steps, the smallest over codes 0 to 6 | at least 1.2 | 1.30 | ff_hot (1.41 to 1.54 elsewhere) | model |
 | Largest fine step | 0.1% of f | 0.098% | ss_cold | model |
 | Fine steps that do not lower f, of 504 | 0 | 0 | every corner | model |
-| Model against transistors at F = 0, 1, 31, 32, 62, 63 and codes 0 and 7 | 1% | 0.248% | ss_hot | model and transistors |
+| Model against transistors at F = 0, 1, 31, 32, 62, 63 and codes 0 and 7 | 1% | 0.237% | ss_hot | model and transistors |
 | Band's bottom, code 7 at F = 63 | at most 0.90 GHz | 0.891 GHz | ff_hot | transistors |
 | Fine points inside the divider's input range, 0.80 to 1.15 GHz | 0.80 to 1.15 GHz | 0.791 to 1.115 GHz (not met, pending) | ss_hot, code 7, F = 63 | transistors |
 | Q of each fine bit's closed units at 0.84 GHz, the worst bit | at least 30 | 44.3 | ss_hot | transistors |
 
 `make fine-sweep` runs all 64 fine codes at codes 0 and 7 and the four corners on transistors (512 runs, 15 minutes on 4 cores). At commit c1fafe5 (lo_fine's schematic, the other blocks extracted) every step lowered f and the largest was 0.096% of f, at ss_cold, code 0 (design notes, lo_fine).
 
-Every planted fault was caught: bank_return_vdd (code 4 at 1.045 GHz, no code in band) and tail_copies_long in the lo.toml run above, itail_via_missing (LVS) in `make check` at commit 1ab36d0. tail_copies_long is caught at ss_hot, where its code 7 no longer settles within 300 ns on the transistors and the model puts it at -109.0 dBc/Hz, and at ff_hot by the estimate, -111.2 dBc/Hz, with the loop gain at code 4 at least 1.23 (design review, the model-figure fault).
+Every planted fault was caught: bank_return_vdd (code 4 at 1.045 GHz, no code in band) and tail_copies_long in the lo.toml run above, itail_via_missing (LVS) in the lo_core.toml run of the same commit. tail_copies_long is caught at ss_hot, where its code 7 no longer settles on the transistors and the model bench gives no estimate, and at ff_hot by the estimate, -111.2 dBc/Hz, with the loop gain at code 4 at least 1.23 (design review, the model-figure fault).
 
 | Block | Size | Area | Devices drawn |
 |---|---|---|---|
-| lo_core | 177.25 um by 193.75 um | 34,342 um² | pair, tail, power-down switch and bank in a deep n-well with a 3 um p+ guard ring |
+| lo_core | 177.25 um by 193.75 um | 34,342 um² | pair, tail with its gate filter and bypass timing, power-down switch and bank in a deep n-well with a 3 um p+ guard ring |
 | lo_bias | 147.3 um by 130.7 um | 19,251 um² | mirror rows of five units, replica bias, control devices, 20 pF of decoupling |
 | lo_buffer | 57.85 um by 60.35 um | 3,491 um² | pair in a p-well pocket of a deep n-well, cascode and tail rows, coupling capacitors and resistors |
 
@@ -116,7 +116,7 @@ make check    # the tests and signoff run on lo.toml, lo_core.toml, lo_bias.toml
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list in `signoff/pending`. signoff/lo.toml and the three drawn blocks' configurations end SIGNOFF PASS, and signoff/lo_iq.toml, the project's own rows for the fine bank, ends SIGNOFF OPEN with its one unmet row on the pending list. The pending list, which CI prints, holds one extraction caveat as a tool row, that row, the phase-noise stretch row, which gates nothing and is missed at three corners, and the parts of the quadrature divider and frequency lock that are not built yet.
 
-`make check` took 635 s of wall time on 8 cores at commit 1ab36d0, with the netlists and layouts already built, against a budget of 15 minutes for `.ci/run`: the tests and the five sign-off runs side by side. The whole circuit's rows took 325 s there and lo_iq.toml's rows 334 s on 4 cores; the whole circuit's two faults took 346 s in the lo.toml run at commit 8fd30eb. The model bench makes each block run a second time with 5% more tail current, for the pushing. Each drawn block is simulated from its extraction with each device's fingers joined into one instance, which runs a whole-circuit transient about five times faster than Magic's netlist of one transistor a finger (design notes, extraction). Two targets run outside CI. `make review` runs the design review's extra runs, and `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives).
+`make check` took 635 s of wall time on 8 cores at commit 1ab36d0, with the netlists and layouts already built, against a budget of 15 minutes for `.ci/run`: the tests and the five sign-off runs side by side. The whole circuit's rows took 325 s there and lo_iq.toml's rows 334 s on 4 cores; the whole circuit's two faults took 346 s in the lo.toml run at commit 8fd30eb. The model bench makes each block run a second time with 5% more tail current, for the pushing. Each drawn block is simulated from its extraction with each device's fingers joined into one instance, which runs a whole-circuit transient about five times faster than Magic's netlist of one transistor a finger (design notes, extraction). Three targets run outside CI. `make review` runs the design review's extra runs, `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives), and `make wake-cases` runs the whole circuit from a supply ramp with EN tied to VDD, with the reference switched on after EN, and after short sleeps, at five corners. That run took 3693 s on 4 workers at commit 3939f7b, and every case was at least 98.3% of its settled amplitude 100 ns after its enable edge (datasheet, Operation).
 
 ## Ports
 
