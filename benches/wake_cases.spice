@@ -36,3 +36,24 @@ cloadp lop 0 200f
 cloadn lon 0 200f
 xdiv_diode idiv idiv 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.35 nf=2
 + ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1 m=1
+
+* figures from the output over 5 ns before the judging time and over the settled wake's last 20 ns,
+* and the tail gate against the diode. Each deck sets t_end, t_judge and t_settled.
+.control
+set num_threads=1
+save v(lop) v(lon) v(xdut.itail) v(xdut.xcore.tgate)
+tran 10p $&t_end 0 10p
+
+let vout = v(lop)-v(lon)
+let offset = v(xdut.xcore.tgate)-v(xdut.itail)
+let t0 = t_settled-20e-9
+let t1 = t_judge-5e-9
+meas tran settled_pp pp vout from=$&t0 to=$&t_settled
+meas tran judged_pp pp vout from=$&t1 to=$&t_judge
+meas tran tgate_offset avg offset from=$&t1 to=$&t_judge
+let settled_mv = settled_pp/2*1e3
+let amp_mv = judged_pp/2*1e3
+let amp_pct = amp_mv/settled_mv*100
+let tgate_offset_mv = tgate_offset*1e3
+print settled_mv amp_mv amp_pct tgate_offset_mv
+.endc
