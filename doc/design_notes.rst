@@ -235,8 +235,9 @@ Tail gate offset from the Schmitt trigger's sharp edge
    Symptom: with the Schmitt trigger driving the two settle inverters, the
    tail gate's held offset rose to 2.15, 2.49 and 1.14 mV at ff_hot,
    ff_hot_low and tt, against 0.00, 1.49 and 0.33 mV for the RC timing (the
-   resleep bench, code 7, both circuits from their schematics, runs outside
-   sign-off).
+   resleep bench at code 7 after a sleep of 4 ns, and of 0 ns for the RC
+   timing and for the attempts below, both circuits from their schematics,
+   runs outside sign-off).
 
    Cause: the RC node had swept the first inverter slowly, so SETTLEB rose
    over nanoseconds and the p half's injection drained through the n half,
