@@ -1151,6 +1151,21 @@ Bank fault patch stopped applying
    hunk unchanged (commit 926f92c). Both faults were caught in the lo.toml
    run of commit 8fd30eb.
 
+Wake-case windows too narrow for the fault they target
+   Symptom: the first run of ``make wake-cases`` on the RC-timed bypass (the
+   extracted layouts), with sleep windows of 25 to 33 ns at tt, 36 to 45 ns at
+   the slow corners and 21.5 to 30.5 ns at the fast ones, missed 90% at the
+   first sleep of the window at tt, ss_cold and ss_hot and at the last at
+   ff_hot_low, so the windows did not hold the whole failing span.
+
+   Cause: the windows were set a few nanoseconds either side of the expected
+   closing of the bypass, and the failing spans proved wider, 10 ns at
+   ss_hot (35 to 45 ns).
+
+   Fix: windows of 18 to 36 ns at tt, 30 to 50 ns at the slow corners, 16 to
+   32 ns at ff_hot and 18 to 38 ns at ff_hot_low. The run at commit a7bc5f1
+   met 90% at both ends of every window.
+
 Model and coil benches
 ----------------------
 

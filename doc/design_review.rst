@@ -281,7 +281,7 @@ Findings on the built oscillator
      - Filtered tail gate, bypassed until the swing settles.
      - phase_noise, with the tail term: -117.8 dBc/Hz, commit 8fd30eb.
    * - 29
-     - Power-up with EN high, a late reference or a sleep across the bypass's closing left TGATE below the diode (61.5% at worst).
+     - Power-up with EN high, a late reference or a sleep across the bypass's closing left TGATE below the diode (61.5%, extracted).
      - high
      - Bypass timed from the tail's wake, via a Schmitt trigger.
      - make wake-cases, 14 rows met, 3939f7b.

@@ -157,7 +157,7 @@ sheet.wire((CAP - 20, TGATE_BUS), (CAP - 20, TGATE_BUS + 60))
 # bypass timing from the tail's own wake
 sheet.text(MIRROR - 60, TGATE_BUS - 120, "bypass timing", 0.35)
 sheet.text(MIRROR - 60, TGATE_BUS - 90, "a copy of the diode current charges TIMER once ITAIL wakes, and ENB empties it.")
-sheet.text(MIRROR - 60, TGATE_BUS - 70, "The Schmitt trigger closes the bypass only on an empty timer, so every wake gets the full time.")
+sheet.text(MIRROR - 60, TGATE_BUS - 70, "The Schmitt trigger closes the bypass only on an empty timer, so a wake after any sleep that closed it gets the full time.")
 upper, lower = TGATE_BUS + 40, ITAIL_BUS + 60
 pins = fet(MIRROR, upper, "Mmirror", "pfet_01v8_lvt", 1.5, 1, 1, None, None, None, "VDD",
            "lvt, leaves the copy\nheadroom at ss_cold", flip=True, note_at=(-230, -70))
@@ -215,7 +215,7 @@ sheet.wire((SCHMITT + 180, middle_p + 30), (SCHMITT + 140, middle_p + 30), (SCHM
            (SCHMITT + 140, middle_n - 30), (SCHMITT + 180, middle_n - 30))
 sheet.name(SCHMITT + 80, out, "BYPASS")
 
-# SETTLEB then SETTLE, so that the n half of the bypass opens last
+# SETTLEB, rising slowly, then SETTLE from it
 for x, name, width, length, note, note_at in zip(INVERTERS, ("Msettleb", "Msettle"), (0.42, 1), (4, 0.35),
                                         ("long, opens the p half\nslowly against its injection",
                                          "L 0.35 as\npowered in sleep"), ((150, -60), (-170, -40))):

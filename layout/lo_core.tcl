@@ -603,12 +603,41 @@ rect metal1 28.5 $y_vdd 76.0 [expr {$y_vdd + 0.5}]
 via1 74.0 $y_vdd 76.0 [expr {$y_vdd + 0.5}]
 rect nwell 28.3 [expr {$y_p - 1.7}] 56.2 [expr {$y_p + 1.7}]
 
-proc timing_fet {cell kind name x y args} {
+# each device's ring bar (left edge, right edge, half height), its source's tie to that bar
+# (x1 y1 x2 y2) and the inner edge of its gate contact, from the kit's generated cells
+set TIMING_CELLS {
+    timing_lvtp  {bar {-1.33 -1.1 1.38} tie {-1.33 0.1 -0.53 0.5} gate -0.775}
+    timing_p1    {bar {-1.005 -0.775 1.13} tie {-1.0 0.1 -0.205 0.5} gate -0.525}
+    timing_p042  {bar {-1.005 -0.775 0.84} tie {} gate -0.235}
+    timing_plong {bar {-2.83 -2.6 0.84} tie {-2.83 0.0 -2.03 0.39} gate -0.235}
+    timing_n035  {bar {-1.005 -0.775 0.815} tie {-1.0 -0.35 -0.205 0.0} gate 0.215}
+    timing_n2    {bar {-0.905 -0.675 1.605} tie {-0.9 -0.35 -0.105 0.0} gate 1.005}
+    timing_n015  {bar {-0.905 -0.675 0.815} tie {-0.9 -0.35 -0.105 0.0} gate 0.215}
+}
+
+# a timing device with its ring bar taken to the VDD rail or the VSS bus, and with tie its
+# source joined to the bar
+proc timing_fet {cell kind name x y tie args} {
+    set cells [dict get $::TIMING_CELLS $cell]
+    lassign [dict get $cells bar] bar1 bar2 half
     if {[string match *pfet* $kind]} {
         place $cell $kind $name $x $y {} {*}$args topc 0 viagl 100
+        to_vdd [expr {$x + $bar1}] [expr {$x + $bar2}] [expr {$y + $half}]
     } else {
         place $cell $kind $name $x $y {} {*}$args botc 0 viagl 100
+        to_vss [expr {$x + $bar1}] [expr {$x + $bar2}] [expr {$y - $half}]
     }
+    if {$tie} {
+        lassign [dict get $cells tie] x1 y1 x2 y2
+        rect metal1 [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+    }
+}
+
+# the p and n gates of one column joined through the channel
+proc timing_gates {x pcell ncell} {
+    set top [expr {$::y_p + [dict get $::TIMING_CELLS $pcell gate]}]
+    set bottom [expr {$::y_n + [dict get $::TIMING_CELLS $ncell gate]}]
+    rect metal1 [expr {$x - 0.145}] $bottom [expr {$x + 0.145}] $top
 }
 
 # ring bars to the VDD rail or down to the VSS bus
@@ -629,12 +658,8 @@ proc track_via {x y} {
 
 # copy of the diode current and its mirror
 set x 30.0
-timing_fet timing_lvtp sky130_fd_pr__pfet_01v8_lvt Mmirror $x $y_p w 1.5 l 1 nf 1
-timing_fet timing_n035 sky130_fd_pr__nfet_01v8 Mcopy $x $y_n w 0.42 l 0.35 nf 1
-to_vdd [expr {$x - 1.33}] [expr {$x - 1.1}] [expr {$y_p + 1.38}]
-rect metal1 [expr {$x - 1.33}] [expr {$y_p + 0.1}] [expr {$x - 0.53}] [expr {$y_p + 0.5}]
-to_vss [expr {$x - 1.005}] [expr {$x - 0.775}] [expr {$y_n - 0.815}]
-rect metal1 [expr {$x - 1.0}] [expr {$y_n - 0.35}] [expr {$x - 0.205}] [expr {$y_n + 0.0}]
+timing_fet timing_lvtp sky130_fd_pr__pfet_01v8_lvt Mmirror $x $y_p 1 w 1.5 l 1 nf 1
+timing_fet timing_n035 sky130_fd_pr__nfet_01v8 Mcopy $x $y_n 1 w 0.42 l 0.35 nf 1
 rect metal1 [expr {$x + 0.53}] [expr {$y_p - 0.57}] [expr {$x + 1.13}] [expr {$y_p - 0.34}]
 rect metal1 [expr {$x + 0.48}] [expr {$y_p - 1.005}] [expr {$x + 1.13}] [expr {$y_p - 0.775}]
 rect metal1 [expr {$x + 0.205}] [expr {$y_n - 0.365}] [expr {$x + 1.13}] [expr {$y_n - 0.135}]
@@ -650,12 +675,8 @@ rect metal1 [expr {$x - 0.155}] [expr {$y_n + 0.215}] [expr {$x + 0.155}] 30.6
 
 # timer, charged by the copy and emptied by ENB
 set x 34.0
-timing_fet timing_lvtp sky130_fd_pr__pfet_01v8_lvt Mcharge $x $y_p w 1.5 l 1 nf 1
-timing_fet timing_n2 sky130_fd_pr__nfet_01v8 Mreset $x $y_n w 2 l 0.15 nf 1
-to_vdd [expr {$x - 1.33}] [expr {$x - 1.1}] [expr {$y_p + 1.38}]
-rect metal1 [expr {$x - 1.33}] [expr {$y_p + 0.1}] [expr {$x - 0.53}] [expr {$y_p + 0.5}]
-to_vss [expr {$x - 0.905}] [expr {$x - 0.675}] [expr {$y_n - 1.605}]
-rect metal1 [expr {$x - 0.9}] [expr {$y_n - 0.35}] [expr {$x - 0.105}] [expr {$y_n + 0.0}]
+timing_fet timing_lvtp sky130_fd_pr__pfet_01v8_lvt Mcharge $x $y_p 1 w 1.5 l 1 nf 1
+timing_fet timing_n2 sky130_fd_pr__nfet_01v8 Mreset $x $y_n 1 w 2 l 0.15 nf 1
 rect metal1 [expr {$x + 0.53}] [expr {$y_p - 0.57}] [expr {$x + 1.13}] [expr {$y_p - 0.34}]
 rect metal1 [expr {$x + 0.105}] [expr {$y_n - 1.155}] [expr {$x + 1.13}] [expr {$y_n - 0.925}]
 rect metal1 [expr {$x + 0.9}] [expr {$y_n - 1.155}] [expr {$x + 1.13}] [expr {$y_p - 0.34}]
@@ -670,13 +691,9 @@ netlabel TIMER metal2 37.0 [expr {$y_timer + 0.15}]
 
 # schmitt trigger on TIMER, BYPASS high while the timer is low
 set x 38.0
-timing_fet timing_p1 sky130_fd_pr__pfet_01v8 Mschmitt_p1 $x $y_p w 1 l 0.35 nf 1
-timing_fet timing_n035 sky130_fd_pr__nfet_01v8 Mschmitt_n1 $x $y_n w 0.42 l 0.35 nf 1
-to_vdd [expr {$x - 1.005}] [expr {$x - 0.775}] [expr {$y_p + 1.13}]
-rect metal1 [expr {$x - 1.0}] [expr {$y_p + 0.1}] [expr {$x - 0.205}] [expr {$y_p + 0.5}]
-to_vss [expr {$x - 1.005}] [expr {$x - 0.775}] [expr {$y_n - 0.815}]
-rect metal1 [expr {$x - 1.0}] [expr {$y_n - 0.35}] [expr {$x - 0.205}] [expr {$y_n + 0.0}]
-rect metal1 [expr {$x - 0.145}] [expr {$y_n + 0.215}] [expr {$x + 0.145}] [expr {$y_p - 0.525}]
+timing_fet timing_p1 sky130_fd_pr__pfet_01v8 Mschmitt_p1 $x $y_p 1 w 1 l 0.35 nf 1
+timing_fet timing_n035 sky130_fd_pr__nfet_01v8 Mschmitt_n1 $x $y_n 1 w 0.42 l 0.35 nf 1
+timing_gates $x timing_p1 timing_n035
 track_via $x $y_timer
 rect metal1 [expr {$x + 0.205}] [expr {$y_p + 0.68}] [expr {$x + 0.435}] [expr {$y_schmitt_p + 0.3}]
 track_via [expr {$x + 0.32}] $y_schmitt_p
@@ -684,11 +701,9 @@ rect metal1 [expr {$x + 0.205}] $y_schmitt_n [expr {$x + 0.435}] [expr {$y_n - 0
 track_via [expr {$x + 0.32}] $y_schmitt_n
 
 set x 41.5
-timing_fet timing_p1 sky130_fd_pr__pfet_01v8 Mschmitt_p2 $x $y_p w 1 l 0.35 nf 1
-timing_fet timing_n035 sky130_fd_pr__nfet_01v8 Mschmitt_n2 $x $y_n w 0.42 l 0.35 nf 1
-to_vdd [expr {$x - 1.005}] [expr {$x - 0.775}] [expr {$y_p + 1.13}]
-to_vss [expr {$x - 1.005}] [expr {$x - 0.775}] [expr {$y_n - 0.815}]
-rect metal1 [expr {$x - 0.145}] [expr {$y_n + 0.215}] [expr {$x + 0.145}] [expr {$y_p - 0.525}]
+timing_fet timing_p1 sky130_fd_pr__pfet_01v8 Mschmitt_p2 $x $y_p 0 w 1 l 0.35 nf 1
+timing_fet timing_n035 sky130_fd_pr__nfet_01v8 Mschmitt_n2 $x $y_n 0 w 0.42 l 0.35 nf 1
+timing_gates $x timing_p1 timing_n035
 track_via $x $y_timer
 rect metal1 [expr {$x - 0.435}] [expr {$y_p + 0.68}] [expr {$x - 0.205}] [expr {$y_schmitt_p + 0.3}]
 track_via [expr {$x - 0.32}] $y_schmitt_p
@@ -700,11 +715,9 @@ rect metal1 [expr {$x + 0.52}] [expr {$y_n - 0.365}] [expr {$x + 0.75}] [expr {$
 track_via [expr {$x + 0.635}] $y_bypass
 
 set x 45.0
-timing_fet timing_p042 sky130_fd_pr__pfet_01v8 Mschmitt_pf $x $y_p w 0.42 l 0.35 nf 1
-timing_fet timing_n015 sky130_fd_pr__nfet_01v8 Mschmitt_nf $x $y_n w 0.42 l 0.15 nf 1
-to_vdd [expr {$x - 1.005}] [expr {$x - 0.775}] [expr {$y_p + 0.84}]
-to_vss [expr {$x - 0.905}] [expr {$x - 0.675}] [expr {$y_n - 0.815}]
-rect metal1 [expr {$x - 0.145}] [expr {$y_n + 0.215}] [expr {$x + 0.145}] [expr {$y_p - 0.235}]
+timing_fet timing_p042 sky130_fd_pr__pfet_01v8 Mschmitt_pf $x $y_p 0 w 0.42 l 0.35 nf 1
+timing_fet timing_n015 sky130_fd_pr__nfet_01v8 Mschmitt_nf $x $y_n 0 w 0.42 l 0.15 nf 1
+timing_gates $x timing_p042 timing_n015
 track_via $x $y_bypass
 rect metal1 [expr {$x - 0.435}] [expr {$y_p + 0.39}] [expr {$x - 0.205}] [expr {$y_schmitt_p + 0.3}]
 track_via [expr {$x - 0.32}] $y_schmitt_p
@@ -728,13 +741,9 @@ netlabel BYPASS metal2 48.0 [expr {$y_bypass + 0.15}]
 
 # SETTLEB, its p device long so that the bypass's p half opens slowly
 set x 50.2
-timing_fet timing_plong sky130_fd_pr__pfet_01v8 Msettleb_p $x $y_p w 0.42 l 4 nf 1
-timing_fet timing_n015 sky130_fd_pr__nfet_01v8 Msettleb_n $x $y_n w 0.42 l 0.15 nf 1
-to_vdd [expr {$x - 2.83}] [expr {$x - 2.6}] [expr {$y_p + 0.84}]
-rect metal1 [expr {$x - 2.83}] [expr {$y_p + 0.0}] [expr {$x - 2.03}] [expr {$y_p + 0.39}]
-to_vss [expr {$x - 0.905}] [expr {$x - 0.675}] [expr {$y_n - 0.815}]
-rect metal1 [expr {$x - 0.9}] [expr {$y_n - 0.35}] [expr {$x - 0.105}] [expr {$y_n + 0.0}]
-rect metal1 [expr {$x - 0.145}] [expr {$y_n + 0.215}] [expr {$x + 0.145}] [expr {$y_p - 0.235}]
+timing_fet timing_plong sky130_fd_pr__pfet_01v8 Msettleb_p $x $y_p 1 w 0.42 l 4 nf 1
+timing_fet timing_n015 sky130_fd_pr__nfet_01v8 Msettleb_n $x $y_n 1 w 0.42 l 0.15 nf 1
+timing_gates $x timing_plong timing_n015
 track_via $x $y_bypass
 rect metal1 [expr {$x + 2.03}] [expr {$y_p - 0.03}] [expr {$x + 2.58}] [expr {$y_p + 0.23}]
 rect metal1 [expr {$x + 0.105}] [expr {$y_n - 0.365}] [expr {$x + 2.58}] [expr {$y_n - 0.135}]
@@ -743,13 +752,9 @@ via1 [expr {$x + 2.335}] $y_settleb [expr {$x + 2.595}] [expr {$y_settleb + 0.3}
 
 # SETTLE
 set x 55.0
-timing_fet timing_p1 sky130_fd_pr__pfet_01v8 Msettle_p $x $y_p w 1 l 0.35 nf 1
-timing_fet timing_n015 sky130_fd_pr__nfet_01v8 Msettle_n $x $y_n w 0.42 l 0.15 nf 1
-to_vdd [expr {$x - 1.005}] [expr {$x - 0.775}] [expr {$y_p + 1.13}]
-rect metal1 [expr {$x - 1.0}] [expr {$y_p + 0.1}] [expr {$x - 0.205}] [expr {$y_p + 0.5}]
-to_vss [expr {$x - 0.905}] [expr {$x - 0.675}] [expr {$y_n - 0.815}]
-rect metal1 [expr {$x - 0.9}] [expr {$y_n - 0.35}] [expr {$x - 0.105}] [expr {$y_n + 0.0}]
-rect metal1 [expr {$x - 0.145}] [expr {$y_n + 0.215}] [expr {$x + 0.145}] [expr {$y_p - 0.525}]
+timing_fet timing_p1 sky130_fd_pr__pfet_01v8 Msettle_p $x $y_p 1 w 1 l 0.35 nf 1
+timing_fet timing_n015 sky130_fd_pr__nfet_01v8 Msettle_n $x $y_n 1 w 0.42 l 0.15 nf 1
+timing_gates $x timing_p1 timing_n015
 rect metal1 52.55 $y_bypass [expr {$x + 0.145}] [expr {$y_bypass + 0.23}]
 rect metal1 [expr {$x + 0.205}] [expr {$y_p - 0.32}] [expr {$x + 0.75}] [expr {$y_p - 0.09}]
 rect metal1 [expr {$x + 0.105}] [expr {$y_n - 0.365}] [expr {$x + 0.75}] [expr {$y_n - 0.135}]

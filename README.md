@@ -116,7 +116,7 @@ make check    # the tests and signoff run on lo.toml, lo_core.toml, lo_bias.toml
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list in `signoff/pending`. signoff/lo.toml and the three drawn blocks' configurations end SIGNOFF PASS, and signoff/lo_iq.toml, the project's own rows for the fine bank, ends SIGNOFF OPEN with its one unmet row on the pending list. The pending list, which CI prints, holds one extraction caveat as a tool row, that row, the phase-noise stretch row, which gates nothing and is missed at three corners, and the parts of the quadrature divider and frequency lock that are not built yet.
 
-`.ci/run` took 1011 s of wall time on 8 cores on a clean clone of commit 05f1af4, against the specification's aim of 30 minutes: the build, then the tests and the five sign-off runs side by side. The whole circuit's rows took 506 s there and its two faults 457 s, and lo_iq.toml's rows 503 s on 4 cores. The same run took 623 s at commit 2f17442, and single benches run alone took as long on both commits (the model bench at tt 167 s against 165 s, the wake bench at tt, code 7 44 s on each). The model bench makes each block run a second time with 5% more tail current, for the pushing. Each drawn block is simulated from its extraction with each device's fingers joined into one instance, which runs a whole-circuit transient about five times faster than Magic's netlist of one transistor a finger (design notes, extraction). Three targets run outside CI. `make review` runs the design review's extra runs, `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives), and `make wake-cases` runs the whole circuit from a supply ramp with EN tied to VDD, with the reference switched on after EN, and after short sleeps, at five corners. That run took 3693 s on 4 workers at commit 3939f7b, and every case was at least 98.3% of its settled amplitude 100 ns after its enable edge (datasheet, Operation).
+`.ci/run` took 1011 s of wall time on 8 cores on a clean clone of commit 05f1af4, against the specification's aim of 30 minutes: the build, then the tests and the five sign-off runs side by side. The whole circuit's rows took 506 s there and its two faults 457 s, and lo_iq.toml's rows 503 s on 4 cores. The same run took 623 s at commit 2f17442, and single benches run alone took as long on both commits (the model bench at tt 167 s against 165 s, the wake bench at tt, code 7 44 s on each). The model bench makes each block run a second time with 5% more tail current, for the pushing. Each drawn block is simulated from its extraction with each device's fingers joined into one instance, which runs a whole-circuit transient about five times faster than Magic's netlist of one transistor a finger (design notes, extraction). Three targets run outside CI. `make review` runs the design review's extra runs, `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives), and `make wake-cases` runs the whole circuit from a supply ramp with EN tied to VDD, with the reference switched on after EN, and after short sleeps, at five corners. That run, with lo_core, lo_bias and lo_buffer from their extracted layouts, took 3693 s on 4 workers at commit 3939f7b, and every case was at least 98.3% of its settled amplitude 100 ns after its enable edge (datasheet, Operation).
 
 ## Ports
 
