@@ -5,7 +5,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/lo_*.tcl))
 CONFIGS := lo lo_core lo_bias lo_buffer lo_iq
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlists layout plot check test pytest signoff $(CONFIGS:%=signoff-%) review crossings wake-cases fine-sweep schematics schematic-plots datasheet clean
+.PHONY: all netlists layout plot check test pytest signoff $(CONFIGS:%=signoff-%) review crossings wake-cases ramp-cases fine-sweep schematics schematic-plots datasheet clean
 
 all: $(PYTHON) netlists layout
 	signoff sim signoff/lo.toml wake --corner tt --at code=0,7 --samples 0
@@ -84,6 +84,12 @@ crossings: $(PYTHON) netlists layout
 WAKE_CASES_JOBS ?= 8
 wake-cases: $(PYTHON) netlists layout
 	signoff run review/wake_cases.toml -j $(WAKE_CASES_JOBS) --out build/wake_cases
+
+# the whole circuit powered up by slow and fast supply ramps with EN tied to VDD and the reference
+# sinking from the ramp's start, at five corners on the extracted layouts, outside CI
+RAMP_CASES_JOBS ?= 8
+ramp-cases: $(PYTHON) netlists layout
+	signoff run review/ramp_cases.toml -j $(RAMP_CASES_JOBS) --out build/ramp_cases
 
 # every fine code at the two end bank codes and four corners on transistors, outside CI. The
 # sweep misses band_bottom at every point but one, so its verdict is left to fine_sweep.py,

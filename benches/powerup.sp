@@ -13,6 +13,7 @@
 .csparam t_judge={t_on+100e-9}
 .csparam t_settled={t_end}
 .csparam t_end={t_end}
+.csparam t_fine=0
 
 vsup vsupply 0 pwl(0 0 {t_on} {vdd})
 ven_gate en_gate 0 pwl(0 1 {t_fall} 1 {t_fall+1e-9} 0 {t_rise} 0 {t_rise+1e-9} 1)

@@ -11,6 +11,7 @@
 .csparam t_settled={t_fall}
 .csparam t_judge={t_judge}
 .csparam t_end={t_judge}
+.csparam t_fine=0
 
 vsup vsupply 0 {vdd}
 ven_gate en_gate 0 pwl(0 0 1n 0 2n 1 {t_fall} 1 {t_fall+1e-9} 0 {t_rise} 0 {t_rise+1e-9} 1)

@@ -38,11 +38,32 @@ xdiv_diode idiv idiv 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.35 nf=2
 + ad=2.32 as=4.64 pd=16.58 ps=33.16 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 mult=1 m=1
 
 * figures from the output over 5 ns before the judging time and over the settled wake's last 20 ns,
-* and the tail gate against the diode. Each deck sets t_end, t_judge and t_settled.
+* the tail gate against the diode and the supply current. Each deck sets t_end, t_judge and
+* t_settled, and t_fine, 0 to take steps of at most 10 ps throughout, or the end of a first
+* span in coarser steps, with t_slow and t_fast around a second.
 .control
 set num_threads=1
-save v(lop) v(lon) v(xdut.itail) v(xdut.xcore.tgate)
-tran 10p $&t_end 0 10p
+save v(lop) v(lon) v(xdut.itail) v(xdut.xcore.tgate) i(vsup)
+if t_fine > 0
+  * up to t_fine and from t_slow to t_fast the step is limited only by (t_end)/50 and the
+  * truncation error. Each resume takes the limit anew from nostepsizelimit.
+  set nostepsizelimit
+  stop when time > $&t_fine
+  tran 10p $&t_end
+  unset nostepsizelimit
+  delete all
+  stop when time > $&t_slow
+  resume
+  set nostepsizelimit
+  delete all
+  stop when time > $&t_fast
+  resume
+  unset nostepsizelimit
+  delete all
+  resume
+else
+  tran 10p $&t_end 0 10p
+end
 
 let vout = v(lop)-v(lon)
 let offset = v(xdut.xcore.tgate)-v(xdut.itail)
@@ -51,9 +72,11 @@ let t1 = t_judge-5e-9
 meas tran settled_pp pp vout from=$&t0 to=$&t_settled
 meas tran judged_pp pp vout from=$&t1 to=$&t_judge
 meas tran tgate_offset avg offset from=$&t1 to=$&t_judge
+meas tran supply avg i(vsup) from=$&t1 to=$&t_judge
 let settled_mv = settled_pp/2*1e3
 let amp_mv = judged_pp/2*1e3
 let amp_pct = amp_mv/settled_mv*100
 let tgate_offset_mv = tgate_offset*1e3
-print settled_mv amp_mv amp_pct tgate_offset_mv
+let idd_ma = -supply*1e3
+print settled_mv amp_mv amp_pct tgate_offset_mv idd_ma
 .endc

@@ -1,0 +1,29 @@
+* ramp: the supply ramps with EN tied to it and the reference sinking from the start, then a
+* sleep and a wake from it settle the output
+.include ../ip/lo_top.spice
+.include wake_cases.spice
+
+.param fine=32
+
+* the supply ramps over ramp us. EN follows the supply until it falls 150 ns after the ramp's
+* end, sleeps 300 ns and wakes once more for 150 ns.
+.param t_on={ramp*1e-6}
+.param t_fall={t_on+150e-9}
+.param t_rise={t_fall+1e-9+300e-9}
+.param t_end={t_rise+151e-9}
+.csparam t_judge={t_on+100e-9}
+.csparam t_settled={t_end}
+.csparam t_end={t_end}
+.csparam t_fine={t_on-1e-9}
+.csparam t_slow={t_fall+5e-9}
+.csparam t_fast={t_rise-5e-9}
+
+vsup vsupply 0 pwl(0 0 {t_on} {vdd})
+ven_gate en_gate 0 pwl(0 1 {t_fall} 1 {t_fall+1e-9} 0 {t_rise} 0 {t_rise+1e-9} 1)
+vref_on ref_on 0 1
+
+* 1 uV differential seed at the ramp's end and at the wake's edge
+iseed xdut.tn xdut.tp pwl(0 0 {t_on} 0 {t_on+10e-12} 0.33u {t_on+20e-12} 0 {t_rise+0.5e-9} 0
++ {t_rise+0.51e-9} 0.33u {t_rise+0.52e-9} 0)
+
+.end
