@@ -324,4 +324,84 @@ for bit, top in enumerate(rows):
     sheet.name(NOR + 20, ret - 215, f"HOLD{bit}_STACK", right=True)
     sheet.name(FOLLOWER + 100, hold, f"HOLD{bit}")
 
+# agreement detector below the filter: two comparators, each a pair of unequal widths whose TGATE
+# device drains into its load's diode, so that the comparators' noise barely reaches TGATE. HIGH
+# rises when TGATE is above ITAIL by 11 to 16 mV; LOWB falls when it is below by 12 to 19 mV, and LOW =
+# LOWB nor ENB. Either output empties TIMER, so the bypass closes again until the two agree.
+AGREE = [600, 1700]
+AGREE_LOAD, AGREE_PAIR, AGREE_TAIL = 3050, 3220, 3360
+sheet.text(AGREE[0] - 100, AGREE_LOAD - 160, "agreement detector", 0.35)
+sheet.text(AGREE[0] - 100, AGREE_LOAD - 130, "HIGH rises when TGATE is above ITAIL by 11 to 16 mV, LOWB falls when it is below it by 12 to 19 mV, and either")
+sheet.text(AGREE[0] - 100, AGREE_LOAD - 110, "empties TIMER, so the bypass closes whenever the supply or the reference moves the diode. Each TGATE")
+sheet.text(AGREE[0] - 100, AGREE_LOAD - 90, "device drains into its load's diode, which keeps the comparators' noise off the filtered tail gate.")
+for x, out, diode_w, out_w in ((AGREE[0], "LOWB", 6, 4.8), (AGREE[1], "HIGH", 4.8, 6)):
+    name = out.lower()
+    diode, copy = x + 80, x + 320
+    pins = fet(diode, AGREE_LOAD, f"Mload_{name}_d", "pfet_01v8_lvt", 2, 4, 1, None, None, None, "VDD",
+               "lvt for headroom,\nlong and in strong\ninversion, its mismatch\nbarely reaches the input",
+               flip=True, note_at=(-230, -70))
+    supply(pins["S"], "VDD", -20)
+    pins = fet(copy, AGREE_LOAD, f"Mload_{name}", "pfet_01v8_lvt", 2, 4, 1, None, None, None, "VDD", "",
+               note_at=(40, 60))
+    supply(pins["S"], "VDD", -20)
+    sheet.wire((diode - 20, AGREE_LOAD + 30), (diode - 20, AGREE_LOAD + 60), (diode + 20, AGREE_LOAD + 60),
+               (diode + 20, AGREE_LOAD))
+    sheet.wire((diode + 20, AGREE_LOAD), (copy - 20, AGREE_LOAD))
+    sheet.name((diode + copy) // 2, AGREE_LOAD, f"{out}_LOAD")
+    pins = fet(diode - 40, AGREE_PAIR, f"Magree_{name}_tgate", N, diode_w, 2, 1, None, "TGATE",
+               None, "VSS", f"W {diode_w:g} against {out_w:g}\nsets the threshold,\nweak inversion",
+               note_at=(-220, 40))
+    pins = fet(copy + 40, AGREE_PAIR, f"Magree_{name}_itail", N, out_w, 2, 1, None, "ITAIL",
+               None, "VSS", "long for matching,\nabout 1 uA", flip=True, note_at=(40, 40))
+    sheet.wire((diode - 20, AGREE_LOAD + 60), (diode - 20, AGREE_PAIR - 30))
+    sheet.wire((copy + 20, AGREE_LOAD + 30), (copy + 20, AGREE_PAIR - 30))
+    middle = (diode + copy) // 2
+    sheet.wire((diode - 20, AGREE_PAIR + 30), (diode - 20, AGREE_PAIR + 60), (middle, AGREE_PAIR + 60),
+               (copy + 20, AGREE_PAIR + 60), (copy + 20, AGREE_PAIR + 30))
+    sheet.name(middle - 60, AGREE_PAIR + 60, f"{out}_SOURCE")
+    pins = fet(middle - 20, AGREE_TAIL, f"Magree_{name}_tail", N, 0.42, 2, 1, None, "ITAIL", None, "VSS",
+               "about 2 uA from\nthe diode, off in sleep", note_at=(60, -5))
+    supply(pins["S"], "VSS")
+    sheet.wire((middle, AGREE_PAIR + 60), (middle, AGREE_TAIL - 30))
+
+# HIGH, held at VSS in sleep, empties TIMER
+copy = AGREE[1] + 320
+node = AGREE_LOAD + 120
+clear, quiet = copy + 480, copy + 260
+sheet.wire((copy + 20, node), (quiet + 20, node), (clear - 20, node))
+sheet.name(copy + 100, node, "HIGH")
+pins = fet(quiet, node + 90, "Mquiet_high", N, 0.42, 0.15, 1, None, "ENB", None, "VSS",
+           "holds the output\nlow in sleep", note_at=(40, 60))
+supply(pins["S"], "VSS")
+sheet.wire((quiet + 20, node), (quiet + 20, node + 60))
+pins = fet(clear, node, "Mclear_high", N, 0.42, 0.15, 1, "TIMER", None, None, "VSS",
+           "outruns the\n10 uA charge", note_at=(40, 60))
+supply(pins["S"], "VSS")
+
+# LOW = LOWB nor ENB, low in sleep whatever LOWB does, empties TIMER
+copy = AGREE[0] + 320
+nor, clear = copy + 300, copy + 640
+node = AGREE_LOAD + 120
+sheet.name(copy + 100, node, "LOWB")
+sheet.text(nor - 60, node - 200, "LOW = LOWB nor ENB", 0.25)
+pins = fet(nor, node - 110, "Mnor_low_p1", P, 1, 0.35, 1, None, None, None, "VDD", "powered in sleep,\nL 0.35",
+           note_at=(60, -40))
+supply(pins["S"], "VDD", -20)
+fet(nor, node + 20, "Mnor_low_p2", P, 1, 0.35, 1, None, "ENB", None, "VDD", "", note_at=(60, -10))
+sheet.wire((nor + 20, node - 80), (nor + 20, node - 10))
+sheet.name(nor + 20, node - 45, "LOW_STACK", right=True)
+low = node + 90
+for x, tag, g in ((nor, "n1", None), (nor + 170, "n2", "ENB")):
+    pins = fet(x, low + 60, f"Mnor_low_{tag}", N, 0.42, 0.35, 1, None, g, None, "VSS", "", note_at=(-40, 80))
+    supply(pins["S"], "VSS")
+sheet.wire((nor + 20, node + 50), (nor + 20, low), (nor + 20, low + 30))
+sheet.wire((nor + 20, low), (nor + 190, low), (nor + 190, low + 30))
+sheet.wire((copy + 20, node), (nor - 60, node), (nor - 60, node - 110), (nor - 20, node - 110))
+sheet.wire((nor - 60, node), (nor - 60, low + 60), (nor - 20, low + 60))
+sheet.wire((nor + 190, low), (clear - 20, low))
+sheet.name(nor + 300, low, "LOW")
+pins = fet(clear, low, "Mclear_low", N, 0.42, 0.15, 1, "TIMER", None, None, "VSS",
+           "outruns the\n10 uA charge", note_at=(40, 60))
+supply(pins["S"], "VSS")
+
 sheet.write(sys.argv[1], title_at=(LEFT - 120, TP_RAIL - 240))

@@ -773,6 +773,190 @@ rect metal1 72.1 19.0 72.33 22.7
 via1 72.0 22.3 72.4 22.7
 rect via2 72.0 22.3 72.4 22.7
 
+# agreement detector, two comparators in a p row on the VDD rail and an n row on a VSS rail
+# above it, with LOW's nor gate beside them; HIGH and LOW are taken over metal3 to the clearing
+# devices in the timing block's n row
+set y_load 41.9
+set y_agree 48.8
+set y_agree_vss 44.15
+set y_agree_itail 53.1
+set y_agree_tgate 53.8
+set y_out_high 42.6
+set y_out_low 45.1
+rect metal1 29.0 $y_agree_vss 79.0 [expr {$y_agree_vss + 0.5}]
+via1 77.0 $y_agree_vss 79.0 [expr {$y_agree_vss + 0.5}]
+rect nwell 28.7 39.9 67.5 43.95
+# the VDD rail widened under the p row, over the Schmitt trigger's via to it
+rect metal1 28.5 $y_vdd 67.5 [expr {$y_vdd + 0.55}]
+
+# each device's ring bar (left edge, right edge, half height), its right strip (left edge, right
+# edge, bottom, top) and its gate contact's bottom and top, from the kit's generated cells
+set AGREE_CELLS {
+    agree_load   {bar {-2.83 -2.6 1.63} strip {2.03 2.26 -1.18 0.82} gate {1.025 1.255}}
+    agree_pair48 {bar {-1.83 -1.6 3.005} strip {1.03 1.26 -2.555 2.245} gate {2.405 2.635}}
+    agree_pair6  {bar {-1.83 -1.6 3.605} strip {1.03 1.26 -3.155 2.845} gate {3.005 3.235}}
+    agree_tail   {bar {-1.83 -1.6 0.815} strip {1.03 1.26 -0.365 0.055} gate {0.215 0.445}}
+    agree_norp   {bar {-1.005 -0.775 1.13} strip {0.205 0.435 -0.68 0.32} gate {0.525 0.755}}
+    agree_norn   {bar {-1.005 -0.775 0.815} strip {0.205 0.435 -0.055 0.365} gate {-0.445 -0.215}}
+}
+proc agree_geometry {cell key} { return [dict get $::AGREE_CELLS $cell $key] }
+
+# a detector device, mirrored with side -1, its ring bar taken down to the VDD rail (p) or to the
+# detector's VSS rail (n)
+proc agree_fet {cell kind name x y side args} {
+    set orient [expr {$side > 0 ? {} : {sideways}}]
+    set contact [expr {$cell eq "agree_norn" ? {topc 0} : {botc 0}}]
+    place $cell $kind $name $x $y $orient {*}$args {*}$contact viagl 100
+    lassign [agree_geometry $cell bar] bar1 bar2 half
+    if {$side < 0} { lassign [list [expr {-$bar2}] [expr {-$bar1}]] bar1 bar2 }
+    set rail [expr {[string match *pfet* $kind] ? $::y_vdd : $::y_agree_vss}]
+    rect metal1 [expr {$x + $bar1}] $rail [expr {$x + $bar2}] [expr {$y - $half + 0.2}]
+}
+
+# the x of a device's strip on the side given, 1 right and -1 left, after any mirroring
+proc agree_strip {cell x side} {
+    lassign [agree_geometry $cell strip] x1 x2
+    return [expr {$x + $side * ($x1 + $x2) / 2.0}]
+}
+
+# via1 on the strip at x, with its metal2 0.26 wide
+proc strip_via {x y} {
+    via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.3}]
+}
+
+# gate contact up to a metal2 track at y
+proc agree_gate {cell x y track} {
+    set bottom [expr {$y + [lindex [agree_geometry $cell gate] 0]}]
+    rect metal1 [expr {$x - 0.145}] $bottom [expr {$x + 0.145}] [expr {$track + 0.3}]
+    via1 [expr {$x - 0.13}] $track [expr {$x + 0.13}] [expr {$track + 0.3}]
+}
+
+# one comparator from x0: diode load and copy, the pair below them with its TGATE device, of
+# cell tcell, on the diode's side and its ITAIL device, of cell icell, on the output's, and the
+# tail. Returns the x of the copy's drain riser.
+proc comparator {x0 out tcell tw icell iw} {
+    global y_load y_agree y_agree_itail y_agree_tgate
+    set lower [string tolower $out]
+    set xd [expr {$x0 + 3.0}]
+    set xc [expr {$x0 + 9.2}]
+    set xl [expr {$x0 + 4.0}]
+    set xr [expr {$x0 + 8.2}]
+    set xt [expr {$x0 + 12.4}]
+    # loads, sources tied to their bars, gates joined over the drains, the diode's drain to them
+    agree_fet agree_load sky130_fd_pr__pfet_01v8_lvt Mload_${lower}_d $xd $y_load 1 w 2 l 4 nf 1
+    agree_fet agree_load sky130_fd_pr__pfet_01v8_lvt Mload_${lower} $xc $y_load -1 w 2 l 4 nf 1
+    rect metal1 [expr {$xd - 2.83}] [expr {$y_load - 0.2}] [expr {$xd - 2.03}] [expr {$y_load + 0.2}]
+    rect metal1 [expr {$xc + 2.03}] [expr {$y_load - 0.2}] [expr {$xc + 2.83}] [expr {$y_load + 0.2}]
+    rect metal1 [expr {$xd - 1.98}] [expr {$y_load + 1.025}] [expr {$xc + 1.98}] [expr {$y_load + 1.255}]
+    rect metal1 [expr {$xd + 2.03}] [expr {$y_load + 0.82}] [expr {$xd + 2.26}] [expr {$y_load + 1.025}]
+    # pair and tail
+    agree_fet $tcell sky130_fd_pr__nfet_01v8 Magree_${lower}_tgate $xl $y_agree 1 w $tw l 2 nf 1
+    agree_fet $icell sky130_fd_pr__nfet_01v8 Magree_${lower}_itail $xr $y_agree -1 w $iw l 2 nf 1
+    agree_fet agree_tail sky130_fd_pr__nfet_01v8 Magree_${lower}_tail $xt $y_agree 1 w 0.42 l 2 nf 1
+    rect metal1 [expr {$xt - 1.83}] [expr {$y_agree - 0.35}] [expr {$xt - 1.03}] $y_agree
+    agree_gate $tcell $xl $y_agree $y_agree_tgate
+    agree_gate $icell $xr $y_agree $y_agree_itail
+    agree_gate agree_tail $xt $y_agree $y_agree_itail
+    # drains down to the loads' drains on metal2, under the VSS rail
+    foreach x [list [agree_strip agree_load $xd 1] [agree_strip agree_load $xc -1]] {
+        strip_via $x [expr {$y_load - 0.9}]
+        strip_via $x [expr {$y_agree - 2.3}]
+        rect metal2 [expr {$x - 0.13}] [expr {$y_load - 0.93}] [expr {$x + 0.13}] [expr {$y_agree - 1.97}]
+    }
+    # sources of the pair to the tail's drain
+    set sources [list [agree_strip $tcell $xl -1] [agree_strip $icell $xr 1] [agree_strip agree_tail $xt 1]]
+    foreach x $sources { strip_via $x [expr {$y_agree - 0.3}] }
+    rect metal2 [expr {[lindex $sources 0] - 0.13}] [expr {$y_agree - 0.3}] \
+        [expr {[lindex $sources end] + 0.13}] $y_agree
+    netlabel ${out}_SOURCE metal2 [expr {$x0 + 6.0}] [expr {$y_agree - 0.15}]
+    netlabel ${out}_LOAD metal1 [expr {$x0 + 6.1}] [expr {$y_load + 1.14}]
+    return [agree_strip agree_load $xc -1]
+}
+
+set riser_lowb [comparator 29.0 LOWB agree_pair6 6 agree_pair48 4.8]
+set riser_high [comparator 45.0 HIGH agree_pair48 4.8 agree_pair6 6]
+
+# ITAIL up from the copy's gate feed on metal1, TGATE up from its track on metal2
+rect metal1 27.0 30.6 27.26 [expr {$y_agree_itail + 0.33}]
+via1 27.0 $y_agree_itail 27.26 [expr {$y_agree_itail + 0.3}]
+rect metal2 26.97 $y_agree_itail 57.56 [expr {$y_agree_itail + 0.3}]
+rect metal2 26.5 $y_tgate 26.8 [expr {$y_agree_tgate + 0.3}]
+rect metal2 26.5 $y_agree_tgate 49.16 [expr {$y_agree_tgate + 0.3}]
+
+# LOW = LOWB nor ENB: the p stack in the p row, its gates on top, and the n pair in the n row,
+# its gates below, each column's gates joined over metal2 across the VSS rail. p2 is mirrored so
+# that the stack's middle runs clear of its ring bar.
+set x_nor1 62.0
+set x_nor2 65.5
+set x_low 63.4
+agree_fet agree_norp sky130_fd_pr__pfet_01v8 Mnor_low_p1 $x_nor1 $y_load 1 w 1 l 0.35 nf 1
+agree_fet agree_norp sky130_fd_pr__pfet_01v8 Mnor_low_p2 $x_nor2 $y_load -1 w 1 l 0.35 nf 1
+agree_fet agree_norn sky130_fd_pr__nfet_01v8 Mnor_low_n1 $x_nor1 $y_agree 1 w 0.42 l 0.35 nf 1
+agree_fet agree_norn sky130_fd_pr__nfet_01v8 Mnor_low_n2 $x_nor2 $y_agree 1 w 0.42 l 0.35 nf 1
+foreach x [list $x_nor1 $x_nor2] {
+    set pgate [expr {$y_load + 0.525}]
+    set ngate [expr {$y_agree - 0.215}]
+    via1 [expr {$x - 0.13}] [expr {$pgate + 0.02}] [expr {$x + 0.13}] [expr {$pgate + 0.32}]
+    via1 [expr {$x - 0.13}] [expr {$ngate - 0.32}] [expr {$x + 0.13}] [expr {$ngate - 0.02}]
+    rect metal2 [expr {$x - 0.13}] [expr {$pgate - 0.01}] [expr {$x + 0.13}] [expr {$ngate + 0.01}]
+    # sources to their bars
+    rect metal1 [expr {$x - 1.0}] [expr {$y_agree + 0.0}] [expr {$x - 0.205}] [expr {$y_agree + 0.3}]
+}
+rect metal1 [expr {$x_nor1 - 1.0}] [expr {$y_load - 0.4}] [expr {$x_nor1 - 0.205}] [expr {$y_load - 0.1}]
+# p1's drain to p2's source
+rect metal1 [expr {$x_nor1 + 0.205}] [expr {$y_load - 0.65}] [expr {$x_nor2 - 0.205}] [expr {$y_load - 0.42}]
+netlabel LOW_STACK metal1 [expr {($x_nor1 + $x_nor2) / 2.0}] [expr {$y_load - 0.535}]
+# LOW from p2's drain and both n drains over metal3, and down at x_low
+foreach {x y} [list [agree_strip agree_norp $x_nor2 1] [expr {$y_load - 0.15}] \
+        [agree_strip agree_norn $x_nor1 1] [expr {$y_agree + 0.05}] \
+        [agree_strip agree_norn $x_nor2 1] [expr {$y_agree + 0.05}]] {
+    via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.4}]
+    vias {metal2 via2} [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}]
+}
+set x_p2 [agree_strip agree_norp $x_nor2 1]
+rect metal3 [expr {$x_p2 - 0.3}] [expr {$y_load - 0.25}] [expr {$x_p2 + 0.3}] [expr {$y_agree + 0.55}]
+rect metal3 [expr {$x_nor1 + 0.02}] [expr {$y_agree - 0.05}] [expr {$x_p2 + 0.3}] [expr {$y_agree + 0.55}]
+rect metal3 [expr {$x_low - 0.3}] [expr {$y_n + 0.55}] [expr {$x_low + 0.3}] [expr {$y_agree + 0.55}]
+netlabel LOW metal3 $x_low [expr {$y_agree - 3.0}]
+# LOWB from its copy's drain over metal3 to the first column's gates
+vias {metal2 via2} [expr {$riser_lowb - 0.2}] [expr {$y_out_low + 0.1}] [expr {$riser_lowb + 0.2}] [expr {$y_out_low + 0.5}]
+vias {metal2 via2} [expr {$x_nor1 - 0.2}] [expr {$y_out_low + 0.1}] [expr {$x_nor1 + 0.2}] [expr {$y_out_low + 0.5}]
+rect metal3 [expr {$riser_lowb - 0.3}] $y_out_low [expr {$x_nor1 + 0.3}] [expr {$y_out_low + 0.6}]
+netlabel LOWB metal3 50.0 [expr {$y_out_low + 0.3}]
+# ENB up the right-hand side from its track to the second column's gates
+set x_enb 69.7
+rect metal2 [expr {$x_enb - 0.2}] $y_enb [expr {$x_enb + 0.2}] [expr {$y_out_low + 1.0}]
+rect metal2 [expr {$x_nor2 - 0.13}] [expr {$y_out_low + 0.7}] [expr {$x_enb + 0.2}] [expr {$y_out_low + 1.0}]
+
+# clearing devices in the timing block's n row: HIGH empties TIMER through one and is held at VSS
+# in sleep by another, whose gate takes ENB; LOW empties TIMER through one
+set x_quiet 58.0
+set x3_high 59.0
+foreach {x_clear x3} [list [expr {$x_quiet + 2.2}] $x3_high 64.6 $x_low] {
+    timing_fet timing_n015 sky130_fd_pr__nfet_01v8 Mclear_[expr {$x3 == $x_low ? "low" : "high"}] $x_clear $y_n 1 \
+        w 0.42 l 0.15 nf 1
+    rect metal1 [expr {$x_clear - 0.145}] [expr {$y_n + 0.215}] [expr {$x_clear + 0.145}] [expr {$y_n + 0.98}]
+    via1 [expr {$x_clear - 0.13}] [expr {$y_n + 0.65}] [expr {$x_clear + 0.13}] [expr {$y_n + 0.95}]
+    rect metal2 [expr {$x3 - 0.2}] [expr {$y_n + 0.65}] [expr {$x_clear + 0.13}] [expr {$y_n + 0.95}]
+    # the clearing drain out to the right and up to TIMER
+    rect metal1 [expr {$x_clear + 0.105}] [expr {$y_n - 0.365}] [expr {$x_clear + 0.93}] [expr {$y_n - 0.135}]
+    rect metal1 [expr {$x_clear + 0.7}] [expr {$y_n - 0.365}] [expr {$x_clear + 0.93}] [expr {$y_timer + 0.3}]
+    track_via [expr {$x_clear + 0.815}] $y_timer
+    vias {metal2 via2} [expr {$x3 - 0.2}] [expr {$y_n + 0.6}] [expr {$x3 + 0.2}] [expr {$y_n + 1.0}]
+}
+timing_fet timing_n015 sky130_fd_pr__nfet_01v8 Mquiet_high $x_quiet $y_n 1 w 0.42 l 0.15 nf 1
+rect metal1 [expr {$x_quiet - 0.145}] [expr {$y_n + 0.215}] [expr {$x_quiet + 0.145}] [expr {$y_enb + 0.3}]
+track_via $x_quiet $y_enb
+strip_via [expr {$x_quiet + 0.22}] [expr {$y_n - 0.3}]
+rect metal2 [expr {$x_quiet + 0.09}] [expr {$y_n - 0.33}] [expr {$x_quiet + 0.35}] [expr {$y_n + 0.95}]
+rect metal2 [expr {$x_quiet + 0.09}] [expr {$y_n + 0.65}] [expr {$x3_high + 0.2}] [expr {$y_n + 0.95}]
+# HIGH from its copy's drain riser, LOW from the nor gate, down over metal3
+vias {metal2 via2} [expr {$riser_high - 0.2}] [expr {$y_out_high + 0.1}] [expr {$riser_high + 0.2}] [expr {$y_out_high + 0.5}]
+rect metal3 [expr {$riser_high - 0.3}] $y_out_high [expr {$x3_high + 0.3}] [expr {$y_out_high + 0.6}]
+rect metal3 [expr {$x3_high - 0.3}] [expr {$y_n + 0.55}] [expr {$x3_high + 0.3}] [expr {$y_out_high + 0.6}]
+rect metal3 [expr {$x_low - 0.3}] [expr {$y_n + 0.55}] [expr {$x_low + 0.3}] [expr {$y_agree + 0.12}]
+netlabel HIGH metal3 [expr {$x3_high - 2.0}] [expr {$y_out_high + 0.3}]
+
 # wells and rings
 rect dnwell -84 4.5 84 [expr {$TOP + 4}]
 ring nwell -84.5 4.0 84.5 [expr {$TOP + 4.5}] 3.0
