@@ -326,8 +326,8 @@ for bit, top in enumerate(rows):
 
 # agreement detector below the filter: two comparators, each a pair of unequal widths whose TGATE
 # device drains into its load's diode, so that the comparators' noise barely reaches TGATE. HIGH
-# rises when TGATE is above ITAIL by 11 to 16 mV; LOWB falls when it is below by 12 to 19 mV, and LOW =
-# LOWB nor ENB. Either output empties TIMER, so the bypass closes again until the two agree.
+# rises when TGATE is above ITAIL by 11 to 16 mV; LOWB falls when it is below by 12 to 19 mV, and LOW is
+# its inverse. Either output empties TIMER, so the bypass closes again until the two agree.
 AGREE = [600, 1700]
 AGREE_LOAD, AGREE_PAIR, AGREE_TAIL = 3050, 3220, 3360
 sheet.text(AGREE[0] - 100, AGREE_LOAD - 160, "agreement detector", 0.35)
@@ -378,29 +378,28 @@ pins = fet(clear, node, "Mclear_high", N, 0.42, 0.15, 1, "TIMER", None, None, "V
            "outruns the\n10 uA charge", note_at=(40, 60))
 supply(pins["S"], "VSS")
 
-# LOW = LOWB nor ENB, low in sleep whatever LOWB does, empties TIMER
+# LOWB held at VDD while the bypass is closed, in sleep too, so that it starts from agreement
+# when the bypass opens; LOW = not LOWB empties TIMER
 copy = AGREE[0] + 320
-nor, clear = copy + 300, copy + 640
+hold, inv, clear = copy + 200, copy + 420, copy + 640
 node = AGREE_LOAD + 120
 sheet.name(copy + 100, node, "LOWB")
-sheet.text(nor - 60, node - 200, "LOW = LOWB nor ENB", 0.25)
-pins = fet(nor, node - 110, "Mnor_low_p1", P, 1, 0.35, 1, None, None, None, "VDD", "powered in sleep,\nL 0.35",
+pins = fet(hold, node - 110, "Mhold_lowb", P, 1, 0.35, 1, None, "SETTLEB", None, "VDD",
+           "holds LOWB high while\nthe bypass is closed", note_at=(40, -70))
+supply(pins["S"], "VDD", -20)
+sheet.wire((hold + 20, node - 80), (hold + 20, node))
+pins = fet(inv, node - 60, "Minv_low_p", P, 1, 0.35, 1, None, None, None, "VDD", "powered in sleep,\nL 0.35",
            note_at=(60, -40))
 supply(pins["S"], "VDD", -20)
-fet(nor, node + 20, "Mnor_low_p2", P, 1, 0.35, 1, None, "ENB", None, "VDD", "", note_at=(60, -10))
-sheet.wire((nor + 20, node - 80), (nor + 20, node - 10))
-sheet.name(nor + 20, node - 45, "LOW_STACK", right=True)
-low = node + 90
-for x, tag, g in ((nor, "n1", None), (nor + 170, "n2", "ENB")):
-    pins = fet(x, low + 60, f"Mnor_low_{tag}", N, 0.42, 0.35, 1, None, g, None, "VSS", "", note_at=(-40, 80))
-    supply(pins["S"], "VSS")
-sheet.wire((nor + 20, node + 50), (nor + 20, low), (nor + 20, low + 30))
-sheet.wire((nor + 20, low), (nor + 190, low), (nor + 190, low + 30))
-sheet.wire((copy + 20, node), (nor - 60, node), (nor - 60, node - 110), (nor - 20, node - 110))
-sheet.wire((nor - 60, node), (nor - 60, low + 60), (nor - 20, low + 60))
-sheet.wire((nor + 190, low), (clear - 20, low))
-sheet.name(nor + 300, low, "LOW")
-pins = fet(clear, low, "Mclear_low", N, 0.42, 0.15, 1, "TIMER", None, None, "VSS",
+pins = fet(inv, node + 60, "Minv_low_n", N, 0.42, 0.35, 1, None, None, None, "VSS", "", note_at=(60, 10))
+supply(pins["S"], "VSS")
+sheet.wire((copy + 20, node), (hold + 20, node), (inv - 40, node))
+sheet.wire((inv - 20, node - 60), (inv - 40, node - 60), (inv - 40, node), (inv - 40, node + 60),
+           (inv - 20, node + 60))
+sheet.wire((inv + 20, node - 30), (inv + 20, node), (inv + 20, node + 30))
+sheet.wire((inv + 20, node), (clear - 20, node))
+sheet.name(inv + 110, node, "LOW")
+pins = fet(clear, node, "Mclear_low", N, 0.42, 0.15, 1, "TIMER", None, None, "VSS",
            "outruns the\n10 uA charge", note_at=(40, 60))
 supply(pins["S"], "VSS")
 

@@ -774,7 +774,7 @@ via1 72.0 22.3 72.4 22.7
 rect via2 72.0 22.3 72.4 22.7
 
 # agreement detector, two comparators in a p row on the VDD rail and an n row on a VSS rail
-# above it, with LOW's nor gate beside them; HIGH and LOW are taken over metal3 to the clearing
+# above it, with LOWB's hold and LOW's inverter beside them; HIGH and LOW are taken over metal3 to the clearing
 # devices in the timing block's n row
 set y_load 41.9
 set y_agree 48.8
@@ -798,6 +798,7 @@ set AGREE_CELLS {
     agree_tail   {bar {-1.83 -1.6 0.815} strip {1.03 1.26 -0.365 0.055} gate {0.215 0.445}}
     agree_norp   {bar {-1.005 -0.775 1.13} strip {0.205 0.435 -0.68 0.32} gate {0.525 0.755}}
     agree_norn   {bar {-1.005 -0.775 0.815} strip {0.205 0.435 -0.055 0.365} gate {-0.445 -0.215}}
+    agree_holdp  {bar {-1.005 -0.775 1.13} strip {0.205 0.435 -0.32 0.68} gate {-0.755 -0.525}}
 }
 proc agree_geometry {cell key} { return [dict get $::AGREE_CELLS $cell $key] }
 
@@ -805,7 +806,7 @@ proc agree_geometry {cell key} { return [dict get $::AGREE_CELLS $cell $key] }
 # detector's VSS rail (n)
 proc agree_fet {cell kind name x y side args} {
     set orient [expr {$side > 0 ? {} : {sideways}}]
-    set contact [expr {$cell eq "agree_norn" ? {topc 0} : {botc 0}}]
+    set contact [expr {$cell in {agree_norn agree_holdp} ? {topc 0} : {botc 0}}]
     place $cell $kind $name $x $y $orient {*}$args {*}$contact viagl 100
     lassign [agree_geometry $cell bar] bar1 bar2 half
     if {$side < 0} { lassign [list [expr {-$bar2}] [expr {-$bar1}]] bar1 bar2 }
@@ -883,50 +884,51 @@ rect metal2 26.97 $y_agree_itail 57.56 [expr {$y_agree_itail + 0.3}]
 rect metal2 26.5 $y_tgate 26.8 [expr {$y_agree_tgate + 0.3}]
 rect metal2 26.5 $y_agree_tgate 49.16 [expr {$y_agree_tgate + 0.3}]
 
-# LOW = LOWB nor ENB: the p stack in the p row, its gates on top, and the n pair in the n row,
-# its gates below, each column's gates joined over metal2 across the VSS rail. p2 is mirrored so
-# that the stack's middle runs clear of its ring bar.
-set x_nor1 62.0
-set x_nor2 65.5
+# LOWB's hold in the p row, its gate below it on SETTLEB, and LOW's inverter in a column of its own,
+# the p device's gate on top and the n device's below, joined over metal2 across the VSS rail
+set x_hold 62.0
+set x_inv 65.5
 set x_low 63.4
-agree_fet agree_norp sky130_fd_pr__pfet_01v8 Mnor_low_p1 $x_nor1 $y_load 1 w 1 l 0.35 nf 1
-agree_fet agree_norp sky130_fd_pr__pfet_01v8 Mnor_low_p2 $x_nor2 $y_load -1 w 1 l 0.35 nf 1
-agree_fet agree_norn sky130_fd_pr__nfet_01v8 Mnor_low_n1 $x_nor1 $y_agree 1 w 0.42 l 0.35 nf 1
-agree_fet agree_norn sky130_fd_pr__nfet_01v8 Mnor_low_n2 $x_nor2 $y_agree 1 w 0.42 l 0.35 nf 1
-foreach x [list $x_nor1 $x_nor2] {
-    set pgate [expr {$y_load + 0.525}]
-    set ngate [expr {$y_agree - 0.215}]
-    via1 [expr {$x - 0.13}] [expr {$pgate + 0.02}] [expr {$x + 0.13}] [expr {$pgate + 0.32}]
-    via1 [expr {$x - 0.13}] [expr {$ngate - 0.32}] [expr {$x + 0.13}] [expr {$ngate - 0.02}]
-    rect metal2 [expr {$x - 0.13}] [expr {$pgate - 0.01}] [expr {$x + 0.13}] [expr {$ngate + 0.01}]
-    # sources to their bars
-    rect metal1 [expr {$x - 1.0}] [expr {$y_agree + 0.0}] [expr {$x - 0.205}] [expr {$y_agree + 0.3}]
-}
-rect metal1 [expr {$x_nor1 - 1.0}] [expr {$y_load - 0.4}] [expr {$x_nor1 - 0.205}] [expr {$y_load - 0.1}]
-# p1's drain to p2's source
-rect metal1 [expr {$x_nor1 + 0.205}] [expr {$y_load - 0.65}] [expr {$x_nor2 - 0.205}] [expr {$y_load - 0.42}]
-netlabel LOW_STACK metal1 [expr {($x_nor1 + $x_nor2) / 2.0}] [expr {$y_load - 0.535}]
-# LOW from p2's drain and both n drains over metal3, and down at x_low
-foreach {x y} [list [agree_strip agree_norp $x_nor2 1] [expr {$y_load - 0.15}] \
-        [agree_strip agree_norn $x_nor1 1] [expr {$y_agree + 0.05}] \
-        [agree_strip agree_norn $x_nor2 1] [expr {$y_agree + 0.05}]] {
+agree_fet agree_holdp sky130_fd_pr__pfet_01v8 Mhold_lowb $x_hold $y_load 1 w 1 l 0.35 nf 1
+agree_fet agree_norp sky130_fd_pr__pfet_01v8 Minv_low_p $x_inv $y_load 1 w 1 l 0.35 nf 1
+agree_fet agree_norn sky130_fd_pr__nfet_01v8 Minv_low_n $x_inv $y_agree 1 w 0.42 l 0.35 nf 1
+rect metal1 [expr {$x_hold - 1.0}] [expr {$y_load + 0.1}] [expr {$x_hold - 0.205}] [expr {$y_load + 0.4}]
+rect metal1 [expr {$x_inv - 1.0}] [expr {$y_load - 0.4}] [expr {$x_inv - 0.205}] [expr {$y_load - 0.1}]
+rect metal1 [expr {$x_inv - 1.0}] [expr {$y_agree + 0.0}] [expr {$x_inv - 0.205}] [expr {$y_agree + 0.3}]
+set pgate [expr {$y_load + 0.525}]
+set ngate [expr {$y_agree - 0.215}]
+via1 [expr {$x_inv - 0.13}] [expr {$pgate + 0.02}] [expr {$x_inv + 0.13}] [expr {$pgate + 0.32}]
+via1 [expr {$x_inv - 0.13}] [expr {$ngate - 0.32}] [expr {$x_inv + 0.13}] [expr {$ngate - 0.02}]
+rect metal2 [expr {$x_inv - 0.13}] [expr {$pgate - 0.01}] [expr {$x_inv + 0.13}] [expr {$ngate + 0.01}]
+# SETTLEB from its inverter's output over metal2 below the timing block's p row, up to the hold's gate
+set y_settleb_out 34.2
+set hgate [expr {$y_load - 0.755}]
+via1 52.535 $y_settleb_out 52.795 [expr {$y_settleb_out + 0.3}]
+rect metal2 52.535 $y_settleb_out [expr {$x_hold + 0.13}] [expr {$y_settleb_out + 0.3}]
+via1 [expr {$x_hold - 0.13}] [expr {$hgate - 0.1}] [expr {$x_hold + 0.13}] [expr {$hgate + 0.2}]
+rect metal2 [expr {$x_hold - 0.13}] $y_settleb_out [expr {$x_hold + 0.13}] [expr {$hgate + 0.23}]
+# LOWB: its copy's drain riser, over metal3 to the hold's drain, and down to the inverter's gates
+vias {metal2 via2} [expr {$riser_lowb - 0.2}] [expr {$y_out_low + 0.1}] [expr {$riser_lowb + 0.2}] [expr {$y_out_low + 0.5}]
+set x_holdd [agree_strip agree_holdp $x_hold 1]
+via1 [expr {$x_holdd - 0.13}] [expr {$y_load + 0.2}] [expr {$x_holdd + 0.13}] [expr {$y_load + 0.6}]
+vias {metal2 via2} [expr {$x_holdd - 0.2}] [expr {$y_load + 0.2}] [expr {$x_holdd + 0.2}] [expr {$y_load + 0.6}]
+rect metal3 [expr {$riser_lowb - 0.3}] $y_out_low [expr {$x_holdd + 0.3}] [expr {$y_out_low + 0.6}]
+rect metal3 [expr {$x_holdd - 0.3}] [expr {$y_load + 0.1}] [expr {$x_holdd + 0.3}] [expr {$y_out_low + 0.6}]
+vias {metal2 via2} [expr {$x_holdd - 0.2}] [expr {$y_out_low + 0.7}] [expr {$x_holdd + 0.2}] [expr {$y_out_low + 1.1}]
+rect metal3 [expr {$x_holdd - 0.3}] [expr {$y_out_low + 0.6}] [expr {$x_holdd + 0.3}] [expr {$y_out_low + 1.2}]
+rect metal2 [expr {$x_holdd - 0.2}] [expr {$y_out_low + 0.7}] [expr {$x_inv + 0.13}] [expr {$y_out_low + 1.0}]
+netlabel LOWB metal3 50.0 [expr {$y_out_low + 0.3}]
+# LOW from the inverter's drains over metal3, and down at x_low
+foreach {x y} [list [agree_strip agree_norp $x_inv 1] [expr {$y_load - 0.15}] \
+        [agree_strip agree_norn $x_inv 1] [expr {$y_agree + 0.05}]] {
     via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.4}]
     vias {metal2 via2} [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}]
 }
-set x_p2 [agree_strip agree_norp $x_nor2 1]
-rect metal3 [expr {$x_p2 - 0.3}] [expr {$y_load - 0.25}] [expr {$x_p2 + 0.3}] [expr {$y_agree + 0.55}]
-rect metal3 [expr {$x_nor1 + 0.02}] [expr {$y_agree - 0.05}] [expr {$x_p2 + 0.3}] [expr {$y_agree + 0.55}]
+set x_invd [agree_strip agree_norp $x_inv 1]
+rect metal3 [expr {$x_invd - 0.3}] [expr {$y_load - 0.25}] [expr {$x_invd + 0.3}] [expr {$y_agree + 0.55}]
+rect metal3 [expr {$x_low - 0.3}] [expr {$y_agree - 0.05}] [expr {$x_invd + 0.3}] [expr {$y_agree + 0.55}]
 rect metal3 [expr {$x_low - 0.3}] [expr {$y_n + 0.55}] [expr {$x_low + 0.3}] [expr {$y_agree + 0.55}]
 netlabel LOW metal3 $x_low [expr {$y_agree - 3.0}]
-# LOWB from its copy's drain over metal3 to the first column's gates
-vias {metal2 via2} [expr {$riser_lowb - 0.2}] [expr {$y_out_low + 0.1}] [expr {$riser_lowb + 0.2}] [expr {$y_out_low + 0.5}]
-vias {metal2 via2} [expr {$x_nor1 - 0.2}] [expr {$y_out_low + 0.1}] [expr {$x_nor1 + 0.2}] [expr {$y_out_low + 0.5}]
-rect metal3 [expr {$riser_lowb - 0.3}] $y_out_low [expr {$x_nor1 + 0.3}] [expr {$y_out_low + 0.6}]
-netlabel LOWB metal3 50.0 [expr {$y_out_low + 0.3}]
-# ENB up the right-hand side from its track to the second column's gates
-set x_enb 69.7
-rect metal2 [expr {$x_enb - 0.2}] $y_enb [expr {$x_enb + 0.2}] [expr {$y_out_low + 1.0}]
-rect metal2 [expr {$x_nor2 - 0.13}] [expr {$y_out_low + 0.7}] [expr {$x_enb + 0.2}] [expr {$y_out_low + 1.0}]
 
 # clearing devices in the timing block's n row: HIGH empties TIMER through one and is held at VSS
 # in sleep by another, whose gate takes ENB; LOW empties TIMER through one
