@@ -8,9 +8,12 @@
 ven en 0 {vdd}
 iref iref 0 100u
 
-* the tail gate forced to the diode's voltage plus dv, over the filter and the bypass
+* the tail gate forced to the diode's voltage plus dv, over the filter and the bypass, and the
+* bypass held open, so that emptying TIMER cannot close it and release the comparators
 vdv dv 0 0
 etgate xdut.xcore.tgate dv xdut.itail 0 1
+vsettleb xdut.xcore.settleb 0 {vdd}
+vsettle xdut.xcore.settle 0 0
 .csparam half={vdd/2}
 
 .control

@@ -132,7 +132,7 @@ for x in units:
 # tail-gate filter between the diode and the copies, bypassed while the tail wakes
 sheet.text(FILTER[0] - 200, TGATE_BUS - 120, "tail-gate filter and its wake-up bypass", 0.35)
 sheet.text(FILTER[0] - 200, TGATE_BUS - 90, "the diode's flicker noise, times 30, reached the phase through pushing. SETTLE holds")
-sheet.text(FILTER[0] - 200, TGATE_BUS - 70, "the bypass closed in sleep and for the first 62 to 82 ns of each wake, until the swing has settled.")
+sheet.text(FILTER[0] - 200, TGATE_BUS - 70, "the bypass closed in sleep and for the first 64 to 85 ns of each wake, until the swing has settled.")
 sheet.wire((DIODE - 80, gate), (DIODE - 80, ITAIL_BUS), *[(x + 20, ITAIL_BUS) for x in FILTER])
 sheet.wire((units[0] - 20, gate), (units[0] - 20, TGATE_BUS), *[(x + 20, TGATE_BUS) for x in FILTER],
            (CAP - 20, TGATE_BUS))
