@@ -774,8 +774,8 @@ via1 72.0 22.3 72.4 22.7
 rect via2 72.0 22.3 72.4 22.7
 
 # agreement detector, two comparators in a p row on the VDD rail and an n row on a VSS rail
-# above it, with LOWB's hold and LOW's inverter beside them; HIGH and LOW are taken over metal3 to the clearing
-# devices in the timing block's n row
+# above it, with LOWB's hold and LOW's inverter beside them; HIGH and LOW are taken over metal3
+# to the clearing devices in the timing block's n row
 set y_load 41.9
 set y_agree 48.8
 set y_agree_vss 44.15
@@ -796,8 +796,8 @@ set AGREE_CELLS {
     agree_pair48 {bar {-1.83 -1.6 3.005} strip {1.03 1.26 -2.555 2.245} gate {2.405 2.635}}
     agree_pair6  {bar {-1.83 -1.6 3.605} strip {1.03 1.26 -3.155 2.845} gate {3.005 3.235}}
     agree_tail   {bar {-1.83 -1.6 0.815} strip {1.03 1.26 -0.365 0.055} gate {0.215 0.445}}
-    agree_norp   {bar {-1.005 -0.775 1.13} strip {0.205 0.435 -0.68 0.32} gate {0.525 0.755}}
-    agree_norn   {bar {-1.005 -0.775 0.815} strip {0.205 0.435 -0.055 0.365} gate {-0.445 -0.215}}
+    agree_invp   {bar {-1.005 -0.775 1.13} strip {0.205 0.435 -0.68 0.32} gate {0.525 0.755}}
+    agree_invn   {bar {-1.005 -0.775 0.815} strip {0.205 0.435 -0.055 0.365} gate {-0.445 -0.215}}
     agree_holdp  {bar {-1.005 -0.775 1.13} strip {0.205 0.435 -0.32 0.68} gate {-0.755 -0.525}}
 }
 proc agree_geometry {cell key} { return [dict get $::AGREE_CELLS $cell $key] }
@@ -806,7 +806,7 @@ proc agree_geometry {cell key} { return [dict get $::AGREE_CELLS $cell $key] }
 # detector's VSS rail (n)
 proc agree_fet {cell kind name x y side args} {
     set orient [expr {$side > 0 ? {} : {sideways}}]
-    set contact [expr {$cell in {agree_norn agree_holdp} ? {topc 0} : {botc 0}}]
+    set contact [expr {$cell in {agree_invn agree_holdp} ? {topc 0} : {botc 0}}]
     place $cell $kind $name $x $y $orient {*}$args {*}$contact viagl 100
     lassign [agree_geometry $cell bar] bar1 bar2 half
     if {$side < 0} { lassign [list [expr {-$bar2}] [expr {-$bar1}]] bar1 bar2 }
@@ -823,6 +823,12 @@ proc agree_strip {cell x side} {
 # via1 on the strip at x, with its metal2 0.26 wide
 proc strip_via {x y} {
     via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.3}]
+}
+
+# via1 and via2 on the strip at x, with a metal2 pad 0.4 um square
+proc stack_via {x y} {
+    via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.4}]
+    vias {metal2 via2} [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}]
 }
 
 # gate contact up to a metal2 track at y
@@ -890,8 +896,8 @@ set x_hold 62.0
 set x_inv 65.5
 set x_low 63.4
 agree_fet agree_holdp sky130_fd_pr__pfet_01v8 Mhold_lowb $x_hold $y_load 1 w 1 l 0.35 nf 1
-agree_fet agree_norp sky130_fd_pr__pfet_01v8 Minv_low_p $x_inv $y_load 1 w 1 l 0.35 nf 1
-agree_fet agree_norn sky130_fd_pr__nfet_01v8 Minv_low_n $x_inv $y_agree 1 w 0.42 l 0.35 nf 1
+agree_fet agree_invp sky130_fd_pr__pfet_01v8 Minv_low_p $x_inv $y_load 1 w 1 l 0.35 nf 1
+agree_fet agree_invn sky130_fd_pr__nfet_01v8 Minv_low_n $x_inv $y_agree 1 w 0.42 l 0.35 nf 1
 rect metal1 [expr {$x_hold - 1.0}] [expr {$y_load + 0.1}] [expr {$x_hold - 0.205}] [expr {$y_load + 0.4}]
 rect metal1 [expr {$x_inv - 1.0}] [expr {$y_load - 0.4}] [expr {$x_inv - 0.205}] [expr {$y_load - 0.1}]
 rect metal1 [expr {$x_inv - 1.0}] [expr {$y_agree + 0.0}] [expr {$x_inv - 0.205}] [expr {$y_agree + 0.3}]
@@ -908,10 +914,10 @@ rect metal2 52.535 $y_settleb_out [expr {$x_hold + 0.13}] [expr {$y_settleb_out 
 via1 [expr {$x_hold - 0.13}] [expr {$hgate - 0.1}] [expr {$x_hold + 0.13}] [expr {$hgate + 0.2}]
 rect metal2 [expr {$x_hold - 0.13}] $y_settleb_out [expr {$x_hold + 0.13}] [expr {$hgate + 0.23}]
 # LOWB: its copy's drain riser, over metal3 to the hold's drain, and down to the inverter's gates
-vias {metal2 via2} [expr {$riser_lowb - 0.2}] [expr {$y_out_low + 0.1}] [expr {$riser_lowb + 0.2}] [expr {$y_out_low + 0.5}]
+vias {metal2 via2} [expr {$riser_lowb - 0.2}] [expr {$y_out_low + 0.1}] [expr {$riser_lowb + 0.2}] \
+    [expr {$y_out_low + 0.5}]
 set x_holdd [agree_strip agree_holdp $x_hold 1]
-via1 [expr {$x_holdd - 0.13}] [expr {$y_load + 0.2}] [expr {$x_holdd + 0.13}] [expr {$y_load + 0.6}]
-vias {metal2 via2} [expr {$x_holdd - 0.2}] [expr {$y_load + 0.2}] [expr {$x_holdd + 0.2}] [expr {$y_load + 0.6}]
+stack_via $x_holdd [expr {$y_load + 0.2}]
 rect metal3 [expr {$riser_lowb - 0.3}] $y_out_low [expr {$x_holdd + 0.3}] [expr {$y_out_low + 0.6}]
 rect metal3 [expr {$x_holdd - 0.3}] [expr {$y_load + 0.1}] [expr {$x_holdd + 0.3}] [expr {$y_out_low + 0.6}]
 vias {metal2 via2} [expr {$x_holdd - 0.2}] [expr {$y_out_low + 0.7}] [expr {$x_holdd + 0.2}] [expr {$y_out_low + 1.1}]
@@ -919,12 +925,9 @@ rect metal3 [expr {$x_holdd - 0.3}] [expr {$y_out_low + 0.6}] [expr {$x_holdd + 
 rect metal2 [expr {$x_holdd - 0.2}] [expr {$y_out_low + 0.7}] [expr {$x_inv + 0.13}] [expr {$y_out_low + 1.0}]
 netlabel LOWB metal3 50.0 [expr {$y_out_low + 0.3}]
 # LOW from the inverter's drains over metal3, and down at x_low
-foreach {x y} [list [agree_strip agree_norp $x_inv 1] [expr {$y_load - 0.15}] \
-        [agree_strip agree_norn $x_inv 1] [expr {$y_agree + 0.05}]] {
-    via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.4}]
-    vias {metal2 via2} [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$y + 0.4}]
-}
-set x_invd [agree_strip agree_norp $x_inv 1]
+stack_via [agree_strip agree_invp $x_inv 1] [expr {$y_load - 0.15}]
+stack_via [agree_strip agree_invn $x_inv 1] [expr {$y_agree + 0.05}]
+set x_invd [agree_strip agree_invp $x_inv 1]
 rect metal3 [expr {$x_invd - 0.3}] [expr {$y_load - 0.25}] [expr {$x_invd + 0.3}] [expr {$y_agree + 0.55}]
 rect metal3 [expr {$x_low - 0.3}] [expr {$y_agree - 0.05}] [expr {$x_invd + 0.3}] [expr {$y_agree + 0.55}]
 rect metal3 [expr {$x_low - 0.3}] [expr {$y_n + 0.55}] [expr {$x_low + 0.3}] [expr {$y_agree + 0.55}]
@@ -952,7 +955,7 @@ track_via $x_quiet $y_enb
 strip_via [expr {$x_quiet + 0.22}] [expr {$y_n - 0.3}]
 rect metal2 [expr {$x_quiet + 0.09}] [expr {$y_n - 0.33}] [expr {$x_quiet + 0.35}] [expr {$y_n + 0.95}]
 rect metal2 [expr {$x_quiet + 0.09}] [expr {$y_n + 0.65}] [expr {$x3_high + 0.2}] [expr {$y_n + 0.95}]
-# HIGH from its copy's drain riser, LOW from the nor gate, down over metal3
+# HIGH from its copy's drain riser down over metal3, beside LOW's way down from the inverter
 vias {metal2 via2} [expr {$riser_high - 0.2}] [expr {$y_out_high + 0.1}] [expr {$riser_high + 0.2}] [expr {$y_out_high + 0.5}]
 rect metal3 [expr {$riser_high - 0.3}] $y_out_high [expr {$x3_high + 0.3}] [expr {$y_out_high + 0.6}]
 rect metal3 [expr {$x3_high - 0.3}] [expr {$y_n + 0.55}] [expr {$x3_high + 0.3}] [expr {$y_out_high + 0.6}]
