@@ -43,7 +43,7 @@ Block diagram
      - xschem leaf, drawn in Magic Tcl, simulated from its extraction
      - NMOS cross-coupled pair in its own p-well pocket, 1:30 tail mirror
        with a filtered gate and its wake-up bypass, timed from the tail's own
-       wake, power-down switch, 3-bit
+       wake and closed again by an agreement detector, power-down switch, 3-bit
        binary MIM bank with nfet_01v8 switches and
        their return bias, fixed MIM, all inside a deep n-well with a guard ring
    * - lo_bias
@@ -84,7 +84,7 @@ filter of 56 to 370 MΩ (a long PMOS in weak inversion, the device alone at
 the diode's voltage of each corner) and 0.3 pF, which
 keeps the diode's flicker noise off the tail, where the frequency pushing of
 the open bank switches would turn it into phase noise. The filter is shorted
-in sleep and for the first 62 to 82 ns of each wake (SETTLEB's midpoint after
+in sleep and for the first 64 to 85 ns of each wake (SETTLEB's midpoint after
 enable at ff_hot and ss_cold), so the tail wakes with the diode. That time is
 counted from the tail's own wake. A copy of the diode current, about 10 uA,
 charges a 0.6 pF timer once ITAIL conducts, and a Schmitt trigger opens the
@@ -92,13 +92,22 @@ bypass when the timer passes its upper threshold. ENB empties the timer in
 sleep, and the bypass closes only once the timer is below its lower
 threshold, so a wake after any sleep that closed the bypass gets the whole
 time. At power-up the timer starts empty with the bypass closed, and a
-reference that comes on after EN starts the timer late.
-When the bypass opens, the tail's gate is held 0.36 to 1.24 mV above the
-diode's, the most at ss_hot, and the difference settles with a time constant
-of 50 to 330 us. Those offsets and times were read from the wake testbench,
-codes 0 and 7 at the four corners, on the extracted layout, in runs outside
-sign-off at commit 3939f7b, and the resistance from the filter device alone at
-each corner's diode voltage, also outside sign-off. The cross-coupled pair then grows the tank's
+reference that comes on after EN starts the timer late. Two comparators, the
+agreement detector, watch the tail's gate against the diode, and either one
+empties the timer when the gate is more than 11.1 to 15.3 mV above the diode
+or 12.6 to 18.4 mV below it (the agree rows below, by corner). A supply still ramping, a
+reference that moves the diode, or the tail node pulling the held gate as the
+supply rises thus closes the bypass again, and it reopens after the whole time
+once the two agree. The comparators' tails are copies of the diode current,
+off in sleep. Both outputs are held idle in sleep, and LOW's also while the
+bypass is closed.
+When the bypass opens, the tail's gate is held 0.14 to 0.98 mV above the
+diode's, the most at ss_hot,
+and the difference settles with a time constant of 50 to 330 us. Those
+offsets and times were read from the wake testbench, codes 0 and 7 at the four
+corners, on the extracted layout, in runs outside sign-off at commit cf2872c,
+and the resistance from the filter device alone at each corner's diode
+voltage, in runs outside sign-off at commit 3939f7b. The cross-coupled pair then grows the tank's
 seed into a current-limited oscillation, whose amplitude is set by the tail
 current and the loaded tank. The buffer's gates are AC coupled from TP and TN
 and biased from IBUF through poly resistors, and its cascoded tail mirrors
@@ -128,18 +137,23 @@ minimum length, because such a device leaks at the fast, hot corner.
 
 The oscillator also wakes with EN held high through the supply's ramp, with a
 reference that comes on after EN, and after short sleeps. ``make wake-cases``
-runs these cases on the whole circuit, with lo_core, lo_bias and lo_buffer
-from their extracted layouts, at tt, ss_cold, ss_hot, ff_hot and ff_hot_low
-(ff, 1.62 V, 85 C). EN is driven through 200 Ω with 1 ns edges, the reference
-is a 100 uA sink that cannot pull its pin below VSS, and each case is judged
-100 ns after its enable edge, or after the ramp, against the settled
-amplitude of a wake from a long sleep in the same run. In that run at commit
-3939f7b the output reached at least 99.88% of its settled amplitude after
-supply ramps of 1 ns and 2 us (codes 0 and 7), at least 98.34% with the
-reference switched on 20, 40 or 60 ns after EN (code 7, the least at ss_cold
-with 60 ns), and at least 99.98% after sleeps of 0 to 10 ns in 0.5 ns steps,
-of 60 and 200 ns, and over 16 to 50 ns in 0.5 ns steps, the span differing by
-corner (code 7). No case gave less than 610.8 mV.
+and ``make ramp-cases`` run these cases on the whole circuit, with lo_core,
+lo_bias and lo_buffer from their extracted layouts, at tt, ss_cold, ss_hot,
+ff_hot and ff_hot_low (ff, 1.62 V, 85 C). EN is driven through 200 Ω with 1 ns
+edges, the reference is a 100 uA sink that cannot pull its pin below VSS, and
+each case is judged 100 ns after its enable edge, or after the ramp's end,
+against the settled amplitude of a wake from a long sleep in the same run. In
+the run of ``make wake-cases`` at commit 9e21172 the output reached at least
+99.89% of its settled amplitude after supply ramps of 1 ns and 2 us with
+the reference switched on at the ramp's end (codes 0 and 7), at least
+97.73% with the reference switched on 20, 40 or 60 ns after EN (code 7),
+and at least 99.98% after sleeps of 0 to 10 ns in 0.5 ns steps, of 60 and
+200 ns, and over 16 to 50 ns in 0.5 ns steps, the span differing by corner
+(code 7). No case gave less than 611.1 mV. In the run of ``make ramp-cases``
+at commit cf2872c, the same circuit, with the reference sinking from the start
+of supply ramps of 0.2, 0.6, 2, 4, 10, 20, 50 and 100 us (codes 0 and 7), the
+output reached at least 99.58% of its settled amplitude, no case gave less
+than 611.2 mV, and the supply current at tt was at most 9.22 mA.
 
 Ports
 -----
@@ -160,9 +174,10 @@ Ports
      - input
      - CMOS, VSS to VDD
      - high runs the oscillator, low gates the mirror, the tail and the
-       buffer together. EN may be held high through the supply's ramp, and
-       a wake after a short sleep reaches full swing as one after a long
-       sleep does (see Operation)
+       buffer together. EN may be held high through the supply's ramp,
+       with the reference on from its start or from its end (ramps of 1 ns
+       to 100 us run), and a wake after a short sleep reaches full swing as
+       one after a long sleep does (see Operation)
    * - B2, B1, B0
      - input
      - CMOS, VSS to VDD
@@ -227,8 +242,9 @@ extractions are what the transistor rows simulate.
    switch and the tail row, and the bank and the fixed MIMs fill the deep
    n-well above them, mirrored about the axis with TP on the left. The
    tail-gate filter lies under the tail row's right half, the bypass timing
-   in two rows beside the tail row and above the filter, and the timer's
-   capacitor below them at the right.
+   in two rows beside the tail row and above the filter, the agreement
+   detector in two more rows above them, and the timer's capacitor below them
+   at the right.
 
 .. figure:: lo_bias_layout.png
    :alt: lo_bias layout
@@ -265,7 +281,8 @@ Each schematic is written by the script beside it in ip/ and rendered by
    tank buses, each bit with its switch, return resistors, follower, sinks
    and hold gate. Below the tail row sit the tail-gate filter with its
    bypass, and the mirror, timer, Schmitt trigger and inverters that time
-   the bypass.
+   the bypass. Below them, the agreement detector's two comparators, LOWB's
+   hold and inverter, and the devices that empty the timer.
 
 .. figure:: lo_bias_schematic.png
    :alt: lo_bias schematic

@@ -250,6 +250,117 @@ Tail gate offset from the Schmitt trigger's sharp edge
    holds TGATE 0.36 to 1.24 mV above ITAIL at the end of the run (codes 0 and
    7, four corners, runs outside sign-off at commit 3939f7b).
 
+Tail gate left behind the diode by a slow power-up
+   Symptom: ``make ramp-cases`` at commit 6963d25 (extracted layouts; EN tied
+   to VDD and the reference sinking from the ramp's start) missed 90% of the
+   settled wake 100 ns after the ramp's end in 48 of its 80 cases, and 400 mV
+   in 30: every ramp of 10 us or more at every corner, and 4 us at all but
+   ff_hot. After ramps of 50 us or more at tt, ss_cold and ss_hot, and after
+   20 us in four of those six cases, there was no oscillation at all. TGATE
+   was left up to 235 mV below the diode (ss_cold, code 7, 100 us). Ramps of
+   0.2 and 0.6 us left it 1.5 to 61 mV above, with 100 to 111% of the settled
+   amplitude and up to 10.35 mA at tt (code 0, 0.6 us).
+
+   Cause: TIMER charges once ITAIL conducts, and with the reference sinking
+   during the ramp that is long before VDD is in range. The Schmitt trigger's
+   thresholds follow VDD, so the bypass opened while the supply still rose,
+   the diode's voltage went on moving with it, and only Mfilter, at 50 to
+   330 us, could bring TGATE after it. With the bypass open, TGATE also
+   follows the tail node, which rises with the supply, through the 30 tail
+   copies' gate-drain capacitance: in a schematic run of the shadow attempt
+   below (tt, code 0, 0.6 us) TGATE climbed 38 mV over a diode that no longer
+   moved.
+
+   Fix: an agreement detector. Two comparators watch TGATE against ITAIL,
+   each a pair of 4.8 and 6 um by 2 um in weak inversion on a tail copied
+   from the diode; HIGH rises when TGATE is above ITAIL by 11 to 16 mV and
+   LOWB falls when it is below by 12 to 19 mV (the agree rows of ``signoff
+   run signoff/lo.toml``, extracted). LOW is LOWB's inverse, and either
+   output empties TIMER through its own device, so the bypass closes again
+   and reopens after the whole time once the two agree, whatever moved the
+   diode or the gate. ``make ramp-cases`` at commit cf2872c met every case:
+   at least 99.58% of the settled wake (ff_hot_low, code 7, 0.2 us) and
+   611.2 mV, TGATE 0.1 mV below to 19.1 mV above the diode, and at most
+   9.22 mA at tt.
+
+Phase noise let onto the tail gate by the agreement detector
+   Symptom: with the detector's first cut, LOW's TGATE device on the side its
+   output is taken from, the model bench gave -114.14 dBc/Hz at ff_hot, code
+   0, against -117.8, and -119.41 at ss_cold, where the stretch row had been
+   met at -120.7 (``signoff sim signoff/lo.toml model`` on the extracted
+   layout, before the first commit of the detector). The tail current's
+   noise at 1 MHz rose from 0.20 to 0.365 nA/rtHz.
+
+   Cause: a .noise run with each device's part (ff_hot, code 0) put the LOW
+   pair's ITAIL device at 0.217 nA/rtHz and its TGATE device at 0.140, the
+   HIGH pair's TGATE device at 0.045; with both TGATE devices' gates moved to
+   a fixed copy of TGATE's voltage the total fell back to 0.200. Their gates
+   carry the noise of the pair's shared source node and of LOW's
+   high-impedance output onto TGATE, which only Mfilter holds.
+
+   Attempts: a cascode on LOW's TGATE device, gate on VDD, left -114.14 dBc/Hz.
+   A shadow of the filtered gate for the comparators, its own filter twice as
+   long and its own half-size bypass, brought the tail's noise back to 0.200
+   nA/rtHz but missed TGATE's climb with the tail node (above). Kept: each
+   TGATE device drains into its load's diode, LOW's comparator with the wider
+   device there and its output inverted: -117.42 dBc/Hz at
+   ff_hot, -117.86 at tt, -119.10 at ss_hot and -120.49 at ss_cold, so every
+   phase-noise row keeps its status at each corner. The rest, 0.205 to 0.215
+   nA/rtHz against 0.200, comes through the pairs' source nodes; four times
+   the tail current gave 0.211 at ff_hot in the same .noise run and was not
+   taken.
+
+Agreement thresholds spread by the comparators' gain
+   Symptom: with pairs of four and five 1 by 1 um units and lvt loads of 1 by
+   2 um, the thresholds ran from 5.0 mV at ff_hot to 13.3 mV at ss_cold, and
+   with units of 1 by 2 um one of eight mismatch seeds at tt put a threshold
+   at 3.5 mV (a DC sweep of the two comparators alone with an ideal 10 uA
+   timer charge, schematic devices, outside sign-off).
+
+   Cause: the output has to rise to the clearing device's threshold, and the
+   short pairs' low gain turned that into an input step that moved with the
+   corner; the small loads' mismatch reached the input.
+
+   Fix: pairs of L = 2 um and loads of 2 by 4 um in strong inversion, whose
+   mismatch reaches the input through their lower transconductance. Three and
+   four fingers of 1.5 um gave 12 to 17 mV, single fingers of 4.5 and 6 um 15
+   to 20 mV, and W 4.8 against 6 um, kept, 11 to 15 mV, with 9 to 17 mV over
+   eight seeds at tt (the same sweep).
+
+Start-up slowed by the detector's gates
+   Symptom: with the detector, start-up at ss_cold, code 7 rose from 28.6 to
+   30.8 ns (``signoff run signoff/lo.toml`` at commits 3939f7b and 9e21172,
+   extracted), and from 26.9 to 28.8 ns on the schematic (``signoff sim
+   --schematic``, the wake bench, outside sign-off).
+
+   Cause: the pairs' and tails' gates add about 22 um2 of gate to each of
+   ITAIL and TGATE, which the diode charges at every enable.
+
+   Fix: none. Smaller pairs match worse (W 3.2 against 4 um at L = 1.5 um put
+   one of eight seeds at 6.5 mV in the sweep above), and start-up still meets
+   its 100 ns limit and 40 ns stretch.
+
+Bypass reopened late by LOW's slow rise from sleep
+   Symptom: with LOW = LOWB nor ENB, ``signoff run signoff/lo.toml`` at
+   commit 8466d57 missed freq_settle at three points, 156.6 ns at ss_hot,
+   code 0, against at most 100 ns.
+
+   Cause: ENB held LOW low in sleep, but LOWB floated, and after each enable
+   it rose only with the comparator's small net pull-up, so it was still low
+   when the bypass first opened; LOW emptied TIMER and the bypass reopened a
+   whole timer later.
+
+   Attempts: SETTLE in place of ENB in the nor gate and on Mquiet_high, which
+   held both outputs low while the bypass was closed, released them at the
+   opening edge, where the comparators caught TGATE's own step and closed the
+   bypass again and again (freq_settle 300 ns, the run's length, at tt and
+   ss_hot, ``signoff sim`` on the extracted layout). Kept: Mhold_lowb, its
+   gate on SETTLEB, holds LOWB at VDD while the bypass is closed, in sleep
+   too, so LOWB starts from agreement when the bypass opens, and an inverter
+   gives LOW. In ``signoff run signoff/lo.toml`` at commit 9e21172
+   freq_settle is 32.1 to 66.1 ns (the most at ff_hot, code 0), against
+   72.6 ns at most at commit 3939f7b, before the detector.
+
 lo_core layout
 --------------
 
@@ -389,6 +500,32 @@ Metal1 notches in the bypass timing block
    their contacts' metal1, past the end of the short jog that joined them.
 
    Fix: each jog covers its contact's whole height.
+
+Metal1 notch under the agreement detector's p row
+   Symptom: the first cut of the detector failed DRC with one m1.2 error in
+   KLayout's deck and three met1.2 errors in Magic's at (45.45, 39.76), and
+   LVS, PEX and the other rules passed (``signoff run signoff/lo_core.toml
+   --only drc,lvs,pex``).
+
+   Cause: the ring bar of Mload_high_d came down to the VDD rail 0.1 um from
+   the via pad by which Mschmitt_nf's drain reaches the same rail, and the pad
+   stands 0.03 um above the rail's edge.
+
+   Fix: the rail is 0.55 um tall under the detector's p row, past the pad.
+
+Nor gate's drains too close to its gate jumpers
+   Symptom: the first cut of LOW's nor gate (commit 8466d57, since replaced
+   by LOWB's hold and an inverter) failed DRC with eight m1.2, four
+   m2.2, one m3.2 and one m3.6 errors in KLayout's deck (and Magic's alike),
+   and LVS found LOW split in three (``signoff run signoff/lo_core.toml
+   --only drc,lvs,pex``).
+
+   Cause: p2 is mirrored, and its drain was taken from the strip that is its
+   source after the mirroring; the n drains' via pads sat 0.125 um from the
+   metal2 that joins each column's gates.
+
+   Fix: p2's drain from its right-hand strip, and the n drains' pads 0.1 um
+   higher. DRC and LVS pass.
 
 lo_bias
 -------
@@ -1165,6 +1302,24 @@ Wake-case windows too narrow for the fault they target
    Fix: windows of 18 to 36 ns at tt, 30 to 50 ns at the slow corners, 16 to
    32 ns at ff_hot and 18 to 38 ns at ff_hot_low. The run at commit a7bc5f1
    met 90% at both ends of every window.
+
+Power-up ramps too long for 10 ps steps
+   Symptom: the ramp bench took 741 s at tt, code 7, for a 2 us ramp in
+   steps of at most 10 ps, and a 100 us ramp would take ten million steps. A
+   breakpoint every 10 ps from the ramp's end (a repeating PWL source) took
+   401 s for the same case (``signoff sim`` on the extracted layouts of
+   commit a2e2fdf).
+
+   Cause: ngspice's transient has one largest step for the whole run, and it
+   cuts the step to a tenth after each breakpoint and then lets it only
+   double, so each 10 ps took about four steps.
+
+   Fix: the shared control block runs the ramp with nostepsizelimit, stops
+   1 ns before the ramp's end, and resumes in steps of at most 10 ps; each
+   resume takes the limit anew, and the 300 ns sleep is a second coarse span.
+   The same case took 84 s and gave 680.45 mV (98.04%, TGATE 8.24 mV below
+   the diode), against 678.12 mV (97.73%, 9.57 mV below) in 10 ps steps
+   throughout.
 
 Model and coil benches
 ----------------------

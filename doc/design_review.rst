@@ -284,7 +284,12 @@ Findings on the built oscillator
      - Power-up with EN high, a late reference or a sleep across the bypass's closing left TGATE below the diode (61.5%, extracted).
      - high
      - Bypass timed from the tail's wake, via a Schmitt trigger.
-     - make wake-cases, 14 rows met, 3939f7b.
+     - make wake-cases, 14 rows met, 9e21172.
+   * - 30
+     - EN high, reference sinking through a supply ramp: the bypass opened below the supply's range, TGATE left up to 235 mV under the diode (extracted).
+     - high
+     - TGATE-ITAIL comparators reclose the bypass.
+     - make ramp-cases, 80 cases met, cf2872c.
 
 The model-figure fault
 ----------------------

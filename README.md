@@ -25,22 +25,22 @@ IREF, EN --> lo_bias ---------------------------+
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lo.toml` at commit 3939f7b (SIGNOFF PASS) and, for the drawn blocks' and the fine bank's configurations, from `signoff run` on each of them at the same commit, with lo_core, lo_bias and lo_buffer simulated from their extracted layouts (Magic, capacitance only, each device's fingers joined), lo_fine from its schematic (signoff reports these rows as met on the schematic for that reason), wire-load estimates on the routes between them, and the NPG coil model. The specification's rows hold the fine code at F = 32. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The View column says whether a figure comes from the transistors (the whole circuit on that view), the Python model or the coil model. The rows of each drawn block alone come from `signoff run` on its own configuration (each SIGNOFF PASS). The datasheet, doc/datasheet.rst, gives every row by corner.
+Every figure below comes from `signoff run signoff/lo.toml` at commit 9e21172 (SIGNOFF PASS) and, for the drawn blocks' and the fine bank's configurations, from `signoff run` on lo_core.toml at the same commit and on lo_bias.toml, lo_buffer.toml and lo_iq.toml at commit 3939f7b (lo_bias, lo_buffer and lo_fine have not changed since), with lo_core, lo_bias and lo_buffer simulated from their extracted layouts (Magic, capacitance only, each device's fingers joined), lo_fine from its schematic (signoff reports these rows as met on the schematic for that reason), wire-load estimates on the routes between them, and the NPG coil model. The specification's rows hold the fine code at F = 32. The worst value over the corners tt, ss_cold, ss_hot and ff_hot is given, with the corner and code where it occurs. The View column says whether a figure comes from the transistors (the whole circuit on that view), the Python model or the coil model. The rows of each drawn block alone come from `signoff run` on its own configuration (each SIGNOFF PASS). The datasheet, doc/datasheet.rst, gives every row by corner.
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
 | Codes in the 0.90 to 1.00 GHz band | at least 1 | 3 | tt (4 at ss_cold, ss_hot and ff_hot) | transistors |
 | Frequency at code 4 | 0.90 to 1.00 GHz | 0.924 GHz | tt | transistors |
-| Start-up, enable to 90% of final output | 100 ns | 28.6 ns | ss_cold, code 7 | transistors |
-| Start-up over 8 mismatch seeds | 100 ns | 23.7 ns | tt, code 7 | transistors |
-| Start-up, stretch | 40 ns | 28.6 ns (met) | ss_cold, code 7 | transistors |
+| Start-up, enable to 90% of final output | 100 ns | 30.8 ns | ss_cold, code 7 | transistors |
+| Start-up over 8 mismatch seeds | 100 ns | 23.6 ns | tt, code 7 | transistors |
+| Start-up, stretch | 40 ns | 30.8 ns (met) | ss_cold, code 7 | transistors |
 | Output, peak differential | at least 400 mV | 619 mV | ff_hot, code 7 | transistors |
-| Output over 8 mismatch seeds | at least 400 mV | 672 mV | tt, code 7 | transistors |
-| Supply current while running | 10.5 mA | 8.60 mA | tt, code 0 | transistors |
-| Sleep current, reference off | 2 uA | 0.010 uA | ff_hot, code 0 | transistors |
-| Phase noise at 1 MHz, an estimate from .noise, the tail current's term included | -112 dBc/Hz | -117.8 dBc/Hz | ff_hot, code 0 | model |
-| Phase noise at 1 MHz, stretch, an estimate from .noise | -120 dBc/Hz | -117.8 dBc/Hz (missed at tt, ss_hot and ff_hot) | ff_hot, code 0 | model |
-| Model against transistors, frequency, worst of 8 codes | 1% | 0.115% | ss_cold | model and transistors |
+| Output over 8 mismatch seeds | at least 400 mV | 661 mV | tt, code 7 | transistors |
+| Supply current while running | 10.5 mA | 8.59 mA | tt, code 0 | transistors |
+| Sleep current, reference off | 2 uA | 0.011 uA | ff_hot, code 0 | transistors |
+| Phase noise at 1 MHz, an estimate from .noise, the tail current's term included | -112 dBc/Hz | -117.4 dBc/Hz | ff_hot, code 0 | model |
+| Phase noise at 1 MHz, stretch, an estimate from .noise | -120 dBc/Hz | -117.4 dBc/Hz (missed at tt, ss_hot and ff_hot) | ff_hot, code 0 | model |
+| Model against transistors, frequency, worst of 8 codes | 1% | 0.118% | ss_cold | model and transistors |
 | Coil Q, reduced form against S11, 0.5 to 2 GHz | 2% | 3e-13% (printed as 0) | no corners | coil model |
 
 The start-up rows are taken with the testbench's ideal 100 uA reference on through sleep, which pulls the opened IREF pin below VSS. A reference that is off in sleep, or one that cannot pull the pin below VSS, gives a longer start-up.
@@ -49,7 +49,8 @@ The project adds rows of its own, also met:
 
 | Row | Limit | Result | Where | View |
 |---|---|---|---|---|
-| Frequency settling, enable to the last 10-cycle span 100 ppm or more off the final frequency | 100 ns | 72.6 ns | ss_hot, code 0 | transistors |
+| Frequency settling, enable to the last 10-cycle span 100 ppm or more off the final frequency | 100 ns | 66.1 ns | ff_hot, code 0 | transistors |
+| Agreement detector's thresholds, tail gate below and above the diode | 8 to 20 mV | 12.6 to 18.4 mV below, 11.1 to 15.3 mV above | ss_cold to ff_hot below, ff_hot to ss_hot above | transistors |
 | Peak gate-drain voltage of the open bank switches, coarse and fine | 1.98 V | 1.56 V | ff_hot, code 0 | transistors |
 | Peak gate-bulk voltage of the pair | 1.98 V | 1.19 V | ff_hot, code 0 | transistors |
 | Mirror compliance, the largest change of ITAIL, IBUF and IDIV for 0.1 V toward VDD | 0.5% | 0.40% | ss_hot | transistors |
@@ -78,7 +79,7 @@ Every planted fault was caught: bank_return_vdd (code 4 at 1.045 GHz, no code in
 
 | Block | Size | Area | Devices drawn |
 |---|---|---|---|
-| lo_core | 177.25 um by 193.75 um | 34,342 um² | pair, tail with its gate filter and bypass timing, power-down switch and bank in a deep n-well with a 3 um p+ guard ring |
+| lo_core | 177.25 um by 193.75 um | 34,342 um² | pair, tail with its gate filter, bypass timing and agreement detector, power-down switch and bank in a deep n-well with a 3 um p+ guard ring |
 | lo_bias | 147.3 um by 130.7 um | 19,251 um² | mirror rows of five units, replica bias, control devices, 20 pF of decoupling |
 | lo_buffer | 57.85 um by 60.35 um | 3,491 um² | pair in a p-well pocket of a deep n-well, cascode and tail rows, coupling capacitors and resistors |
 
@@ -116,7 +117,7 @@ make check    # the tests and signoff run on lo.toml, lo_core.toml, lo_bias.toml
 
 Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN would mean that everything that failed is on the pending list in `signoff/pending`. signoff/lo.toml and the three drawn blocks' configurations end SIGNOFF PASS, and signoff/lo_iq.toml, the project's own rows for the fine bank, ends SIGNOFF OPEN with its one unmet row on the pending list. The pending list, which CI prints, holds one extraction caveat as a tool row, that row, the phase-noise stretch row, which gates nothing and is missed at three corners, and the parts of the quadrature divider and frequency lock that are not built yet.
 
-`.ci/run` took 1011 s of wall time on 8 cores on a clean clone of commit 05f1af4, against the specification's aim of 30 minutes: the build, then the tests and the five sign-off runs side by side. The whole circuit's rows took 506 s there and its two faults 457 s, and lo_iq.toml's rows 503 s on 4 cores. The same run took 623 s at commit 2f17442, and single benches run alone took as long on both commits (the model bench at tt 167 s against 165 s, the wake bench at tt, code 7 44 s on each). The model bench makes each block run a second time with 5% more tail current, for the pushing. Each drawn block is simulated from its extraction with each device's fingers joined into one instance, which runs a whole-circuit transient about five times faster than Magic's netlist of one transistor a finger (design notes, extraction). Three targets run outside CI. `make review` runs the design review's extra runs, `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives), and `make wake-cases` runs the whole circuit from a supply ramp with EN tied to VDD, with the reference switched on after EN, and after short sleeps, at five corners. That run, with lo_core, lo_bias and lo_buffer from their extracted layouts, took 3693 s on 4 workers at commit 3939f7b, and every case was at least 98.3% of its settled amplitude 100 ns after its enable edge (datasheet, Operation).
+`.ci/run` took 1011 s of wall time on 8 cores on a clean clone of commit 05f1af4, against the specification's aim of 30 minutes: the build, then the tests and the five sign-off runs side by side. The whole circuit's rows took 506 s there and its two faults 457 s, and lo_iq.toml's rows 503 s on 4 cores. The same run took 623 s at commit 2f17442, and single benches run alone took as long on both commits (the model bench at tt 167 s against 165 s, the wake bench at tt, code 7 44 s on each). The model bench makes each block run a second time with 5% more tail current, for the pushing. Each drawn block is simulated from its extraction with each device's fingers joined into one instance, which runs a whole-circuit transient about five times faster than Magic's netlist of one transistor a finger (design notes, extraction). Four targets run outside CI. `make review` runs the design review's extra runs, `make crossings` runs the corner crossings that CI leaves out (fast and hot at 1.62 V, fast and cold at 1.98 V, and slow and fast devices against the opposite passives), `make wake-cases` runs the whole circuit from a supply ramp with EN tied to VDD and the reference switched on at the ramp's end, with the reference switched on after EN, and after short sleeps, and `make ramp-cases` runs it from supply ramps of 0.2 to 100 us with EN tied to VDD and the reference sinking from the ramp's start, both at five corners with lo_core, lo_bias and lo_buffer from their extracted layouts. At commit 9e21172 `make wake-cases` took 3827 s on 8 workers and every case was at least 97.73% of its settled amplitude 100 ns after its enable edge, and at commit cf2872c, the same circuit, `make ramp-cases` took 1703 s on 4 workers, with every case at least 99.58% of its settled amplitude 100 ns after the ramp's end and the supply current at tt at most 9.22 mA (datasheet, Operation).
 
 ## Ports
 
@@ -139,9 +140,9 @@ Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. SIGNOFF OPEN w
 | layout/lo_core.tcl, lo_bias.tcl, lo_buffer.tcl | each block's layout, drawn by Magic from the kit's device generators with the steps in layout/draw.tcl (`make layout`) |
 | layout/extract.tcl, layout/join.py | each block's extraction, with each device's fingers joined into one instance, which every configuration simulates (`make layout`) |
 | layout/plot_layout.py | writes doc/CELL_layout.png from a layout (`make plot`) |
-| benches/ | ngspice decks (wake, tune, sleep, bias, tails, core, buffer, fine, fine_q), the start-up measurement, the model and coil command benches (model_bench.py, coil.py) and the summary of the fine sweep (fine_sweep.py) |
+| benches/ | ngspice decks (wake, tune, sleep, bias, tails, agree, core, buffer, fine, fine_q, and the wake cases powerup, late_ref, resleep and ramp with their shared wake_cases.spice), the start-up measurement, the model and coil command benches (model_bench.py, coil.py) and the summary of the fine sweep (fine_sweep.py) |
 | model/ | the Python model: tank and frequency, the fine bank's f(B, F) table, describing function and amplitude, start-up envelope, Leeson phase noise, the coil's Q |
 | signoff/ | the configurations, the locked limits, the project's own limits (the drawn blocks and lo_iq.toml, the fine bank's rows) and the pending list |
-| review/crossings.toml | the corners and rows of `make crossings` |
+| review/crossings.toml, wake_cases.toml, ramp_cases.toml | the corners and rows of `make crossings`, `make wake-cases` and `make ramp-cases` |
 | tests/ | tests of the measurements, the model, the coil's Q, the finger-joining script, the fine sweep's summary and the datasheet script, the dead-tail tune case, their inputs (tests/cases) and the planted faults |
 | doc/ | datasheet (datasheet.rst, written with its plots by `make datasheet` from a run), model and coil manuals, design review, design notes, schematic and layout plots |
