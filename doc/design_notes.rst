@@ -1321,6 +1321,20 @@ Power-up ramps too long for 10 ps steps
    the diode), against 678.12 mV (97.73%, 9.57 mV below) in 10 ps steps
    throughout.
 
+Agreement bench looping through LOWB's hold
+   Symptom: ``signoff run signoff/lo.toml`` at commit cf2872c missed both
+   agree rows at ff_hot only, 20.74 mV below and -19.55 mV above, where the
+   other corners gave 11 to 18 mV.
+
+   Cause: the bench's DC sweep emptied TIMER, the bypass closed, Mhold_lowb
+   lifted LOWB and TIMER refilled: a loop with no operating point between, so
+   the sweep's crossing at ff_hot was where its convergence happened to land.
+
+   Fix: the bench also holds SETTLEB at VDD and SETTLE at VSS, so the bypass
+   stays open and only the comparators decide: 11.06 to 15.34 mV above and
+   12.63 to 18.38 mV below over the four corners (``signoff run
+   signoff/lo.toml`` at commit 9e21172, extracted).
+
 Model and coil benches
 ----------------------
 
